@@ -1,0 +1,44 @@
+# Sikar: Q-enhanced 6.0 GHz bandpass filter on IHP SG13G2.
+#   make        build the logic and run the whole circuit at typical (prints code, flag, gain)
+#   make test   everything CI runs: the project's own tests, then signoff on each configuration
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(CONFIGS))
+
+.PHONY: all rtl whole test test-own test-meas test-rtl signoff pending clean
+
+all: whole
+
+rtl: build/rtl/sikar_seq_cosim.vvp build/rtl/tb_seq_edges.vvp
+
+build/rtl/sikar_seq_cosim.vvp: rtl/sikar_seq.sv bench/sikar_seq_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ bench/sikar_seq_cosim.sv rtl/sikar_seq.sv
+
+build/rtl/tb_seq_edges.vvp: rtl/sikar_seq.sv tests/rtl/tb_seq_edges.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ rtl/sikar_seq.sv tests/rtl/tb_seq_edges.sv
+
+# the main job: the whole circuit, trimmed by its own sequencer, at the typical corner
+whole: rtl
+	signoff sim signoff/sikar.toml whole --corner tt
+
+test: rtl test-own signoff pending
+
+test-own: test-meas test-rtl
+
+test-meas:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl: build/rtl/tb_seq_edges.vvp
+	vvp -n build/rtl/tb_seq_edges.vvp
+
+signoff: rtl
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending (open items)"; cat signoff/pending
+
+clean:
+	rm -rf build

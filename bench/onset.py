@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""onset: Sikar's trim code against the small-signal onset code.
+
+The sequencer trims the die (trim supply and temperature, corner process). Then, for codes
+around the trimmed one, the code is held through tie cells in test mode (normal = 0, the
+fraction the search uses) and a differential AC current probe across resonator 1 (a1-b1) gives
+the admittance Y(f) of the whole filter, both ports 50 ohm. A code oscillates when Re Y < 0 where
+Im Y rises through zero (bench/meas.py). The onset code is the lowest code that oscillates, swept
+until bracketed. Prints code (trim), onset_code, code_error = |code - onset_code|.
+Exits non-zero when a run or a measurement fails.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import meas  # noqa: E402
+import trimlib as T  # noqa: E402
+
+
+def unstable_at(folder, code, vdd, a):
+    control = """ac lin 701 3e9 10e9
+let z = v(a1) - v(b1)
+let y = 1 / z
+wrdata y_code.txt real(y) imag(y)"""
+    extra = "iprobe b1 a1 dc 0 ac 1"
+    b, _ = T.run_ngspice(folder, f"onset_{code}", T.held_deck(code, 0, vdd, control, extra))
+    T.same_die(a, b)
+    y = meas.read_wrdata(os.path.join(folder, "y_code.txt"))
+    # wrdata of two real vectors: f re f im
+    unstable, modes, gs = meas.oscillates(y[:, 0], y[:, 1], y[:, 3])
+    print(f"code {code}: modes " + ", ".join(f"{f / 1e9:.3f} GHz G={g * 1e3:+.3f} mS"
+                                             for f, g in zip(modes, gs)), file=sys.stderr)
+    return unstable
+
+
+def main():
+    folder = T.env("SIGNOFF_DIR")
+    T.spiceinit(folder)
+    code, flag, a = T.trim(folder)
+    vdd = float(T.env("SIGNOFF_VDD"))
+    res = {}
+    lo, hi = max(0, code - 2), min(31, code + 2)
+    for c in range(lo, hi + 1):
+        res[c] = unstable_at(folder, c, vdd, a)
+    # extend until the onset is bracketed: a stable code below the first unstable one
+    while not any(res.values()) and hi < 31:
+        hi += 1
+        res[hi] = unstable_at(folder, hi, vdd, a)
+    while res[min(res)] and lo > 0:
+        lo -= 1
+        res[lo] = unstable_at(folder, lo, vdd, a)
+    if not any(res.values()):
+        onset = 32  # beyond the DAC: nothing oscillates
+        print("no code up to 31 oscillates: the onset is beyond the span", file=sys.stderr)
+    else:
+        onset = meas.onset_code(res)
+    print(f"code = {code}")
+    print(f"flag = {flag}")
+    print(f"onset_code = {onset}")
+    print(f"code_error = {abs(code - onset)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (T.BenchError, meas.MeasureError, OSError) as exc:
+        print(f"onset: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,73 @@
+* peak_det: AC-coupled nMOS source-follower peak detector on resonator 2, with a sampled
+* baseline, for the test-mode oscillation decision.
+* Ports: a2 b2   resonator-2 ends (DC ~VDD-20..60 mV, 6 GHz, opposite phase)
+*        det_en  0/VDD: 1 biases the detector, 0 turns every branch off (no current)
+*        sample  0/VDD: 1 in the quench cycle: resets the hold node, samples the baseline
+*        outp    held peak minus delta (to the comparator, ~0.5 V at 1.2 V)
+*        outn    baseline sampled in quench (to the comparator, ~0.5 V at 1.2 V)
+*        vdd vss
+* Followers XMF1/XMF2 share the hold node h (max of both ends). Near weak inversion
+* I = Is*exp(Vgs/(n*Ut)), so a tone of amplitude a at the gates lifts h by
+*   Delta = n*Ut*ln(I0(a/(n*Ut))) ~ a^2/(4*n*Ut)      (n*Ut = Id/gm ~ 41 mV here)
+* independent of the followers' Vt mismatch (auto-zeroed by the baseline sample).
+* outp - outn = Delta - delta_h, delta_h = I_b*R_d (bleed current through XRD): the
+* decision trips at a ~ 30 mV at a2. Hold time constant tau = Ch*n*Ut/I_b ~ 0.8 ns
+* (~3x while sampling), short enough that h settles within the quench cycle after its reset.
+* Gate coupling: tau_g = Rb*(Cc + Cg) ~ 2 ns, so the tails' DC step at a2 settles within
+* the quench cycle and within the wait; a2 load = Cc in series with the gate plus the
+* bottom plate, ~10 fF at 6 GHz. Supply ~37 uA with det_en = 1 (tt), < 1 nA with det_en = 0.
+.subckt peak_det a2 b2 det_en sample outp outn vdd vss
+* --- control inverters (local, kit-sized) ---
+XMI1P enb det_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; det_en inverter, static only
+XMI1N enb det_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; det_en inverter
+XMI2P sampb sample vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; sample inverter: drives the TG pMOS
+XMI2N sampb sample vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; sample inverter
+* --- bias: one branch gives the gate level vb and the bleed reference ---
+* I_ref = (VDD - Vgs_d)/(R1 + R2) ~ 32 uA; vb = Vgs_d + I_ref*R2 ~ 1.0 V; h = vb - Vgs_f ~ 0.53 V (0.45..0.61 V over corners).
+* R1||R2 ~ 4.7 kohm keeps vb stiff: the tails' step on a2/b2 must settle within the quench.
+XMSW vtop enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        ; bias switch: Ron << R1, off when det_en = 0
+XR1 vtop vb vss rhigh w=0.5u l=2u b=0                        ; R1 ~ 6.3 kohm, sets I_ref ~ 32 uA with R2
+XR2 vb nd vss rhigh w=0.5u l=6.1u b=0                        ; R2 ~ 19 kohm, lifts vb to ~1.0 V
+XMD nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4                ; bleed reference diode, 4:1 to XMB, L=1u matches it
+XMOFF nd enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; holds the mirror off when det_en = 0
+XCVB vb vss cap_cmim w=8u l=8u                              ; ~100 fF: filters vb above 300 MHz
+* --- AC coupling and gate bias ---
+XCCA a2 ga cap_cmim w=6.3u l=6.3u                           ; Cc ~ 60 fF: k = Cc/(Cc+Cg) ~ 0.8 against Cg ~ 13 fF
+XCCB b2 gb cap_cmim w=6.3u l=6.3u                           ; matched to XCCA
+XRBA ga vb vss rhigh w=0.5u l=10u b=0                        ; Rb ~ 30 kohm: tau_g = Rb*(Cc+Cg) ~ 2 ns
+XRBB gb vb vss rhigh w=0.5u l=10u b=0                        ; matched to XRBA
+* --- followers and hold ---
+XMF1 vdd ga h vss sg13_lv_nmos w=4u l=0.13u ng=2             ; gm/Id ~ 24 at I_b/2: near weak inversion, max rectification
+XMF2 vdd gb h vss sg13_lv_nmos w=4u l=0.13u ng=2             ; matched to XMF1
+XCH h vss cap_cmim w=10u l=10u                              ; Ch ~ 0.15 pF: tau = Ch*n*Ut/I_b ~ 0.8 ns, 12 GHz ripple < 0.1 mV
+XRD h m vss rppd w=1u l=1.8u b=0                              ; R_d ~ 0.53 kohm: delta_h = I_b*R_d ~ 4.1 mV at tt, trip ~30 mV at a2 (det_transfer)
+XMB m nd vss vss sg13_lv_nmos w=2u l=1u ng=1                 ; bleed sink I_b = I_ref/4 ~ 8 uA
+* --- comparator input isolation: the StrongARM's kickback (~90 mV common mode) stays on
+* equal local caps during its decision (tau_iso = R_iso*C_in ~ 3 ns >> 0.5 ns), so the
+* bleed's discharge of a kicked h cannot unbalance the inputs ---
+XRIP m outp vss rhigh w=0.5u l=6.5u b=0                       ; R_iso ~ 20 kohm, no DC current
+XCIP outp vss cap_cmim w=5.8u l=5.8u                         ; C_in ~ 50 fF, matched to XCIN
+* --- hold reset: a pulse of ~1.5 ns from the rising edge of sample ---
+XCDF sample rg cap_cmim w=4.5u l=4.5u                       ; Cd ~ 30 fF differentiator
+XRDF rg vss vss rhigh w=0.5u l=16u b=0                       ; Rg ~ 50 kohm: pulse tau ~ 1.5 ns, leaves 18 ns to settle
+XMRST h rg vss vss sg13_lv_nmos w=1u l=0.13u ng=1            ; pulls h below its quiet level, forgets the last trial
+* --- baseline sample: transmission gate h -> outn while sample = 1 ---
+XMSN h sample bs vss sg13_lv_nmos w=1u l=0.13u ng=1        ; tracks h for the ~18 ns after the reset pulse
+XMSP h sampb bs vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; opposite-edge feedthrough cancels XMSN's
+XMSN2 h sample outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; also drives outn directly: no lag through R_iso
+XMSP2 h sampb outn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1       ; pairs with XMSN2
+XMSN3 m sample outp vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; shorts R_iso on the outp side while sampling: the last strobe's
+XMSP3 m sampb outp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1       ; kick on outp is cleared before the baseline is taken (pairs with XMSN3)
+XCS bs vss cap_cmim w=10u l=10u                             ; Cs = Ch: equal charge injection and droop on both sides
+XRD2 bs mn vss rppd w=1u l=1.8u b=0                             ; matches XRD
+XRIN mn outn vss rhigh w=0.5u l=6.5u b=0                      ; matches XRIP
+XCIN outn vss cap_cmim w=5.8u l=5.8u                         ; matches XCIP
+* --- estimated wire loads ---
+Cw_ga ga vss 1f            ; estimated wire load
+Cw_gb gb vss 1f            ; estimated wire load
+Cw_a2 a2 vss 5f            ; estimated wire load (Cc bottom plate and route to the line)
+Cw_b2 b2 vss 5f            ; estimated wire load
+Cw_h h vss 3f              ; estimated wire load
+Cw_outp outp vss 5f        ; estimated wire load (route to the comparator)
+Cw_outn outn vss 5f        ; estimated wire load (route to the comparator)
+.ends peak_det

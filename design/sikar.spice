@@ -1,0 +1,65 @@
+* sikar: top level of the Q-enhanced 6.0 GHz bandpass filter (not a leaf cell: benches include it,
+* and the sign-off tool supplies the leaf cells below, schematic or extracted).
+*
+*  port1 -C01- a1 == line1 == b1 -C12- a2 == line2 == b2 -C23- port2   (cap_cmim J-inverters)
+*              [pair1 on a1 b1]        [pair2 on a2 b2] -- peak_det (a2, b2) -- strongarm -> cmp
+*              kick switch on a1; tails on the shared gate line from the bias chain (sikar_bias)
+*
+* sikar_core is the die: J-inverters, pairs, bias chain with tails, kick, detector, comparator,
+* and the kit's buffers between the logic and the analog blocks. sikar adds the two resonators
+* (the fixture, outside the drawn core) and exposes the line ends a1 b1 a2 b2 for benches.
+* Logic inputs are 0 / VDD levels from the sequencer (or tie cells holding a code):
+*   code0..code4 (DAC bits, code0 the LSB), normal, quench, kick, det_en, sample, strobe;
+* output cmp (1 = oscillating), buffered for the logic.
+*
+* J-inverters (architecture section 1): external Q ~7.1 and k12 ~0.14 for FBW 0.2:
+*   C01 = C23 = 411 fF (16.5 um square), C12 = 204 fF (11.6 um square), tuned with the pairs loading
+*   the lines (bench/filter_ac.sp). C12 is larger than the plan's ~45 fF: a line end's single-ended
+*   slope is 4 x 11.5 mS, so k12 = 0.14 needs ~200 fF.
+* cap_cmim: 1.5 fF/um2 plus 40 aF/um of edge; its bottom plate (MINUS) sees the substrate: an
+* estimated 10 % of the MIM capacitance as a plain wire load to vss on the bottom-plate side.
+.include pair.spice
+.include sikar_bias.spice
+.include kick.spice
+.include peak_det.spice
+.include strongarm.spice
+.include ../fixture/resonator.spice
+
+.subckt sikar_core p1 p2 a1 b1 a2 b2 code0 code1 code2 code3 code4 normal quench kick det_en sample
++ strobe cmp vdd vss
+* --- the logic's outputs reach the analog blocks through kit buffers (transistor level)
+XBc0 c0 code0 vdd vss sg13g2_buf_1      ; DAC bit: a few unit switch gates
+XBc1 c1 code1 vdd vss sg13g2_buf_1      ; DAC bit
+XBc2 c2 code2 vdd vss sg13g2_buf_1      ; DAC bit
+XBc3 c3 code3 vdd vss sg13g2_buf_1      ; DAC bit
+XBc4 c4 code4 vdd vss sg13g2_buf_1      ; DAC bit: 16 unit switch gates
+XBnm nm normal vdd vss sg13g2_buf_1     ; diode-array switches of the fraction mirror
+XBqu qu quench vdd vss sg13g2_buf_1     ; quench: the tail-steering switches (via their inverter)
+XBki ki kick vdd vss sg13g2_buf_2       ; kick switch gate, sharp edge for a clean current step
+XBde de det_en vdd vss sg13g2_buf_1     ; detector bias enable
+XBsa sa sample vdd vss sg13g2_buf_1     ; baseline sample and hold-node reset
+XBst st strobe vdd vss sg13g2_buf_4     ; StrongARM clock: fast edge for a clean decision
+XBcm cmp q vdd vss sg13g2_buf_1         ; comparator to the logic
+* --- signal path
+XC01 a1 p1 cap_cmim w=16.5u l=16.5u     ; port-1 inverter, 411 fF: external Q ~7 with 50 ohm
+Cb01 p1 vss 41f                         ; bottom plate to substrate, estimated wire load (10 %)
+XC12 b1 a2 cap_cmim w=11.6u l=11.6u     ; resonator coupling, 204 fF: 1.2 GHz band
+Cb12 a2 vss 20f                         ; bottom plate to substrate, estimated wire load (10 %)
+XC23 b2 p2 cap_cmim w=16.5u l=16.5u     ; port-2 inverter, as C01
+Cb23 p2 vss 41f                         ; bottom plate to substrate, estimated wire load (10 %)
+Xpair1 a1 b1 tail1 vss pair             ; loss cancellation of resonator 1
+Xpair2 a2 b2 tail2 vss pair             ; loss cancellation of resonator 2
+* --- bias chain with the tails, trim loop
+Xbias tail1 tail2 c0 c1 c2 c3 c4 nm qu vdd vss sikar_bias
+Xkick a1 ki vss kick                    ; test-mode kick into resonator 1
+Xdet a2 b2 de sa outp outn vdd vss peak_det
+Xcmp outp outn st q vdd vss strongarm
+.ends sikar_core
+
+.subckt sikar p1 p2 a1 b1 a2 b2 code0 code1 code2 code3 code4 normal quench kick det_en sample
++ strobe cmp vdd vss
+Xcore p1 p2 a1 b1 a2 b2 code0 code1 code2 code3 code4 normal quench kick det_en sample strobe cmp
++ vdd vss sikar_core
+Xres1 a1 b1 vdd vss resonator            ; lossy lambda/2 line 1 (fixture)
+Xres2 a2 b2 vdd vss resonator            ; lossy lambda/2 line 2 (fixture)
+.ends sikar

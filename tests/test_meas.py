@@ -1,0 +1,162 @@
+"""Tests of Sikar's own measurements (bench/meas.py): known answers, both orders where a
+worst is picked, and inputs that must fail."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import meas  # noqa: E402
+
+F = np.linspace(4e9, 8e9, 4001)
+
+
+def lorentz_db(f0=6.0e9, bw=1.2e9, peak_db=-2.0):
+    h = 10 ** (peak_db / 20) / (1 + 1j * (F - f0) / (bw / 2))
+    return 20 * np.log10(np.abs(h))
+
+
+def test_passband_lorentzian_known_answer():
+    r = meas.s21_passband(F, lorentz_db())
+    assert r["fc_ghz"] == pytest.approx(6.0, abs=1e-3)
+    # edges at 3.000 dB, not at half power (3.010 dB): 1.2 GHz * sqrt(10^0.3 - 1)
+    assert r["bw_ghz"] == pytest.approx(1.2 * math.sqrt(10 ** 0.3 - 1), rel=1e-4)
+    assert r["il_db"] == pytest.approx(2.0, abs=0.01)     # loss is positive: sign checked
+    assert r["f_lo_ghz"] == pytest.approx(5.4014, abs=2e-4)
+    assert r["f_hi_ghz"] == pytest.approx(6.5986, abs=2e-4)
+
+
+def test_passband_asymmetric_edges_not_swapped():
+    # 10 dB/GHz below the peak at 6.0 GHz, 20 dB/GHz above: edges 5.70 and 6.15 GHz.
+    s = np.where(F < 6e9, -1.0 - 10 * (6e9 - F) / 1e9, -1.0 - 20 * (F - 6e9) / 1e9)
+    r = meas.s21_passband(F, s)
+    assert r["f_lo_ghz"] == pytest.approx(5.70, abs=1e-3)
+    assert r["f_hi_ghz"] == pytest.approx(6.15, abs=1e-3)
+    assert r["fc_ghz"] == pytest.approx(5.925, abs=1e-3)
+    assert r["bw_ghz"] == pytest.approx(0.45, abs=1e-3)
+    # the mirror image moves the centre the other way
+    s2 = np.where(F < 6e9, -1.0 - 20 * (6e9 - F) / 1e9, -1.0 - 10 * (F - 6e9) / 1e9)
+    r2 = meas.s21_passband(F, s2)
+    assert r2["fc_ghz"] == pytest.approx(6.075, abs=1e-3)
+    # the insertion loss is at the centre, not at the peak
+    assert r["il_db"] == pytest.approx(1.0 + 10 * 0.075, abs=1e-2)
+
+
+@pytest.mark.parametrize("bad", [
+    (np.array([]), np.array([])),
+    (F, np.full_like(F, np.nan)),
+    (F[::-1], lorentz_db()),
+    (F, np.full_like(F, -3.0)),             # flat: no edges
+    (F[:100], lorentz_db()),                # unequal lengths
+    (F[(F > 5.9e9) & (F < 6.1e9)], lorentz_db()[(F > 5.9e9) & (F < 6.1e9)]),  # edges outside
+])
+def test_passband_rejects_bad_input(bad):
+    with pytest.raises(meas.MeasureError):
+        meas.s21_passband(*bad)
+
+
+T = np.linspace(0, 300e-9, 300001)
+
+
+def ring(tau, t0=10e-9, f=6e9, amp=0.05, dc=0.6):
+    env = np.where(T >= t0, amp * np.exp(-(T - t0) / tau), 0.0)
+    return dc + env * np.sin(2 * np.pi * f * (T - t0) + 0.3)
+
+
+def test_decay_known_answer():
+    d, settled, peak = meas.decay_time(T, ring(20e-9), 10e-9)
+    assert settled
+    assert peak == pytest.approx(0.05, rel=0.01)
+    assert d == pytest.approx(20e-9 * math.log(100), abs=0.2e-9)   # 92.1 ns
+    d2, _, _ = meas.decay_time(T, ring(10e-9), 10e-9)
+    assert d2 == pytest.approx(10e-9 * math.log(100), abs=0.2e-9)  # halves with tau
+
+
+def test_decay_unsettled_gives_run_length():
+    v = 0.6 + np.where(T >= 10e-9, 0.02 * np.sin(2 * np.pi * 6e9 * T), 0)
+    d, settled, _ = meas.decay_time(T, v, 10e-9)
+    assert not settled
+    assert d == pytest.approx(290e-9, rel=1e-6)
+    grow = 0.6 + np.where(T >= 10e-9, 1e-3 * np.exp((T - 10e-9) / 50e-9)
+                          * np.sin(2 * np.pi * 6e9 * T), 0)
+    d, settled, _ = meas.decay_time(T, grow, 10e-9)
+    assert not settled
+
+
+@pytest.mark.parametrize("args", [
+    (T, np.full_like(T, 0.6), 10e-9),            # no response at all
+    (T, ring(20e-9), 400e-9),                     # kick outside the record
+    (T[:10], ring(20e-9)[:10], 0.0),              # unequal lengths
+    (T, np.where(T > 1e-7, np.nan, 0.6), 10e-9),  # NaN
+])
+def test_decay_rejects_bad_input(args):
+    with pytest.raises(meas.MeasureError):
+        meas.decay_time(*args)
+
+
+def tank(g, f0, c=0.28e-12):
+    w, w0 = 2 * np.pi * F, 2 * np.pi * f0
+    return g + 1j * (w * c - w0 ** 2 * c / w)
+
+
+def test_oscillates_single_tank_both_signs():
+    y = tank(1e-3, 6e9)
+    unstable, modes, gs = meas.oscillates(F, y.real, y.imag)
+    assert not unstable
+    assert modes[0] == pytest.approx(6e9, rel=1e-4)
+    assert gs[0] == pytest.approx(1e-3, rel=1e-6)
+    y = tank(-1e-3, 6e9)
+    unstable, _, gs = meas.oscillates(F, y.real, y.imag)
+    assert unstable and gs[0] < 0
+
+
+@pytest.mark.parametrize("order", [(1e-3, -1e-3), (-1e-3, 1e-3)])
+def test_oscillates_two_modes_either_order(order):
+    # two tanks in series seen by the probe: each rising zero of Im Y near its own f0
+    z = 1 / tank(order[0], 5.5e9) + 1 / tank(order[1], 6.5e9)
+    y = 1 / z
+    unstable, modes, gs = meas.oscillates(F, y.real, y.imag)
+    assert unstable
+    assert any(g < 0 for g in gs) and any(g > 0 for g in gs)
+
+
+def test_oscillates_rejects_no_crossing():
+    with pytest.raises(meas.MeasureError):
+        meas.oscillates(F, np.ones_like(F), np.ones_like(F))
+
+
+def test_onset_code():
+    assert meas.onset_code({3: False, 4: False, 5: True, 6: True}) == 5
+    assert meas.onset_code({6: True, 5: True, 4: False}) == 5      # order of the dict
+    assert meas.onset_code({0: True, 1: True}) == 0
+    for bad in ({}, {3: False, 4: False}, {4: False, 5: True, 6: False}, {5: True, 6: True}):
+        with pytest.raises(meas.MeasureError):
+            meas.onset_code(bad)
+
+
+def test_gain_db():
+    assert meas.gain_db(20e-3, 10e-3) == pytest.approx(6.0206, abs=1e-3)
+    assert meas.gain_db(5e-3, 10e-3) == pytest.approx(-6.0206, abs=1e-3)
+    for bad in ((0, 1), (1, 0), (-1, 1), (float("nan"), 1)):
+        with pytest.raises(meas.MeasureError):
+            meas.gain_db(*bad)
+
+
+def test_read_wrdata(tmp_path):
+    p = tmp_path / "ok.txt"
+    p.write_text(" 1.0 2.0 1.0 3.0\n 2.0 4.0 2.0 5.0\n")
+    a = meas.read_wrdata(p)
+    assert a.shape == (2, 4) and a[1, 3] == 5.0
+    g = tmp_path / "bad.txt"
+    g.write_text(" 1.0 2.0\n 2.0 oops\n")
+    with pytest.raises(meas.MeasureError):
+        meas.read_wrdata(g)
+    e = tmp_path / "empty.txt"
+    e.write_text("")
+    with pytest.raises(meas.MeasureError):
+        meas.read_wrdata(e)
+    with pytest.raises(OSError):
+        meas.read_wrdata(tmp_path / "missing.txt")

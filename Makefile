@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(CONFIGS))
 
-.PHONY: all rtl whole test test-own test-meas test-rtl signoff pending clean
+.PHONY: all rtl whole test test-own test-meas test-rtl signoff runtimes pending clean
 
 all: whole
 
@@ -24,7 +24,7 @@ build/rtl/tb_seq_edges.vvp: rtl/sikar_seq.sv tests/rtl/tb_seq_edges.sv
 whole: rtl
 	signoff sim signoff/sikar.toml whole --corner tt
 
-test: rtl test-own signoff pending
+test: rtl test-own signoff runtimes pending
 
 test-own: test-meas test-rtl
 
@@ -36,6 +36,16 @@ test-rtl: build/rtl/tb_seq_edges.vvp
 
 signoff: rtl
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+# wall time of each simulation run of the last sign-off (its command file is written at the
+# start of a run, its log at the end); design review R9 asks at most 5 minutes a trimmed run
+runtimes:
+	@echo "== run times (s) of the last signoff run"
+	@for c in build/signoff/*/spec/*/*/; do \
+	  for s in run.log command.log; do \
+	    if [ -f "$$c$$s" ] && [ -f "$$c$$s.cmd" ]; then \
+	      echo "$$(( $$(stat -c %Y "$$c$$s") - $$(stat -c %Y "$$c$$s.cmd") )) $${c#build/signoff/}"; fi; \
+	  done; done | sort -n | awk '{printf "%6d  %s\n", $$1, $$2}'
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending

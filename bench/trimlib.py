@@ -233,6 +233,9 @@ vp1 p1s 0 dc 0 ac 1
 rp1 p1s p1 50
 xport2 p2 0 port50
 {extra}
+* 1 Tohm from every node to ground: lets the operating point converge with the tie cells at the
+* cold, slow corner (a buffer's inner node otherwise stalls it); far below any figure here
+.option rshunt=1e12
 .control
 set noaskquit
 {chr(10).join(probe_lines())}

@@ -1,0 +1,77 @@
+"""Tests of the command benches' own checks (bench/trimlib.py): the same-die comparison, the
+composition inliner and the trim run's reading, on small inputs with known answers."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import trimlib as T  # noqa: E402
+
+N = len(T.PROBES)
+
+
+def probes(values):
+    return {f"probe{i}_delvto": v for i, v in enumerate(values)}
+
+
+def test_same_die_accepts_equal_draws():
+    vals = [1.5e-3, -2.0e-3, 0.7e-3, -0.1e-3][:N]
+    T.same_die(probes(vals), probes(list(vals)))
+
+
+@pytest.mark.parametrize("k", range(N))
+def test_same_die_rejects_one_different_draw_either_order(k):
+    a = [1.5e-3, -2.0e-3, 0.7e-3, -0.1e-3][:N]
+    b = list(a)
+    b[k] = a[k] + 1e-4
+    with pytest.raises(T.BenchError):
+        T.same_die(probes(a), probes(b))
+    with pytest.raises(T.BenchError):
+        T.same_die(probes(b), probes(a))
+
+
+def test_same_die_rejects_missing_probe():
+    a = probes([0.0] * N)
+    b = dict(a)
+    del b["probe0_delvto"]
+    with pytest.raises(T.BenchError):
+        T.same_die(a, b)
+
+
+def test_inline_drops_cell_files_and_keeps_the_rest(tmp_path):
+    (tmp_path / "pair.spice").write_text(".subckt pair a b\n.ends\n")
+    (tmp_path / "glue.spice").write_text(".include pair.spice\n.subckt glue x\n.ends\n")
+    (tmp_path / "top.spice").write_text("* top\n.include glue.spice\n.include 'pair.spice'\nR1 a b 1\n")
+    text = T.inline(str(tmp_path / "top.spice"), {"pair"})
+    assert ".subckt glue" in text and "R1 a b 1" in text
+    assert ".subckt pair" not in text
+    assert ".include" not in text
+
+
+def test_inline_missing_file_fails(tmp_path):
+    (tmp_path / "top.spice").write_text(".include nothere.spice\n")
+    with pytest.raises(OSError):
+        T.inline(str(tmp_path / "top.spice"), set())
+
+
+def test_held_text_ties_each_bit(tmp_path):
+    text = T.held_text(0b10110, 1)
+    lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith("xtie_")}
+    assert lines["xtie_code0"].endswith("sg13g2_tielo")
+    assert lines["xtie_code1"].endswith("sg13g2_tiehi")
+    assert lines["xtie_code2"].endswith("sg13g2_tiehi")
+    assert lines["xtie_code3"].endswith("sg13g2_tielo")
+    assert lines["xtie_code4"].endswith("sg13g2_tiehi")
+    assert lines["xtie_normal"].endswith("sg13g2_tiehi")
+    for n in ("quench", "kick", "det_en", "sample", "strobe"):
+        assert lines[f"xtie_{n}"].endswith("sg13g2_tielo")
+    # the die comes first: the same expansion order as the trim run
+    assert text.splitlines()[0] == T.DIE
+
+
+def test_env_missing_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(T.BenchError):
+        T.env("SIGNOFF_DIR")

@@ -126,3 +126,18 @@ an entry says otherwise.
 - A `pwl` in a B-source extrapolates past its last point (a2 ramped to -0.4 V): a final point
   at 10 us. In `.control`, `let x = a > b` redirects output: use `gt`; `c` is the speed of light,
   not a free vector name.
+
+## Noise and compression benches
+
+### N1. Gear integration read the transient gain 0.17 dB high
+- Seen: at a 4 ps step with gear integration the compression bench's small-signal gain sat
+  ~0.17 dB above `.ac`, enough to move P1dB by ~0.3 dB.
+- Fix: trapezoidal integration at 2 ps (agrees with `.ac` within 0.02 dB), and the bench now
+  fails unless its -40 dBm transient gain agrees with `.ac` within 0.3 dB.
+
+### N2. `noise` without points per summary gives only totals
+- Seen: no per-generator vector (onoise_rp1) to separate the source's noise.
+- Fix: `noise ... 1`.
+
+### N3. A window ending at the run's last instant fell past the last sample
+- Cause: float rounding. Fix: the transient runs 1 ns past the last window.

@@ -24,7 +24,8 @@ let y = 1 / z
 wrdata y_code.txt real(y) imag(y)"""
     extra = "iprobe b1 a1 dc 0 ac 1"
     b, _ = T.run_ngspice(folder, f"onset_{code}", T.held_deck(code, 0, vdd, control, extra))
-    T.same_die(a, b)
+    if a is not None:  # after a trim: the same die
+        T.same_die(a, b)
     y = meas.read_wrdata(os.path.join(folder, "y_code.txt"))
     # wrdata of two real vectors: f re f im
     unstable, modes, gs = meas.oscillates(y[:, 0], y[:, 1], y[:, 3])

@@ -1,7 +1,7 @@
 * tester: the die's test set-up, shared by the whole-circuit bench and the trim runs of the
 * command benches. Included after the die instance `xdut` (the die expands first, so a trim run
 * and a measurement run draw the same mismatch). Parameters, set by the including deck:
-*   vt        supply during the run (V)           t_test  test_en rise (s); beyond the run: never
+*   vt        supply during the run (V)           t_test  test_en rise (s), >= 0.6 us after the ramp
 *   tone_amp  port-1 source EMF, peak (V)         t_tone  tone start (s)
 *   ld        load level (0 or 1)                 ci0..ci4  code_in bits (0 or 1)
 * Supply: ramp from 0 in 20 ns through 0.1 ohm. Port 1: a 50 ohm source (EMF 2x the matched

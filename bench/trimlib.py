@@ -19,8 +19,9 @@ import meas  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
-# Timing of the trim run (ns): supply ramp, reset, test mode, end of the run.
-T_RAMP, T_RST, T_TEST, T_TRIM_END = 20, 60, 80, 1120
+# Timing of the trim run (ns): supply ramp, reset, test mode (after the bias has settled from
+# power-up: the reference and the tail gate lines take ~0.5 us), end of the run.
+T_RAMP, T_RST, T_TEST, T_TRIM_END = 20, 60, 600, 1620
 CLK_NS = 20.0
 
 # Devices whose drawn mismatch parameters show that two decks expand the same die:
@@ -203,14 +204,18 @@ echo "normal = $&normn"
 """
 
 
-def held_text(code, normal):
+def held_text(code, normal, det_en=0, driven=()):
     """The die with a held code: sg13g2_tiehi/tielo cells drive its input buffers (test mode
-    with normal = 0, normal mode with normal = 1); detector, kick and strobe held off."""
+    with normal = 0, normal mode with normal = 1); detector, kick and strobe held off. Inputs
+    named in `driven` are left for the deck to drive (through the logic's 300 ohm)."""
     bits = {f"code{i}": (code >> i) & 1 for i in range(5)}
-    bits.update(normal=normal, quench=0, kick=0, det_en=0, sample=0, strobe=0)
+    bits.update(normal=normal, quench=0, kick=0, det_en=det_en, sample=0, strobe=0)
     lines = [DIE]
     for n, v in bits.items():
-        lines.append(tie_line(n, v))
+        if n in driven:
+            lines.append(f"r{n} {n}_l {n} 300")
+        else:
+            lines.append(tie_line(n, v))
     return "\n".join(lines)
 
 
@@ -220,13 +225,13 @@ def tie_line(net, value):
     return f"xtie_{net} {net} vdd 0 sg13g2_tielo"
 
 
-def held_deck(code, normal, vdd, control, extra=""):
+def held_deck(code, normal, vdd, control, extra="", det_en=0, driven=()):
     """The die at the corner with a held code, supplied through 0.1 ohm, port 1 a 50 ohm
     source (EMF ac 1), port 2 the 50 ohm LNA input."""
     return f"""* Sikar held at code {code}, normal = {normal}
 {header()}
 {core_text()}
-{held_text(code, normal)}
+{held_text(code, normal, det_en, driven)}
 vsup vsupi 0 dc {vdd}
 rsup vsupi vdd 0.1
 vp1 p1s 0 dc 0 ac 1

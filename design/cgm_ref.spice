@@ -7,8 +7,8 @@
 * R = rppd + rhigh in series; rhigh (-2300 ppm/K) dominates so that 1/R rises with temperature
 * like the line's loss (target +0.18 %/K: R_rhigh/R_rppd ~ 4). I_ref ~ 10 uA at typical.
 * Equalised drains: cascodes MC1/MC2 share one gate, so M2's drain sits at M1's (VGS1) and
-* the current does not follow VDD. Output: M5 copies I_ref into MU, a replica of one DAC unit
-* (same devices), so each DAC unit sinks I_u = I_ref.
+* the current does not follow VDD. Output: MP5 copies 8 x I_ref into MU, a replica of eight DAC
+* units, so each DAC unit sinks I_u = I_ref.
 * Start-up: with the loop dead, n1 = 0, MS2 is off, MS1 pulls xs high and MS3 injects current
 * from the pMOS gate line into n1; once I_ref flows MS2 pulls xs low and MS3 is off.
 .subckt cgm_ref nbias vdd vss
@@ -27,11 +27,13 @@ XMP3A p3 pg vdd vdd sg13_lv_pmos w=8u  l=2u   ng=2        ; left branch source, 
 XMP3B c1 pg p3  vdd sg13_lv_pmos w=16u l=0.5u ng=2        ; left branch source, upper
 XMP4A p4 pg vdd vdd sg13_lv_pmos w=8u  l=2u   ng=2        ; diode on M2's branch, lower
 XMP4B pg pg p4  vdd sg13_lv_pmos w=16u l=0.5u ng=2        ; diode, upper; MC2's drain
-XMP5A p5 pg vdd vdd sg13_lv_pmos w=8u  l=2u   ng=2        ; output copy of I_ref, lower
-XMP5B nbias pg p5 vdd sg13_lv_pmos w=16u l=0.5u ng=2      ; output copy, upper
-* output: one DAC unit, diode-connected, fed by MP5
-XMUA mu    nbias vss vss sg13_lv_nmos w=4u  l=4u          ; = DAC unit, lower: L 4 um for matching
-XMUB nbias nbias mu  vss sg13_lv_nmos w=16u l=1u          ; = DAC unit, upper (self-cascode)
+XMP5A p5 pg vdd vdd sg13_lv_pmos w=64u l=2u   ng=16       ; output: 8 x I_ref, lower (8 x MP4A)
+XMP5B nbias pg p5 vdd sg13_lv_pmos w=128u l=0.5u ng=16    ; output, upper (8 x MP4B)
+* output: eight DAC units in parallel, diode-connected, fed 8 x I_ref by MP5: the same density as
+* one unit at I_ref, so each DAC unit sinks I_u = I_ref; the eightfold current and gm charge and
+* hold the DAC's gate line (~10 pF over 42 units) in tens of ns instead of ~0.5 us
+XMUA mu    nbias vss vss sg13_lv_nmos w=32u l=4u ng=8     ; = 8 DAC units, lower: L 4 um for matching
+XMUB nbias nbias mu  vss sg13_lv_nmos w=128u l=1u ng=16   ; = 8 DAC units, upper (self-cascode)
 * start-up
 XMS1 xs vss vdd vdd sg13_lv_pmos w=0.5u l=10u             ; always-on weak pull-up, < 1 uA
 XMS2 xs n1 vss vss sg13_lv_nmos w=8u l=2u ng=2            ; sinks ~I_ref when live: pulls xs low

@@ -7,7 +7,8 @@
 //   cycle 1      kick = 1 (current kick into resonator 1 starts the oscillation)
 //   cycles 2..6  wait (100 ns at 50 MHz: the envelope grows or decays by e^+-14)
 //   cycle 7      strobe = 1 (StrongARM decides); cmp is read at the edge that ends it
-// det_en rises with the search and stays one idle step (quenched) before the first trial.
+// det_en rises with the search and stays one idle step (quenched) before the first trial; the
+// first trial's code is on the DAC during that step, so the tail bias has settled at it.
 // The SAR keeps r, the largest code that does not oscillate; the result is r + 1.
 // Edge rules (no wrap):
 //   - no trial oscillates (r = 31): code stays 31 and flag = 0;
@@ -85,6 +86,7 @@ module sikar_seq (
             flag_n    = 1'b0;
             r_n       = '0;
             bit_idx_n = 3'd4;
+            code_n    = 5'b10000;  // the first trial's code: the bias settles during PREP
           end
         end
         S_PREP: begin
@@ -92,7 +94,6 @@ module sikar_seq (
           if (last_cycle) begin
             state_n = S_TRIAL;
             cyc_n   = '0;
-            code_n  = 5'b10000;  // first trial: bit 4
           end
         end
         S_TRIAL: begin

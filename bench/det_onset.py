@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+"""det_onset: the detector's decision against the small-signal onset, on the whole die
+(design review R1).
+
+First the small-signal onset code: codes held through tie cells in test mode, a differential AC
+probe across resonator 1, swept until bracketed (as the onset bench does, without a trim). Then,
+for codes onset-2 ... onset+4, one trial step as the sequencer runs it, with the code held by tie
+cells and the step's controls from bench sources through the logic's 300 ohm with 50 ps edges:
+quench and sample for 40 ns (tails settle, baseline sampled), kick for 20 ns, a 100 ns wait,
+strobe for 20 ns. Printed per code: the held level (outp - outn, mV) just before the strobe and
+cmp after it; then flip_code (the lowest code that reads oscillating, with every code above it
+reading so too) and flip_error = flip_code - onset_code (R1 asks 0 or 1).
+Exits non-zero when a run or a measurement fails.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import meas  # noqa: E402
+import trimlib as T  # noqa: E402
+from onset import unstable_at  # noqa: E402
+
+STEP = """vqu quench_l 0 pwl(0 {v} 40n {v} 40.05n 0)
+vsa sample_l 0 pwl(0 {v} 40n {v} 40.05n 0)
+vki kick_l 0 pwl(0 0 40n 0 40.05n {v} 60n {v} 60.05n 0)
+vst strobe_l 0 pwl(0 0 160n 0 160.05n {v} 180n {v} 180.05n 0)"""
+
+CONTROL = """tran 20p 182n
+let hd = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+meas tran held find hd at=159n
+meas tran qv find v(cmp) at=181n
+let held_mv = held * 1e3
+echo "held_mv = $&held_mv"
+echo "cmp_v = $&qv"
+"""
+
+
+def trial(folder, code, vdd, a):
+    b, _ = T.run_ngspice(
+        folder, f"step_{code}",
+        T.held_deck(code, 0, vdd, CONTROL, STEP.format(v=vdd), det_en=1,
+                    driven=("quench", "sample", "kick", "strobe")))
+    for k in ("held_mv", "cmp_v"):
+        if k not in b:
+            raise T.BenchError(f"step at code {code} printed no {k}")
+    if a is not None:
+        T.same_die(a, b)
+    return b["held_mv"], int(b["cmp_v"] > 0.5 * vdd)
+
+
+def main():
+    folder = T.env("SIGNOFF_DIR")
+    T.spiceinit(folder)
+    vdd = float(T.env("SIGNOFF_VDD"))
+    res = {}
+    c = 16
+    while True:
+        res[c] = unstable_at(folder, c, vdd, None)
+        if res[c] and (c == 0 or (c - 1) in res and not res[c - 1]):
+            break
+        if not res[c] and c < 31 and (c + 1) not in res:
+            c += 1
+        elif res[c] and c > 0:
+            c -= 1
+        else:
+            break
+    if not any(res.values()):
+        raise T.BenchError("no code up to 31 oscillates: no onset to test the decision against")
+    onset = meas.onset_code(res)
+    cmp = {}
+    for code in range(max(0, onset - 2), min(31, onset + 4) + 1):
+        held, q = trial(folder, code, vdd, None)
+        cmp[code] = q
+        print(f"code {code}: held {held:.2f} mV, cmp {q}", file=sys.stderr)
+        print(f"held_mv_c{code - onset:+d} = {held:.3f}".replace("+", "p").replace("-", "m"))
+        print(f"cmp_c{code - onset:+d} = {q}".replace("+", "p").replace("-", "m"))
+    ones = [k for k in sorted(cmp) if cmp[k]]
+    if not ones:
+        raise T.BenchError("no code up to onset+4 reads oscillating")
+    flip = ones[0]
+    if any(not cmp[k] for k in cmp if k > flip):
+        raise T.BenchError("the decision is not monotonic in the code")
+    print(f"onset_code = {onset}")
+    print(f"flip_code = {flip}")
+    print(f"flip_error = {flip - onset}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (T.BenchError, meas.MeasureError, OSError) as exc:
+        print(f"det_onset: {exc}", file=sys.stderr)
+        sys.exit(1)

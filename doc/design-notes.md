@@ -42,6 +42,21 @@ an entry says otherwise.
 - Fix: the command benches' ngspice runner (`bench/trimlib.py`) fails on both messages; in
   `whole` a silent sequencer leaves flag = 0, so gain_db is not counted.
 
+### W4. The first trial ran on a bias that was still starting
+- Seen: with W1 fixed, `onset` at tt gave trim code 17 against a small-signal onset of 16, while a
+  single trial step at code 16 from a settled operating point (`det_onset`) read oscillating with
+  8.4 mV of margin. A debug run of the trim showed the tail gate line at 0.07 V until the first
+  trial and rising through it.
+- Cause: after the supply ramp the reference takes ~0.5 us to settle (its output drove the DAC's
+  ~10 pF gate line with one unit's 10 uA), and the tail cascode line (~25 pF) follows the DAC
+  current; the bench started the search 60 ns after the ramp, and the first trial's code only
+  reached the DAC at the trial's own quench.
+- Fix: the reference's output branch now carries eight units' current into an eight-unit diode
+  (the same density, so the same I_u; the gate line charges eight times faster); the sequencer
+  puts the first trial's code on the DAC for the whole idle step before it; and the tester starts
+  test mode 0.6 us after the supply ramp (a start-up requirement of the trim, for the datasheet).
+  Faster start-up of the reference itself is still to do.
+
 ## Pair, resonator and inverters
 
 ### P1. Fixture bench read Z0 = 37.2 ohm and Q = 2.69

@@ -72,8 +72,9 @@ def main():
         held, q = trial(folder, code, vdd, None)
         cmp[code] = q
         print(f"code {code}: held {held:.2f} mV, cmp {q}", file=sys.stderr)
-        print(f"held_mv_c{code - onset:+d} = {held:.3f}".replace("+", "p").replace("-", "m"))
-        print(f"cmp_c{code - onset:+d} = {q}".replace("+", "p").replace("-", "m"))
+        rel = f"{code - onset:+d}".replace("+", "p").replace("-", "m")  # onset-2: cm2
+        print(f"held_mv_c{rel} = {held:.3f}")
+        print(f"cmp_c{rel} = {q}")
     ones = [k for k in sorted(cmp) if cmp[k]]
     if not ones:
         raise T.BenchError("no code up to onset+4 reads oscillating")

@@ -28,25 +28,24 @@ then held; `whole` trims at the corner itself), on the transistor-level **schema
 drawn yet, so nothing here is from an extracted layout, and the model is not built. Single figures
 can be re-made with `signoff sim signoff/sikar.toml BENCH --corner CORNER`.
 Figures below are from the CI run of `make test` on this tree (`signoff run signoff/sikar.toml`,
-2026-12-22), all on the **schematic**, except the two stretch rows, which come from one
-`signoff sim signoff/sikar.toml noise|compression --corner tt` run each before they joined CI.
+2026-12-22), all on the **schematic**; noise is an estimate from `.noise` at the held code.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | status |
 |---|---|---|---|---|---|---|
-| function_tt: whole.gain_db (own trim at the corner, 6.0 GHz tone) | >= -8 dB | -1.42 (code 17, flag 1) | - | - | - | met |
-| function: whole.gain_db | >= -8 dB | -1.42 | not counted (flag 0: no onset up to code 31) | not counted (flag 0) | +1.92 (code 17) | open |
-| centre: trimmed.fc_ghz | 5.7 to 6.3 GHz | 5.994 | 5.943 | 5.989 | 6.037 | met (schematic) |
-| insertion_loss: trimmed.il_db | <= 5 dB | 1.51 | 2.17 | 2.15 | 2.89 | met (schematic) |
-| bandwidth: trimmed.bw_ghz | 0.8 to 1.6 GHz | 1.127 | 1.230 | 1.327 | 1.147 | met (schematic) |
-| stability: trimmed.decay_ns (1 mA kick) | <= 200 ns | 1.85 | 1.69 | 1.60 | 1.82 | met (schematic) |
-| stability_mismatch: 8 samples at tt | <= 200 ns | 1.85 to 1.93 | | | | met |
-| insertion_loss_mismatch: 8 samples at tt | <= 5 dB | 0.83 to 1.64 (codes 17 and 21) | | | | met |
-| trim_accuracy: onset.code_error (27 C, 1.2 V) | <= 1 code | 1 (17 against 16) | 1 (31, onset beyond 31) | - | 3 (9 against 6) | open |
-| dac_span: onset.onset_code (27 C, 1.2 V) | 4 to 27 | 16 | 32 (beyond the DAC) | - | 6 | open |
-| supply_current: trimmed.idd_ma | <= 13 mA | 5.03 | - | - | - | met |
+| function_tt: whole.gain_db (own trim at the corner, 6.0 GHz tone) | >= -8 dB | -1.98 (code 15, flag 1) | - | - | - | met |
+| function: whole.gain_db | >= -8 dB | -1.98 | not counted (flag 0: no onset up to code 31) | not counted (flag 0) | -2.47 (code 9) | open |
+| centre: trimmed.fc_ghz | 5.7 to 6.3 GHz | 5.992 | 5.944 | 5.990 | 6.045 | met (schematic) |
+| insertion_loss: trimmed.il_db | <= 5 dB | 2.14 | 2.04 | 1.72 | 4.27 | met (schematic) |
+| bandwidth: trimmed.bw_ghz | 0.8 to 1.6 GHz | 1.177 | 1.218 | 1.293 | 1.226 | met (schematic) |
+| stability: trimmed.decay_ns (1 mA kick) | <= 200 ns | 1.84 | 1.70 | 1.76 | 1.38 | met (schematic) |
+| stability_mismatch: 8 samples at tt | <= 200 ns | 1.25 to 1.85 | | | | met |
+| insertion_loss_mismatch: 8 samples at tt | <= 5 dB | 1.71 to 4.54 (codes 9 to 18) | | | | met |
+| trim_accuracy: onset.code_error (27 C, 1.2 V) | <= 1 code | 0 (15 against 15) | 1 (31; onset beyond 31) | - | 0 (6 against 6) | met |
+| dac_span: onset.onset_code (27 C, 1.2 V) | 4 to 27 | 15 | 32 (beyond the DAC) | - | 6 | open |
+| supply_current: trimmed.idd_ma | <= 13 mA | 4.86 | - | - | - | met |
 | startup: startup.iref_ratio | >= 0.98 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| noise_figure (stretch): noise.nf_db, estimate from .noise | <= 13 dB | 11.06 | | | | met at tt |
-| compression (stretch): compression.ip1db_dbm | >= -18 dBm | -14.3 | - | - | - | met |
+| noise_figure (stretch): noise.nf_db | <= 13 dB | 11.19 | 12.82 | 9.10 | 10.32 | met |
+| compression (stretch): compression.ip1db_dbm | >= -18 dBm | -13.8 | - | - | - | met |
 | model_agreement, sequencer_bench, sequencer_reset, flow_* | | not built | | | | open |
 
 Open items (unmet rows, parts not built yet) are listed in `signoff/pending`, which CI prints.

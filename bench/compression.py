@@ -110,8 +110,4 @@ wrdata tone.txt v(p2) v(p1s)"""
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (T.BenchError, meas.MeasureError, OSError) as exc:
-        print(f"compression: {exc}", file=sys.stderr)
-        sys.exit(1)
+    T.run_bench("compression", main)

@@ -87,8 +87,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (T.BenchError, meas.MeasureError, OSError) as exc:
-        print(f"det_onset: {exc}", file=sys.stderr)
-        sys.exit(1)
+    T.run_bench("det_onset", main)

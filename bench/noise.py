@@ -76,8 +76,4 @@ wrdata noise.txt {' '.join(VECTORS)}"""
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (T.BenchError, meas.MeasureError, OSError) as exc:
-        print(f"noise: {exc}", file=sys.stderr)
-        sys.exit(1)
+    T.run_bench("noise", main)

@@ -62,8 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (T.BenchError, meas.MeasureError, OSError) as exc:
-        print(f"onset: {exc}", file=sys.stderr)
-        sys.exit(1)
+    T.run_bench("onset", main)

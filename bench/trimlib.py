@@ -264,3 +264,13 @@ def trim(folder):
     if a["normal"] < 0.5:
         raise BenchError("the sequencer did not return to normal mode by the end of the trim run")
     return code, int(a["flag"] > 0.5), a
+
+
+def run_bench(name, main):
+    """Run a command bench's main(); a bench error, a failed measurement or a missing file ends
+    it with a message and a non-zero exit, so that the run counts as failed."""
+    try:
+        main()
+    except (BenchError, meas.MeasureError, OSError) as exc:
+        print(f"{name}: {exc}", file=sys.stderr)
+        sys.exit(1)

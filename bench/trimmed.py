@@ -59,8 +59,4 @@ wrdata kick.txt v(p2)"""
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (T.BenchError, meas.MeasureError, OSError) as exc:
-        print(f"trimmed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    T.run_bench("trimmed", main)

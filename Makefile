@@ -6,7 +6,10 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(CONFIGS))
 
-.PHONY: all rtl whole test test-own test-meas test-rtl signoff runtimes pending clean
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all rtl layout whole test test-own test-meas test-rtl signoff runtimes pending clean
 
 all: whole
 
@@ -19,6 +22,14 @@ build/rtl/sikar_seq_cosim.vvp: rtl/sikar_seq.sv bench/sikar_seq_cosim.sv
 build/rtl/tb_seq_edges.vvp: rtl/sikar_seq.sv tests/rtl/tb_seq_edges.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/sikar_seq.sv tests/rtl/tb_seq_edges.sv
+
+# drawn blocks: one Magic Tcl script a block, on the kit's device generators (GDS and .mag in build/)
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$@ not written"; tail -20 build/layout/$*.log; exit 1; }
 
 # the main job: the whole circuit, trimmed by its own sequencer, at the typical corner
 whole: rtl
@@ -34,7 +45,7 @@ test-meas:
 test-rtl: build/rtl/tb_seq_edges.vvp
 	vvp -n build/rtl/tb_seq_edges.vvp
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # wall time of each simulation run of the last sign-off (its command file is written at the

@@ -6,7 +6,8 @@ around the trimmed one, the code is held through tie cells in test mode (normal 
 fraction the search uses) and a differential AC current probe across resonator 1 (a1-b1) gives
 the admittance Y(f) of the whole filter, both ports 50 ohm. A code oscillates when Re Y < 0 where
 Im Y rises through zero (bench/meas.py). The onset code is the lowest code that oscillates, swept
-until bracketed. Prints code (trim), onset_code, code_error = |code - onset_code|.
+until bracketed. Prints code (trim), onset_code, code_error = |code - onset_code|. With no code
+up to 31 oscillating the onset is unknown and the bench fails (no figure).
 Exits non-zero when a run or a measurement fails.
 """
 import os
@@ -34,27 +35,31 @@ wrdata y_code.txt real(y) imag(y)"""
     return unstable
 
 
+def bracket_onset(unstable, start):
+    """The small-signal onset code, searched outward from the trim code `start` with the probe
+    `unstable(code) -> bool`: the codes start-2 ... start+2, then upward while nothing oscillates
+    and downward while the lowest code swept oscillates. An onset that is not bracketed inside
+    the DAC (no code up to 31 oscillates) is unknown: meas.onset_code raises, and the bench fails
+    rather than print a figure."""
+    res = {}
+    lo, hi = max(0, start - 2), min(31, start + 2)
+    for c in range(lo, hi + 1):
+        res[c] = unstable(c)
+    while not any(res.values()) and hi < 31:
+        hi += 1
+        res[hi] = unstable(hi)
+    while res[min(res)] and lo > 0:
+        lo -= 1
+        res[lo] = unstable(lo)
+    return meas.onset_code(res)
+
+
 def main():
     folder = T.env("SIGNOFF_DIR")
     T.spiceinit(folder)
     code, flag, a = T.trim(folder)
     vdd = float(T.env("SIGNOFF_VDD"))
-    res = {}
-    lo, hi = max(0, code - 2), min(31, code + 2)
-    for c in range(lo, hi + 1):
-        res[c] = unstable_at(folder, c, vdd, a)
-    # extend until the onset is bracketed: a stable code below the first unstable one
-    while not any(res.values()) and hi < 31:
-        hi += 1
-        res[hi] = unstable_at(folder, hi, vdd, a)
-    while res[min(res)] and lo > 0:
-        lo -= 1
-        res[lo] = unstable_at(folder, lo, vdd, a)
-    if not any(res.values()):
-        onset = 32  # beyond the DAC: nothing oscillates
-        print("no code up to 31 oscillates: the onset is beyond the span", file=sys.stderr)
-    else:
-        onset = meas.onset_code(res)
+    onset = bracket_onset(lambda c: unstable_at(folder, c, vdd, a), code)
     print(f"code = {code}")
     print(f"flag = {flag}")
     print(f"onset_code = {onset}")

@@ -1,7 +1,7 @@
 * pair_y: differential admittance of the cross-coupled pair at 6.0 and 6.53 GHz
 .include ../design/pair.spice
 * tail currents a pair: the terminated onset and normal mode (IL 2 dB), from bench/filter_ac.sp at tt
-.param ion=4.07m inorm=2.05m
+.param ion=2.98m inorm=1.71m
 VDD vdd 0 {vdd}
 * DC feed as in the resonator fixture (2 x 9.4 ohm choke + 13.4 ohm half line = 32 ohm a side
 * at I/2), through bench chokes that are open at 6 GHz

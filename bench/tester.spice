@@ -4,6 +4,7 @@
 *   vt        supply during the run (V)           t_test  test_en rise (s), >= 0.6 us after the ramp
 *   tone_amp  port-1 source EMF, peak (V)         t_tone  tone start (s)
 *   ld        load level (0 or 1)                 ci0..ci4  code_in bits (0 or 1)
+*   clk_on    1: tester clock runs; 0: stopped (a fused code loaded at power-up)
 * Supply: ramp from 0 in 20 ns through 0.1 ohm. Port 1: a 50 ohm source (EMF 2x the matched
 * level), port 2: the 50 ohm LNA input. Tester clock 50 MHz with 0.2 ns edges; rst_n released at
 * 60 ns. The sequencer is the RTL under d_cosim (Icarus), bench side; the logic's outputs reach
@@ -13,7 +14,7 @@ rsup vsupi vdd 0.1
 vp1 p1s 0 dc 0 sin(0 {tone_amp} 6e9 {t_tone})
 rp1 p1s p1 50
 xport2 p2 0 port50
-vclk clk_a 0 pulse(0 {vt} 10n 0.2n 0.2n 9.8n 20n)
+vclk clk_a 0 pulse(0 {clk_on*vt} 10n 0.2n 0.2n 9.8n 20n)
 vrst rst_a 0 pwl(0 0 60n 0 60.2n {vt})
 vtest test_a 0 pwl(0 0 {t_test} 0 {t_test+0.2n} {vt})
 vload load_a 0 {ld*vt}

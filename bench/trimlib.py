@@ -160,7 +160,7 @@ DIE = ("xdut p1 p2 a1 b1 a2 b2 code0 code1 code2 code3 code4 normal quench kick 
        " strobe cmp vdd 0 sikar")
 
 
-def tester(folder, vt, load_code=None, t_test_ns=T_TEST):
+def tester(folder, vt, load_code=None, t_test_ns=T_TEST, tone_amp=0.0, t_tone_ns=None):
     """The die and its test set-up (bench/tester.spice), with the sequencer's compiled RTL
     linked into the run folder under a lower-case name (ngspice lowers sim_args' case)."""
     vvp = os.path.join(ROOT, "build", "rtl", "sikar_seq_cosim.vvp")
@@ -173,8 +173,9 @@ def tester(folder, vt, load_code=None, t_test_ns=T_TEST):
     with open(os.path.join(ROOT, "bench", "tester.spice")) as fh:
         text = fh.read().replace("$ROOT/build/rtl/sikar_seq_cosim.vvp", "./seqcosim.vvp")
     ci = [0] * 5 if load_code is None else [(load_code >> i) & 1 for i in range(5)]
-    params = (f".param vt={vt} tone_amp=0 t_tone=1 t_test={t_test_ns}n "
-              f"ld={0 if load_code is None else 1} "
+    t_tone = "1" if t_tone_ns is None else f"{t_tone_ns}n"
+    params = (f".param vt={vt} tone_amp={tone_amp} t_tone={t_tone} t_test={t_test_ns}n "
+              f"ld={0 if load_code is None else 1} clk_on={1 if load_code is None else 0} "
               + " ".join(f"ci{i}={ci[i]}" for i in range(5)))
     return "\n".join([DIE, params, text])
 

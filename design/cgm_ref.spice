@@ -18,8 +18,7 @@ XM2  d2 n1 s2  vss sg13_lv_nmos w=32u l=2u ng=8           ; K = 4: four times M1
 XMC1 c1 c1 n1  vss sg13_lv_nmos w=16u l=2u ng=2           ; diode cascode: sets the shared cascode gate c1
 XMC2 pg c1 d2  vss sg13_lv_nmos w=16u l=2u ng=2           ; drain on MP4's diode node; holds M2's drain at M1's drain (VGS1): equalised drains
 * reference resistor R = R_rppd + R_rhigh
-XRP  s2 sr vss rppd  w=1u l=5u                            ; rppd 260 ohm/sq, +170 ppm/K: ~20 % of R (I_u is set here)
-XRH  sr vss vss rhigh w=1u l=4u                           ; rhigh 1360 ohm/sq, -2300 ppm/K: ~80 % of R (and here)
+XRP  s2 vss vss rppd  w=1u l=25u                         ; R = 6.5 kohm rppd (+-10 % over corners): sets I_u, centres the onset code
 * pMOS mirror, self-cascode units (lower 8u/2u sets the current, upper 16u/0.5u on the same gate
 * holds its drain): MP3's and MP5's drains move with VDD, MP4's does not; plain 8u/2u devices
 * would put 4.5 %/V of mirror error into the loop.

@@ -73,6 +73,4 @@ XMA_b4_14 g4x nbias vss vss sg13_lv_nmos w=4u l=4u  ; b4 unit 14: L 4 um for mat
 XMA_b4_15 g4x nbias vss vss sg13_lv_nmos w=4u l=4u  ; b4 unit 15: L 4 um for matching, own draw
 XMB_b4 u4 nbias g4x vss sg13_lv_nmos w=256u l=1u ng=32  ; b4 self-cascode upper, 16 x 16u: holds the units' drains
 XMS_b4 iout b4 u4 vss sg13_lv_nmos w=32u l=0.13u ng=8  ; b4 switch: Ron < 1 kohm/unit at VGS 0.5 V
-Cw_iout iout vss 60f   ; estimated wire load: drain bus across the 42-unit array
-Cw_nb   nbias vss 60f  ; estimated wire load: gate line across the array
 .ends dac

@@ -7,6 +7,8 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import meas  # noqa: E402
+import onset as O  # noqa: E402
 import trimlib as T  # noqa: E402
 
 N = len(T.PROBES)
@@ -75,3 +77,32 @@ def test_env_missing_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(T.BenchError):
         T.env("SIGNOFF_DIR")
+
+
+# --- the onset bench's search (bench/onset.py): a fake probe with a known onset
+
+
+def _probe(onset, log):
+    def unstable(code):
+        log.append(code)
+        return code >= onset
+    return unstable
+
+
+@pytest.mark.parametrize("onset,start", [(14, 14), (14, 9), (14, 20), (0, 1), (31, 31), (5, 25), (25, 5)])
+def test_bracket_onset_finds_the_onset(onset, start):
+    log = []
+    assert O.bracket_onset(_probe(onset, log), start) == onset
+    assert len(log) == len(set(log))  # no code simulated twice
+
+
+def test_bracket_onset_no_oscillating_code_fails():
+    # nothing oscillates up to 31: the onset is beyond the DAC, unknown, and the bench must fail
+    for start in (31, 29, 10):
+        with pytest.raises(meas.MeasureError):
+            O.bracket_onset(lambda c: False, start)
+
+
+def test_bracket_onset_non_monotonic_fails():
+    with pytest.raises(meas.MeasureError):
+        O.bracket_onset(lambda c: c in (12, 13, 15), 13)

@@ -1,7 +1,7 @@
-Sikar whole circuit: power-up, reset, trim by its own sequencer at the corner, normal mode, 6.0 GHz tone
-* The die (every analog block as transistors, the kit's buffers at its inputs) with its
-* resonators; the sequencer's RTL acts through d_cosim (bench/tester.spice). The trim runs at the
-* corner's own supply and temperature, from 0.6 us after the supply ramp (the bias has settled:
+Sikar whole circuit trimmed at the corner's own supply and temperature (a record, not the product's sequence)
+* The product trims at 27 C and 1.2 V (bench/whole.py); this deck shows where a trim at a corner's
+* own conditions still works, for the datasheet. The die with its resonators; the sequencer's RTL
+* acts through d_cosim (bench/tester.spice). The trim runs at the corner's own supply and temperature, from 0.6 us after the supply ramp (the bias has settled:
 * the reference and the tail gate lines take ~0.5 us to start). Then a -30 dBm tone at 6.0 GHz
 * enters port 1.
 * Printed: code and flag after the search; quiet_uv, the port-2 amplitude in normal mode before
@@ -13,7 +13,7 @@ Sikar whole circuit: power-up, reset, trim by its own sequencer at the corner, n
 .include ../fixture/port50.spice
 xdut p1 p2 a1 b1 a2 b2 code0 code1 code2 code3 code4 normal quench kick det_en sample strobe cmp vdd 0 sikar
 * -30 dBm available from 50 ohm: EMF 20 mV peak, 10 mV across a matched load
-.param vt={vdd} tone_amp=20m t_tone=1.67u t_test=600n ld=0 ci0=0 ci1=0 ci2=0 ci3=0 ci4=0
+.param vt={vdd} tone_amp=20m t_tone=1.67u t_test=600n ld=0 clk_on=1 ci0=0 ci1=0 ci2=0 ci3=0 ci4=0
 .include tester.spice
 .save v(vsupi) v(p2) v(flag) v(code0_l) v(code1_l) v(code2_l) v(code3_l) v(code4_l)
 .control

@@ -9,6 +9,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(CONFIGS))
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+.PHONY: crossings review-r4 review-r6 trim-own
 .PHONY: all rtl layout whole test test-own test-meas test-rtl signoff runtimes pending clean
 
 all: whole
@@ -32,8 +33,8 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "$@ not written"; tail -20 build/layout/$*.log; exit 1; }
 
 # the main job: the whole circuit, trimmed by its own sequencer, at the typical corner
-whole: rtl
-	signoff sim signoff/sikar.toml whole --corner tt
+whole: rtl layout
+	signoff sim signoff/sikar.toml whole --corner tt --samples 0
 
 test: rtl test-own signoff runtimes pending
 
@@ -57,6 +58,18 @@ runtimes:
 	    if [ -f "$$c$$s" ] && [ -f "$$c$$s.cmd" ]; then \
 	      echo "$$(( $$(stat -c %Y "$$c$$s") - $$(stat -c %Y "$$c$$s.cmd") )) $${c#build/signoff/}"; fi; \
 	  done; done | sort -n | awk '{printf "%6d  %s\n", $$1, $$2}'
+
+# record runs outside CI (results in doc/records/): crossings of the specification's ranges,
+# design review R4 (trim with open ports) and R6 (line-loss TC bracket), and the trim at each
+# corner's own conditions (design review G1)
+crossings: rtl layout
+	bench/records.sh crossings
+review-r4: rtl layout
+	bench/records.sh r4
+review-r6: rtl layout
+	bench/records.sh r6
+trim-own: rtl layout
+	bench/records.sh trim_own
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending

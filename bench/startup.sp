@@ -4,7 +4,9 @@ startup: cgm_ref start-up after a fast and a slow supply ramp, against its live 
 *  A: VDD ramps 0 -> VDD in 10 ns;  B: VDD ramps 0 -> VDD in 100 us;
 *  C: VDD steady, its operating point solved from the live branch (.nodeset on the loop's nodes):
 *     the forced-live value.
-* Prints iref_ratio = min(I_A, I_B)/I_C, the DAC currents taken at 150 us.
+* Prints iref_ratio = min(I_A, I_B)/I_C, the DAC currents taken at 150 us, and settle_ns: the
+* time after the fast ramp's start at which copy A's DAC current last rises through 99 % of its
+* value at 2 us.
 .include ../design/cgm_ref.spice
 .include ../design/dac.spice
 
@@ -53,5 +55,13 @@ echo "idac_slow_ua = $&a"
 let a = icfin*1e6
 echo "idac_forced_ua = $&a"
 echo "iref_ratio = $&ratio"
+* settling of the fast ramp: time from the ramp's start until the DAC current stays within 1 %
+tran 1n 2u 0 2n
+let ia2 = -i(vma)
+meas tran ifin2 find ia2 at=1.99u
+let lv = 0.99*ifin2
+meas tran tset when ia2=lv rise=last
+let tsn = tset*1e9
+echo "settle_ns = $&tsn"
 .endc
 .end

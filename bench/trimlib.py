@@ -21,14 +21,15 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s
 
 # Timing of the trim run (ns): supply ramp, reset, test mode (after the bias has settled from
 # power-up: the reference and the tail gate lines take ~0.5 us), end of the run.
-T_RAMP, T_RST, T_TEST, T_TRIM_END = 20, 60, 600, 1620
+T_RAMP, T_RST, T_TEST, T_TRIM_END = 20, 60, 600, 1760
 CLK_NS = 20.0
 
-# Devices whose drawn mismatch parameters show that two decks expand the same die:
-# one in each pair, the DAC's first pedestal unit, a tail unit and the comparator input.
+# Devices whose drawn mismatch parameters show that two decks expand the same die: devices of
+# blocks that stay schematic (the drawn blocks' extracted devices are renamed), in the
+# reference, the kick switch, a detector follower and the comparator input.
 PROBES = [
-    ("xdut.xcore.xpair1.xm1", "nmos"), ("xdut.xcore.xpair2.xm2", "nmos"),
-    ("xdut.xcore.xbias.xdac.xma_pedestal_0", "nmos"), ("xdut.xcore.xcmp.xm1", "pmos"),
+    ("xdut.xcore.xbias.xref.xm1", "nmos"), ("xdut.xcore.xkick.xmk", "nmos"),
+    ("xdut.xcore.xdet.xmf1", "nmos"), ("xdut.xcore.xcmp.xm1", "pmos"),
 ]
 
 
@@ -129,13 +130,44 @@ def header(temp_c=None):
     return text
 
 
+# Record runs (make targets, not sign-off rows) change the set-up around the die:
+#   --trim-ports 50|open1|open  port terminations during the trim (design review R4): both 50 ohm,
+#                               port 1 open, both open; the measurement is always at 50 ohm
+#   --line-tc X                 the resonators' loss temperature coefficient, 1/K (review R6)
+RECORD = {"trim_ports": "50", "line_tc": None}
+
+
+def parse_record_args(argv):
+    """Reads the record options; anything else on the command line is an error."""
+    args = list(argv)
+    while args:
+        key = args.pop(0)
+        if key not in ("--trim-ports", "--line-tc") or not args:
+            raise BenchError(f"unknown or incomplete option {key!r}")
+        val = args.pop(0)
+        if key == "--trim-ports":
+            if val not in ("50", "open1", "open"):
+                raise BenchError(f"--trim-ports takes 50, open1 or open, not {val!r}")
+            RECORD["trim_ports"] = val
+        else:
+            try:
+                RECORD["line_tc"] = float(val)
+            except ValueError as exc:
+                raise BenchError(f"--line-tc takes a number, not {val!r}") from exc
+
+
 def core_text():
     """The filter's netlist: listed cells from the sign-off tool, composition files inlined."""
     cells = cell_files()
     with open(env("SIGNOFF_NETLIST")) as fh:
         net = fh.read()
-    return (net + "\n" + inline(os.path.join(ROOT, "design", "sikar.spice"), cells)
-            + inline(os.path.join(ROOT, "fixture", "port50.spice"), cells))
+    fixture = inline(os.path.join(ROOT, "design", "sikar.spice"), cells)
+    if RECORD["line_tc"] is not None:
+        fixture, n = re.subn(r"(\.subckt resonator .*?)tc=[0-9.eE+-]+", rf"\g<1>tc={RECORD['line_tc']:g}",
+                             fixture, flags=re.I)
+        if n != 1:
+            raise BenchError("the resonator's tc parameter was not found")
+    return net + "\n" + fixture + inline(os.path.join(ROOT, "fixture", "port50.spice"), cells)
 
 
 def probe_lines():
@@ -160,7 +192,7 @@ DIE = ("xdut p1 p2 a1 b1 a2 b2 code0 code1 code2 code3 code4 normal quench kick 
        " strobe cmp vdd 0 sikar")
 
 
-def tester(folder, vt, load_code=None, t_test_ns=T_TEST, tone_amp=0.0, t_tone_ns=None):
+def tester(folder, vt, load_code=None, t_test_ns=T_TEST, tone_amp=0.0, t_tone_ns=None, ports="50"):
     """The die and its test set-up (bench/tester.spice), with the sequencer's compiled RTL
     linked into the run folder under a lower-case name (ngspice lowers sim_args' case)."""
     vvp = os.path.join(ROOT, "build", "rtl", "sikar_seq_cosim.vvp")
@@ -177,6 +209,14 @@ def tester(folder, vt, load_code=None, t_test_ns=T_TEST, tone_amp=0.0, t_tone_ns
     params = (f".param vt={vt} tone_amp={tone_amp} t_tone={t_tone} t_test={t_test_ns}n "
               f"ld={0 if load_code is None else 1} clk_on={1 if load_code is None else 0} "
               + " ".join(f"ci{i}={ci[i]}" for i in range(5)))
+    if ports in ("open1", "open"):  # an open port: 1 Gohm in place of 50 ohm
+        text, n = re.subn(r"^rp1 p1s p1 50$", "rp1 p1s p1 1e9", text, flags=re.M)
+        if n != 1:
+            raise BenchError("the tester's port 1 was not found")
+    if ports == "open":
+        text, n = re.subn(r"^xport2 p2 0 port50$", "rport2 p2 0 1e9", text, flags=re.M)
+        if n != 1:
+            raise BenchError("the tester's port 2 was not found")
     return "\n".join([DIE, params, text])
 
 
@@ -185,7 +225,7 @@ def trim_deck(folder, vt, temp_c):
     return f"""* Sikar trim run at {vt} V, {temp_c} C
 {header(temp_c)}
 {core_text()}
-{tester(folder, vt)}
+{tester(folder, vt, ports=RECORD["trim_ports"])}
 .control
 set noaskquit
 save v(code0_l) v(code1_l) v(code2_l) v(code3_l) v(code4_l) v(flag) v(normal_l)

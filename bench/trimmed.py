@@ -12,6 +12,7 @@ corner's supply and temperature:
   idd_ma                 supply current in normal mode, from a transient (a failed operating point
                          would leave latches undecided).
 Also printed: code and flag of the trim. Exits non-zero when a run or a measurement fails.
+Options for record runs (bench/trimlib.py): --trim-ports 50|open1|open, --line-tc X.
 """
 import os
 import sys
@@ -25,6 +26,7 @@ T_END_NS = 300.0
 
 
 def main():
+    T.parse_record_args(sys.argv[1:])
     folder = T.env("SIGNOFF_DIR")
     T.spiceinit(folder)
     code, flag, a = T.trim(folder)

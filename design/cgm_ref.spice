@@ -32,7 +32,7 @@ XMP5B nbias pg p5 vdd sg13_lv_pmos w=128u l=0.5u ng=16    ; output, upper (8 x M
 * one unit at I_ref, so each DAC unit sinks I_u = I_ref; the eightfold current and gm charge and
 * hold the DAC's gate line (~10 pF over 42 units) in tens of ns instead of ~0.5 us
 XMUA mu    nbias vss vss sg13_lv_nmos w=32u l=4u ng=8     ; = 8 DAC units, lower: L 4 um for matching
-XMUB nbias nbias mu  vss sg13_lv_nmos w=128u l=1u ng=16   ; = 8 DAC units, upper (self-cascode)
+XMUB nbias nbias mu  vss sg13_lv_nmos w=128u l=1u ng=8    ; = 8 DAC units, upper (self-cascode)
 * start-up
 XMS1 xs vss vdd vdd sg13_lv_pmos w=0.5u l=10u             ; always-on weak pull-up, < 1 uA
 XMS2 xs n1 vss vss sg13_lv_nmos w=8u l=2u ng=2            ; sinks ~I_ref when live: pulls xs low

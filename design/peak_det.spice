@@ -40,7 +40,7 @@ XRBB gb vb vss rhigh w=0.5u l=10u b=0                        ; matched to XRBA
 XMF1 vdd ga h vss sg13_lv_nmos w=4u l=0.13u ng=2             ; gm/Id ~ 24 at I_b/2: near weak inversion, max rectification
 XMF2 vdd gb h vss sg13_lv_nmos w=4u l=0.13u ng=2             ; matched to XMF1
 XCH h vss cap_cmim w=10u l=10u                              ; Ch ~ 0.15 pF: tau = Ch*n*Ut/I_b ~ 0.8 ns, 12 GHz ripple < 0.1 mV
-XRD h m vss rppd w=1u l=1.8u b=0                              ; R_d ~ 0.53 kohm: delta_h = I_b*R_d ~ 4.1 mV at tt, trip ~30 mV at a2 (det_transfer)
+XRD h m vss rppd w=1u l=3.7u b=0                              ; R_d ~ 1.0 kohm: delta_h = I_b*R_d ~ 6 mV, between the quiet level and onset+1 (det_onset)
 XMB m nd vss vss sg13_lv_nmos w=2u l=1u ng=1                 ; bleed sink I_b = I_ref/4 ~ 8 uA
 * --- comparator input isolation: the StrongARM's kickback (~90 mV common mode) stays on
 * equal local caps during its decision (tau_iso = R_iso*C_in ~ 3 ns >> 0.5 ns), so the
@@ -59,7 +59,7 @@ XMSP2 h sampb outn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1       ; pairs with XMSN2
 XMSN3 m sample outp vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; shorts R_iso on the outp side while sampling: the last strobe's
 XMSP3 m sampb outp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1       ; kick on outp is cleared before the baseline is taken (pairs with XMSN3)
 XCS bs vss cap_cmim w=10u l=10u                             ; Cs = Ch: equal charge injection and droop on both sides
-XRD2 bs mn vss rppd w=1u l=1.8u b=0                             ; matches XRD
+XRD2 bs mn vss rppd w=1u l=3.7u b=0                             ; matches XRD
 XRIN mn outn vss rhigh w=0.5u l=6.5u b=0                      ; matches XRIP
 XCIN outn vss cap_cmim w=5.8u l=5.8u                         ; matches XCIP
 * --- estimated wire loads ---

@@ -106,3 +106,20 @@ def test_bracket_onset_no_oscillating_code_fails():
 def test_bracket_onset_non_monotonic_fails():
     with pytest.raises(meas.MeasureError):
         O.bracket_onset(lambda c: c in (12, 13, 15), 13)
+
+
+# --- record options of the command benches (design review R4, R6)
+@pytest.mark.parametrize("argv", [["--trim-ports", "short"], ["--trim-ports"], ["--line-tc", "warm"],
+                                  ["--other", "1"]])
+def test_record_args_refuse_garbled(argv):
+    with pytest.raises(T.BenchError):
+        T.parse_record_args(argv)
+
+
+def test_record_args_set_ports_and_tc():
+    saved = dict(T.RECORD)
+    try:
+        T.parse_record_args(["--trim-ports", "open1", "--line-tc", "0.00353"])
+        assert T.RECORD == {"trim_ports": "open1", "line_tc": 0.00353}
+    finally:
+        T.RECORD.update(saved)

@@ -1,18 +1,7 @@
-* dac: 5-bit binary-weighted nMOS current sink with an always-on pedestal.
-* Ports: iout (sunk current; ~0.3..0.6 V, the pMOS diode of frac_mirror)  nbias (unit gate line
-*        from cgm_ref, ~0.45 V)  b0 b1 b2 b3 b4 (0 / VDD from kit buffers, b0 = LSB)  vss
-* I_dac = I_u*(P + code), P = 11 units; I_u = I_ref of cgm_ref (~10 uA), each unit a copy of the
-* reference's output unit. One LSB = 1/(11+14) = 4 % of the current at code 14.
-* Unit: MA (4u/4u on nbias) sets the current; every MA is a separate instance (its own mismatch
-* draw): 11 + 1+2+4+8+16 = 42 units. The MAs of a group (pedestal, or one bit) share their drain
-* and one self-cascode upper device MB (16u/1u per unit, same gate), which keeps the group's
-* output conductance at ~4 %/V (18 %/V for a plain 4u/4u), so the code-dependent iout
-* (0.3..0.7 V) moves a unit by < 1 %. MB's share of the mismatch is small: MA (L 4 um, under MB)
-* sets the current.
-* A bit's group has one series switch from its cascode to iout, gate on the bit (2 um per unit:
-* on, it drops < 10 mV at its current, so the unit's drain stays at iout whatever the code; off,
-* the group carries no current). The pedestal sits at iout directly (no supply here to drive a
-* replica switch; the 10 mV difference is a 0.04 % offset).
+* dac: 5-bit binary-weighted nMOS current sink with an always-on pedestal of P = 11 units.
+* Ports: iout (sunk current, 0.3..0.7 V)  nbias (unit gate line from cgm_ref)  b0..b4 (0 / VDD, b0 LSB)  vss
+* I_dac = I_u*(11 + code); each unit MA its own instance (own mismatch draw); one self-cascode
+* MB and one switch MS a group (design notes B3).
 .subckt dac iout nbias b0 b1 b2 b3 b4 vss
 * pedestal: 11 unit(s)
 XMA_pedestal_0 px nbias vss vss sg13_lv_nmos w=4u l=4u  ; pedestal unit 0: L 4 um for matching, own draw

@@ -1,21 +1,8 @@
-* peak_det: AC-coupled nMOS source-follower peak detector on resonator 2, with a sampled
-* baseline, for the test-mode oscillation decision.
-* Ports: a2 b2   resonator-2 ends (DC ~VDD-20..60 mV, 6 GHz, opposite phase)
-*        det_en  0/VDD: 1 biases the detector, 0 turns every branch off (no current)
-*        sample  0/VDD: 1 in the quench cycle: resets the hold node, samples the baseline
-*        outp    held peak minus delta (to the comparator, ~0.5 V at 1.2 V)
-*        outn    baseline sampled in quench (to the comparator, ~0.5 V at 1.2 V)
-*        vdd vss
-* Followers XMF1/XMF2 share the hold node h (max of both ends). Near weak inversion
-* I = Is*exp(Vgs/(n*Ut)), so a tone of amplitude a at the gates lifts h by
-*   Delta = n*Ut*ln(I0(a/(n*Ut))) ~ a^2/(4*n*Ut)      (n*Ut = Id/gm ~ 41 mV here)
-* independent of the followers' Vt mismatch (auto-zeroed by the baseline sample).
-* outp - outn = Delta - delta_h, delta_h = I_b*R_d (bleed current through XRD): the
-* decision trips at a ~ 30 mV at a2. Hold time constant tau = Ch*n*Ut/I_b ~ 0.8 ns
-* (~3x while sampling), short enough that h settles within the quench cycle after its reset.
-* Gate coupling: tau_g = Rb*(Cc + Cg) ~ 2 ns, so the tails' DC step at a2 settles within
-* the quench cycle and within the wait; a2 load = Cc in series with the gate plus the
-* bottom plate, ~10 fF at 6 GHz. Supply ~37 uA with det_en = 1 (tt), < 1 nA with det_en = 0.
+* peak_det: AC-coupled nMOS source-follower peak detector on resonator 2, with a baseline sampled
+* in each quench, for the test-mode oscillation decision.
+* Ports: a2 b2 (resonator-2 ends)  det_en (1: biased, 0: no current)  sample (1: reset the hold
+*        node, sample the baseline)  outp (held peak minus delta)  outn (baseline)  vdd vss
+* outp - outn = a^2/(4 n Ut) - I_b*R_d near weak inversion (design notes D1 to D7).
 .subckt peak_det a2 b2 det_en sample outp outn vdd vss
 * --- control inverters (local, kit-sized) ---
 XMI1P enb det_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; det_en inverter, static only

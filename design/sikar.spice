@@ -1,23 +1,11 @@
-* sikar: top level of the Q-enhanced 6.0 GHz bandpass filter (not a leaf cell: benches include it,
-* and the sign-off tool supplies the leaf cells below, schematic or extracted).
-*
+* sikar: top level of the Q-enhanced 6.0 GHz bandpass filter (benches include it; the sign-off
+* tool supplies the leaf cells, schematic or extracted).
 *  port1 -C01- a1 == line1 == b1 -C12- a2 == line2 == b2 -C23- port2   (cap_cmim J-inverters)
-*              [pair1 on a1 b1]        [pair2 on a2 b2] -- peak_det (a2, b2) -- strongarm -> cmp
-*              kick switch on a1; tails on the shared gate line from the bias chain (sikar_bias)
-*
-* sikar_core is the die: J-inverters, pairs, bias chain with tails, kick, detector, comparator,
-* and the kit's buffers between the logic and the analog blocks. sikar adds the two resonators
-* (the fixture, outside the drawn core) and exposes the line ends a1 b1 a2 b2 for benches.
-* Logic inputs are 0 / VDD levels from the sequencer (or tie cells holding a code):
-*   code0..code4 (DAC bits, code0 the LSB), normal, quench, kick, det_en, sample, strobe;
-* output cmp (1 = oscillating), buffered for the logic.
-*
-* J-inverters (architecture section 1): external Q ~7.1 and k12 ~0.14 for FBW 0.2:
-*   C01 = C23 = 411 fF (16.5 um square), C12 = 204 fF (11.6 um square), tuned with the pairs loading
-*   the lines (bench/filter_ac.sp). C12 is larger than the plan's ~45 fF: a line end's single-ended
-*   slope is 4 x 11.5 mS, so k12 = 0.14 needs ~200 fF.
-* cap_cmim: 1.5 fF/um2 plus 40 aF/um of edge; its bottom plate (MINUS) sees the substrate: an
-* estimated 10 % of the MIM capacitance as a plain wire load to vss on the bottom-plate side.
+*              [pair1]                 [pair2] -- peak_det -- strongarm -> cmp;  kick on a1
+* sikar_core: the die (inverters, pairs, bias chain and tails, kick, detector, comparator, the
+* kit's buffers from the logic). sikar: the die with its two resonators (the fixture).
+* Inverters for FBW 0.2: C01 = C23 = 411 fF, C12 = 204 fF (design notes P6); MIM bottom plates
+* carry an estimated 10 % to the substrate.
 .include pair.spice
 .include sikar_bias.spice
 .include kick.spice

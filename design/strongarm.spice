@@ -1,12 +1,7 @@
-* strongarm: StrongARM latched comparator with a pMOS input pair and an SR output latch.
-* Ports: inp inn   analog inputs, common mode 0.45-0.7 V (outp/outn of peak_det)
-*        clk       0/VDD strobe: 0 resets (no static current), 1 evaluates
-*        q         0/VDD decision: 1 when inp > inn, held while clk is low
-*        vdd vss
-* Offset: sigma_os ~ sigma(dVt of XM1/XM2) = 2.2 mV*um/sqrt(W*L)*sqrt(2) = 0.70 mV at
-* W*L = 20 um^2 (kit pMOS mismatch), latch devices divided by the input pair's gain.
-* Speed is not critical (20 ns strobe); L = 1 um for matching.
-* Supply: 0.6 nA with clk idle low, ~11 uA average strobed at 50 MHz (cmp_offset, tt).
+* strongarm: StrongARM latched comparator, pMOS input pair, SR output latch.
+* Ports: inp inn (0.45..0.7 V, from peak_det)  clk (0 reset, 1 evaluate)  q (1: inp > inn, held
+*        while clk is low)  vdd vss
+* sigma_os ~ 2.2 mV um/sqrt(W L) sqrt(2) = 0.7 mV for the input pair (cmp_offset).
 .subckt strongarm inp inn clk q vdd vss
 XMCP clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      ; clock inverter: drives tail and reset gates
 XMCN clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; clock inverter

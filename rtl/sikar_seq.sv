@@ -1,25 +1,9 @@
 // sikar_seq: Sikar's trim sequencer (test mode) and code holder (normal mode).
-//
-// Test mode (test_en = 1) runs a successive-approximation search for the lowest DAC code at
-// which the Q-enhanced filter oscillates. Each trial is one step of STEP_CYCLES clock cycles:
-//   cycle 0      quench = 1 (tails off, resonators die), sample = 1 (hold node reset,
-//                detector baseline sampled), code = trial code
-//   cycle 1      kick = 1 (current kick into resonator 1 starts the oscillation)
-//   cycles 2..6  wait (100 ns at 50 MHz: the envelope grows or decays by e^+-14)
-//   cycle 7      strobe = 1 (StrongARM decides); cmp is read at the edge that ends it
-// det_en rises with the search and stays one idle step (quenched) before the first trial; the
-// first trial's code is on the DAC during that step, so the tail bias has settled at it.
-// The SAR keeps r, the largest code that does not oscillate; the result is r + 1.
-// Edge rules (no wrap):
-//   - no trial oscillates (r = 31): code stays 31 and flag = 0;
-//   - the search ends at r = 0: one more step tries code 0; if it oscillates code = 0 and
-//     flag = 0, else code = 1 and flag = 1;
-//   - otherwise code = r + 1 and flag = 1.
-// After the search: one quench cycle with the final code, then normal = 1 until test_en falls.
-//
-// load = 1 puts code_in on code and selects normal mode at once, without any clock edge
-// (fused code at power-up, with the tester clock stopped), and holds the test outputs low.
-// Reset (rst_n = 0, asynchronous): code 0, normal mode (the lowest Q; never oscillates).
+// Test mode: a successive-approximation search for the lowest DAC code that oscillates, one step
+// of 8 cycles a trial (quench and sample, kick, 5 cycles of wait, strobe); the result is the
+// largest quiet code + 1, with flag = 0 when no code or code 0 oscillates (no wrap). Then normal.
+// load = 1 puts code_in on code in normal mode with no clock edge (fused code at power-up).
+// Reset: code 0, normal mode.
 `timescale 1ns / 1ps
 module sikar_seq (
     input  logic       clk,

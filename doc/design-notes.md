@@ -57,6 +57,27 @@ an entry says otherwise.
   test mode 0.6 us after the supply ramp (a start-up requirement of the trim, for the datasheet).
   Faster start-up of the reference itself is still to do.
 
+### W5. The whole-circuit row trimmed at the corner's own supply and temperature
+- Seen: `whole` at slow_hot and slow_cold gave flag 0 (no onset up to code 31): at ss/105 C/1.08 V
+  the onset needs about 8 mA a tail, which no pair here can take (design review G1).
+- Cause: the deck ran the search at the corner; the specification trims at 27 C and 1.2 V.
+- Fix: `whole` is a command bench (`bench/whole.py`) that follows the product's sequence: the
+  sequencer trims at the trim point with the corner's process, then the same die powers up at the
+  corner with the code on code_in and load = 1, the clock stopped, and passes the tone. The old
+  deck stays as `bench/whole_own.sp`, a record (`make trim-own`) of where a trim at a corner's own
+  conditions still works.
+
+### W6. Probe devices vanished when the pair was drawn
+- Seen: with the pair's layout in the configuration, every command bench failed with "no such
+  device" on `xpair1.xm1`: extracted devices are renumbered.
+- Fix: the same-die probes are devices of blocks that stay schematic (the reference, the kick
+  switch, a detector follower, the comparator input).
+
+### W7. A search that ended at code 0 ran past the trim run
+- Seen: two of eight mismatch samples at tt (before D7) read every trial as oscillating; the
+  sequencer's extra step at code 0 ended after the run's 1.62 us, and the bench failed.
+- Fix: the trim run lasts 1.76 us, the whole search with its code-0 step (D7 removed the cause).
+
 ## Pair, resonator and inverters
 
 ### P1. Fixture bench read Z0 = 37.2 ohm and Q = 2.69
@@ -85,6 +106,15 @@ an entry says otherwise.
 - Cause: a line end's single-ended slope parameter is 4 x 11.5 mS, not 11.5 mS. Fix: C12 = 204 fF
   (11.6 um square cap_cmim) for a 1.2 GHz band.
 
+### P7. The pair left the cascoded tail no headroom at the slow corners (review F2, G2)
+- Seen: with 20 um devices the pair's source node sat at 0.20 V at the ss onset (27 C) and
+  0.17 V at ss/-40 C/1.08 V (`filter_ac`, ideal tails), under the ~0.25 V that a cascoded tail
+  needs.
+- Fix: 32 um devices (2 um fingers). `filter_ac` (ideal tails, 27 C, 1.2 V) then gives onset
+  currents of 3.16 / 2.98 / 2.78 mA at ss / tt / ff (was 4.86 / 4.07 / 3.63), a 1.14 spread,
+  and a source node of 0.36 V at the ss onset; gm/Id 8.9 at the normal current (`pair_y`, tt).
+  The wider pair loads the line with ~10 fF more: the line delay went from 64.9 to 62.5 ps.
+
 ## Bias chain
 
 ### B1. Tails followed the tail node
@@ -111,6 +141,33 @@ an entry says otherwise.
 ### B6. A strong-inversion reference was tried and reverted
 - Seen: M1 at W/L 1 tracked temperature no better (I_u slow_cold/tt 0.47 against 0.46), squeezed
   MC2 at 1.08 V and 105 C and worsened the supply error (3.5 % at tt, 13.5 % at slow_hot).
+
+### B7. The reference ran against the pair over process (review F1, F5)
+- Seen: with 80 % of R in rhigh, I_u was 7.4 / 9.7 / 13.7 uA at ss / tt / ff (27 C) while the
+  onset needed the most current at ss: onset code 6 at ff, beyond 31 at ss.
+- Cause: rhigh's corner spread (+-25 %) and I ~ 1/R^2.
+- Fix: R on rppd alone (6.5 kohm, +-10 %), as the specification says. `bias_dc`: I_u 9.7 / 11.2 /
+  13.0 uA at ss / tt / ff (27 C, 1.2 V); drift to 105 C (1.08 V) 1.29 x at ss and 1.37 x at ff,
+  to -40 C 0.73 x at ss and 0.77 x at ff. With the wider pair (P7) the onset codes at the trim
+  point are 22 / 15 / 9 (`onset`), inside 4..27 with five codes to spare at each end. The gm
+  device was not given the pair's L: the corner runs centre the onset without it.
+
+### B8. The fraction and the tails (review G3, G5; layout)
+- Fix: the tails moved into `frac_mirror`, so that they are drawn with the diode units they
+  match: 30 units a tail (unit MT 60u/0.5u, MC 2 x 60u/0.5u), 3 diode units in test mode and 5 in
+  normal mode, k = 3/5 (0.60 by `bias_dc` at code 14, tt). k was chosen from `filter_ac`: the
+  current fraction for 2 dB loss is 0.53 / 0.58 / 0.61 at ss / tt / ff with the 32 um pair, and
+  the trim lands +0.7 LSB above the onset on average; at 0.6 the normal-mode tail stays above the
+  5 dB current at ff/105 C/1.08 V (2.25 mA against 1.91 mA) and below 0.65 of the onset current
+  at ss/-40 C.
+
+### B9. The tail cascode ran out of saturation at the fast, hot corner
+- Seen: at ff/105 C/1.08 V the triode device MX sat in saturation (y = 0.34 V instead of
+  ~0.15 V), so the tail unit's inner node rose and the cascode had 0.11 V against a 0.15 V
+  saturation voltage; the tail node could fall only 23 mV before the current dropped 1 %
+  (`tail_margin`).
+- Fix: MX 20u/1u (was 5u/1u). `tail_margin` at code 24: 75 / 133 mV (test / normal) at ff/105 C/
+  1.08 V, at least 61 mV at every corner of the specification.
 
 ## Detector, comparator and kick
 
@@ -141,6 +198,16 @@ an entry says otherwise.
 - A `pwl` in a B-source extrapolates past its last point (a2 ramped to -0.4 V): a final point
   at 10 us. In `.control`, `let x = a > b` redirects output: use `gt`; `c` is the speed of light,
   not a free vector name.
+
+### D7. A quiet trial read as oscillating under mismatch (review F4, G4)
+- Seen: with the 32 um pair, `det_onset` at tt held quiet codes 2.9 mV below the threshold and
+  the onset code 5.8 mV above it; two of eight mismatch samples of `trimmed` read every trial as
+  oscillating (code 0, flag 0), one trimmed four codes low.
+- Cause: the threshold delta_h = I_b R_d (2.9 mV) sat near the quiet level, not midway to the
+  oscillating one; the path's offsets (comparator alone ~0.7 mV sigma) crossed it.
+- Fix: R_d 1.0 kohm (was 0.53): delta_h ~6 mV. `det_onset` at tt with 8 mismatch samples: the
+  last quiet code sits 6.3 to 7.1 mV below the threshold, onset+1 7.1 to 12.5 mV above it, and
+  the decision flips at the onset or one code above.
 
 ## Noise and compression benches
 

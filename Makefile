@@ -8,9 +8,10 @@ CONFIGS := $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(CONFIGS))
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+REDUCED := $(patsubst layout/%.tcl,build/extracted/reduced/%.spice,$(wildcard layout/*.tcl))
 
 .PHONY: crossings review-r4 review-r6 trim-own
-.PHONY: all rtl layout whole test test-own test-meas test-rtl signoff runtimes pending clean
+.PHONY: all rtl layout extracted whole test test-own test-meas test-rtl signoff runtimes pending clean
 
 all: whole
 
@@ -32,8 +33,17 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ not written"; tail -20 build/layout/$*.log; exit 1; }
 
+# extracted netlists for the whole-circuit runs: each block's own LVS match and C extraction
+# (signoff extract), then parallel fingers merged and dummies dropped (layout/reduce.py)
+extracted: $(REDUCED)
+
+build/extracted/reduced/%.spice: build/layout/%.gds layout/reduce.py signoff/%.toml design/%.spice
+	@mkdir -p build/extracted/reduced
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/reduce.py build/extracted/$*.spice $@
+
 # the main job: the whole circuit, trimmed by its own sequencer, at the typical corner
-whole: rtl layout
+whole: rtl layout extracted
 	signoff sim signoff/sikar.toml whole --corner tt --samples 0
 
 test: rtl test-own signoff runtimes pending
@@ -46,7 +56,7 @@ test-meas:
 test-rtl: build/rtl/tb_seq_edges.vvp
 	vvp -n build/rtl/tb_seq_edges.vvp
 
-signoff: rtl layout
+signoff: rtl layout extracted
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # wall time of each simulation run of the last sign-off (its command file is written at the
@@ -62,13 +72,13 @@ runtimes:
 # record runs outside CI (results in doc/records/): crossings of the specification's ranges,
 # design review R4 (trim with open ports) and R6 (line-loss TC bracket), and the trim at each
 # corner's own conditions (design review G1)
-crossings: rtl layout
+crossings: rtl layout extracted
 	bench/records.sh crossings
-review-r4: rtl layout
+review-r4: rtl layout extracted
 	bench/records.sh r4
-review-r6: rtl layout
+review-r6: rtl layout extracted
 	bench/records.sh r6
-trim-own: rtl layout
+trim-own: rtl layout extracted
 	bench/records.sh trim_own
 
 pending:

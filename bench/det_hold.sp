@@ -1,8 +1,8 @@
 det_hold: the hold node forgets the previous trial (quench reset and baseline sample each step)
 * Five SAR steps of 160 ns (quench/sample, release, wait, strobe), as the sequencer runs them:
-*   step1 oscillating (50 mV at a2), step2 quiet, step3 oscillating (50 mV),
-*   step4 decaying (60 mV at release, envelope tau 7 ns, as one code below onset),
-*   step5 oscillating just above the threshold (35 mV).
+*   step1 oscillating (70 mV at a2, about the limit cycle two codes above the onset), step2
+*   quiet, step3 oscillating (70 mV), step4 decaying (80 mV at release, envelope tau 7 ns, as
+*   one code below onset), step5 oscillating near the threshold (55 mV, about onset+1).
 * Prints per step: hold_mv_stepN (hold node minus sampled baseline at the strobe, mV),
 * marg_mv_stepN (outp - outn at the strobe, mV), cmp_stepN (0/1).
 .include ../design/peak_det.spice
@@ -13,7 +13,7 @@ Vdd vdd 0 {vdd}
 Bsa sa 0 V = {vdd} - 0.06 + {dstep}*pwl(time, 0,0, 20n,0, 21n,1, 40n,1, 41n,0, 180n,0, 181n,1, 200n,1, 201n,0, 340n,0, 341n,1, 360n,1, 361n,0, 500n,0, 501n,1, 520n,1, 521n,0, 660n,0, 661n,1, 680n,1, 681n,0, 10u,0) + v(env)*sin(2*pi*{fsig}*time)
 Bsb sb 0 V = {vdd} - 0.06 + {dstep}*pwl(time, 0,0, 20n,0, 21n,1, 40n,1, 41n,0, 180n,0, 181n,1, 200n,1, 201n,0, 340n,0, 341n,1, 360n,1, 361n,0, 500n,0, 501n,1, 520n,1, 521n,0, 660n,0, 661n,1, 680n,1, 681n,0, 10u,0) - v(env)*sin(2*pi*{fsig}*time)
 * tone envelope (V at a2): steady trials, and one decaying trial
-Benv env 0 V = pwl(time, 0,0, 40n,0, 41n,0.05, 180n,0.05, 181n,0, 360n,0, 361n,0.05, 500n,0.05, 501n,0, 680n,0, 681n,0.035, 10u,0.035) + ((time > 520n) && (time < 660n) ? 0.06*exp(-(time-520n)/7n) : 0)
+Benv env 0 V = pwl(time, 0,0, 40n,0, 41n,0.07, 180n,0.07, 181n,0, 360n,0, 361n,0.07, 500n,0.07, 501n,0, 680n,0, 681n,0.055, 10u,0.055) + ((time > 520n) && (time < 660n) ? 0.08*exp(-(time-520n)/7n) : 0)
 Rsa sa a2 150                  ; resonator end impedance
 Rsb sb b2 150
 Cla a2 0 30f                   ; rest of resonator node

@@ -4,13 +4,13 @@
 * I_tail = (30/N)*I_dac, N = 3 diode units (test) or 5 (normal); unit = MT 60u/0.5u + MC 60u/0.5u x2.
 .subckt frac_mirror iin tail1 tail2 normal vdd vss
 * pMOS 1:1 mirror (lower sets the current, upper on the same gate holds its drain)
-XMPIA pi0  iin vdd  vdd sg13_lv_pmos w=200u l=2u  ng=4   ; input, lower: L 2 um for matching; 4 units of 50u
-XMPIB iin  iin pi0  vdd sg13_lv_pmos w=200u l=0.5u ng=4  ; input, upper (self-cascode diode)
-XMPOA po0  iin vdd  vdd sg13_lv_pmos w=200u l=2u  ng=4   ; output, lower: 1:1 with MPIA, interdigitated
-XMPOB tgate iin po0 vdd sg13_lv_pmos w=200u l=0.5u ng=4  ; output, upper
-* cascode gate line: one pMOS unit (I_dac/4) into MB at a cascode unit's current density
-XMPBA pb   iin vdd vdd sg13_lv_pmos w=50u l=2u  ng=1     ; one mirror unit: I_dac/4
-XMPBB tcas iin pb  vdd sg13_lv_pmos w=50u l=0.5u ng=1    ; upper, as in the mirror units
+XMPIA pi0  iin vdd  vdd sg13_lv_pmos w=400u l=1u  ng=8   ; input, lower: 8 units of 50u; W/L 400 keeps VSG ~0.8 V at ss/105 C for the DAC's headroom
+XMPIB iin  iin pi0  vdd sg13_lv_pmos w=400u l=0.5u ng=8  ; input, upper (self-cascode diode)
+XMPOA po0  iin vdd  vdd sg13_lv_pmos w=400u l=1u  ng=8   ; output, lower: 1:1 with MPIA, interdigitated
+XMPOB tgate iin po0 vdd sg13_lv_pmos w=400u l=0.5u ng=8  ; output, upper
+* cascode gate line: I_dac/4 into MB at a cascode unit's current density
+XMPBA pb   iin vdd vdd sg13_lv_pmos w=100u l=1u  ng=2     ; two mirror units: I_dac/4
+XMPBB tcas iin pb  vdd sg13_lv_pmos w=100u l=0.5u ng=2    ; upper, as in the mirror units
 XMB   tcas tcas y  vss sg13_lv_nmos w=90u l=0.5u ng=2    ; 3/4 of a test-mode MC: VGS(MB) = VGS(MC)
 XMX   y    tcas vss vss sg13_lv_nmos w=20u l=1u ng=2     ; triode: y ~ 0.1 V, the units' inner drain level
 * diode units, test mode: 3 always on

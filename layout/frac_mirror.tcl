@@ -11,11 +11,13 @@
 # 9.5 um M2 + M3 vss bus over a p-tap row. Each group's inner drains (xt1, xt2, x0, x1) are joined
 # by an M2 line in the 3 um gap between MT and MC, as in the schematic.
 #
-# pMOS mirror, one row of 11 columns at 4.4 um in one n-well: a column is one unit, the lower
-# device (50u/2u, sources on vdd) with its upper device (50u/0.5u) above it. Order
-# I O O I B I O O I (I input, O output, B the cascode-bias unit; I and O centred on B), a shorted
-# dummy at each end, an n-tap strip between columns. MB and MX sit between the two arrays next
-# to the nMOS array's end tap; the inverter and pass gate sit under the pMOS row.
+# pMOS mirror, one row of 20 columns at 3.4 um in one n-well: a column is one unit, the lower
+# device (50u/1u, one finger, source on vdd) with its upper device (50u/0.5u) above it; 8 input,
+# 8 output and 2 cascode-bias units. Order I O O I I O O I B B I O O I I O O I (I input, O output,
+# B the cascode-bias units): each half is I O O I I O O I, so I and O share their centroid in
+# each half and over the row, with B at the centre; a shorted dummy at each end, an n-tap strip
+# between columns. MB and MX sit between the two arrays next to the nMOS array's end tap; the
+# inverter and pass gate sit under the pMOS row.
 #
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/frac_mirror.tcl
@@ -75,10 +77,10 @@ set cMC  [magic::gencell_makecell $n w 60 l 0.5 nf 2 topc 1 botc 0 viasrc 0 viad
 # nMOS dummies: gate contacts in the gap, where one M1 plate shorts the column
 set cMTd [magic::gencell_makecell $n w 60 l 0.5 nf 1 topc 1 botc 0 viasrc 100 viadrn 0 {*}$off]
 set cMCd [magic::gencell_makecell $n w 60 l 0.5 nf 2 topc 0 botc 1 viasrc 0 viadrn 0 {*}$off]
-# pMOS unit: lower (L 2 um, gate contact below, source via'd), upper (L 0.5 um, contact above)
-set cPL  [magic::gencell_makecell $pm w 50 l 2 nf 1 topc 0 botc 1 viasrc 100 viadrn 0 {*}$off]
+# pMOS unit: lower (L 1 um, gate contact below, source via'd), upper (L 0.5 um, contact above)
+set cPL  [magic::gencell_makecell $pm w 50 l 1 nf 1 topc 0 botc 1 viasrc 100 viadrn 0 {*}$off]
 set cPU  [magic::gencell_makecell $pm w 50 l 0.5 nf 1 topc 1 botc 0 viasrc 0 viadrn 100 {*}$off]
-set cPLd [magic::gencell_makecell $pm w 50 l 2 nf 1 topc 1 botc 0 viasrc 100 viadrn 0 {*}$off]
+set cPLd [magic::gencell_makecell $pm w 50 l 1 nf 1 topc 1 botc 0 viasrc 100 viadrn 0 {*}$off]
 set cPUd [magic::gencell_makecell $pm w 50 l 0.5 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 {*}$off]
 # cascode bias: MB as two 45u fingers (drains out, source in the middle), MX (20u/1u) below it
 # as one finger: a triode bias device, nothing to match, one device less to simulate
@@ -103,11 +105,13 @@ set yL 32.6 ; set yU 85.0
 set Ltcas {136.0 136.6} ; set Ltcs {137.1 137.7} ; set Liin {137.1 137.7}
 set Ltg {138.2 139.4}   ; set Lt1 {140.0 148.0} ; set Lt2 {150.0 158.0}
 proc mid {l} { return [expr {([lindex $l 0] + [lindex $l 1]) / 2.0}] }
-set xR 256.0                         ;# right edge (tail and vss ports)
+# everything right of the pMOS row (channel straps, MB and MX, nMOS array) sits DX to the right
+set DX 19.6
+set xR [expr {256.0 + $DX}]          ;# right edge (tail and vss ports)
 set xLe 2.5                          ;# left edge (iin, vdd, normal ports)
 
 # nMOS columns
-set PN 2.9 ; set xc0 60.8 ; set NC 67
+set PN 2.9 ; set xc0 [expr {60.8 + $DX}] ; set NC 67
 proc xc {c} { return [expr {$::xc0 + $::PN * $c}] }
 # role of column c: dummy, D0, D1, T1, T2
 proc nrole {c} {
@@ -120,9 +124,12 @@ proc nrole {c} {
     return T2
 }
 # pMOS columns
-set PP 4.4 ; set xp0 6.0 ; set NP 11
+# a column's lower gate spans x+0.19..x+1.19, its drain at x, its source at x+1.38 and the
+# n-tap strip at x+1.95; the upper device's drain at x-0.88, its source at x
+set PP 3.4 ; set xp0 6.0 ; set NP 20
 proc xp {k} { return [expr {$::xp0 + $::PP * $k}] }
-set prole {dum I O O I B I O O I dum}
+set prole {dum I O O I I O O I B B I O O I I O O I dum}
+set kI 18 ; set kO 2 ; set kB 9      ;# last input, first output, first bias column
 
 # ---------------------------------------------------------------- nMOS array
 set span [dict create]          ;# x extent of each gap line
@@ -179,23 +186,23 @@ for {set c 1} {$c < $NC - 1} {incr c} {
     V1 [xc $c] [dict get $gy [nrole $c]]
 }
 # MT gate row (tgate, M1), from the channel strap to the right strap
-set xTgL 55.6 ; set xTgR [expr {[xc [expr {$NC - 1}]] + 2.4}]
+set xTgL [expr {55.6 + $DX}] ; set xTgR [expr {[xc [expr {$NC - 1}]] + 2.4}]
 R m1 [expr {$xTgL - 0.15}] [expr {$yA - 0.415}] [expr {$xTgR + 0.15}] [expr {$yA - 0.115}]
 
 # ---------------------------------------------------------------- pMOS array (one n-well)
 set xpl [expr {[xp 0] - 1.45}]                 ;# left n-tap
-set xpr [expr {[xp [expr {$NP - 1}]] + 2.95}]  ;# right n-tap
+set xpr [expr {[xp [expr {$NP - 1}]] + 1.95}]  ;# right n-tap
 R nwell [expr {$xpl - 0.55}] 28.5 [expr {$xpr + 0.5}] [expr {$yU + 50.5}]
 set pspan [dict create I [list 1e9 -1e9] O [list 1e9 -1e9]]
 for {set k 0} {$k < $NP} {incr k} {
     set x [xp $k]
     set r [lindex $prole $k]
     if {$r eq "dum"} {
-        P $cPLd [expr {$x + 1.19}] [expr {$yL + 25 + 0.095}]
+        P $cPLd [expr {$x + 0.69}] [expr {$yL + 25 + 0.095}]
         P $cPUd [expr {$x - 0.44}] [expr {$yU + 25 - 0.095}]
-        R m1 [expr {$x - 1.01}] [expr {$yL + 49.85}] [expr {$x + 3.08}] [expr {$yU + 0.15}]
+        R m1 [expr {$x - 1.01}] [expr {$yL + 49.85}] [expr {$x + 2.08}] [expr {$yU + 0.15}]
     } else {
-        P $cPL [expr {$x + 1.19}] [expr {$yL + 25 - 0.095}]
+        P $cPL [expr {$x + 0.69}] [expr {$yL + 25 - 0.095}]
         P $cPU [expr {$x - 0.44}] [expr {$yU + 25 + 0.095}]
         R m1 [expr {$x - 0.13}] [expr {$yL + 49.8}] [expr {$x + 0.13}] [expr {$yU + 0.2}]
         if {$r ne "B"} {
@@ -208,9 +215,9 @@ for {set k 0} {$k < $NP} {incr k} {
         V2 $xd [mid $dl]
     }
     # lower source down to the vdd bus, merged in M1 with the tap strip on its right
-    R m2 [expr {$x + 2.23}] 31.4 [expr {$x + 2.53}] [expr {$yL + 0.2}]
-    R m1 [expr {$x + 2.25}] [expr {$yL + 0.07}] [expr {$x + 3.08}] [expr {$yL + 49.93}]
-    set xt [expr {$x + 2.95}]
+    R m2 [expr {$x + 1.23}] 31.4 [expr {$x + 1.53}] [expr {$yL + 0.2}]
+    R m1 [expr {$x + 1.25}] [expr {$yL + 0.07}] [expr {$x + 2.08}] [expr {$yL + 49.93}]
+    set xt [expr {$x + 1.95}]
     NTAP [expr {$xt - 0.08}] [expr {$yL + 0.25}] [expr {$xt + 0.08}] [expr {$yU + 49.85}]
     R m1 [expr {$xt - 0.13}] [expr {$yL + 0.2}] [expr {$xt + 0.13}] [expr {$yU + 49.9}]
 }
@@ -229,10 +236,14 @@ for {set k 0} {$k < $NP} {incr k} {
     set r [lindex $prole $k]
     if {$r eq "I" || $r eq "O"} { V1 [xp $k] [dict get $pgy $r] }
 }
+# pb: the two bias units' inner nodes joined (one device pair in the schematic)
+R m2 [expr {[xp $kB] - 0.3}] 84.1 [expr {[xp [expr {$kB + 1}]] + 0.3}] 84.4
+V1 [xp $kB] 84.25
+V1 [xp [expr {$kB + 1}]] 84.25
 # gate rows (iin): lower gates below, upper gates above, joined by an M2 strap at the left edge
 set xsI 3.0
-R m1 [expr {$xsI - 0.15}] [expr {$yL - 0.415}] [expr {[xp 9] + 2.2}] [expr {$yL - 0.115}]
-R m1 [expr {$xsI - 0.15}] [expr {$yG - 0.08}] [expr {[xp 9] - 0.1}] [expr {$yG + 0.22}]
+R m1 [expr {$xsI - 0.15}] [expr {$yL - 0.415}] [expr {[xp $kI] + 1.2}] [expr {$yL - 0.115}]
+R m1 [expr {$xsI - 0.15}] [expr {$yG - 0.08}] [expr {[xp $kI] - 0.1}] [expr {$yG + 0.22}]
 V1 $xsI [expr {$yL - 0.265}]
 V1 $xsI [expr {$yG + 0.07}]
 R m2 [expr {$xsI - 0.15}] [expr {$yL - 0.415}] [expr {$xsI + 0.15}] [expr {[mid $Liin] + 0.15}]
@@ -243,7 +254,7 @@ R m1 [expr {$xpl - 0.05}] 29.3 [expr {$xpr + 0.05}] 29.7
 R via1 [expr {$xpl + 0.1}] 29.4 [expr {$xpr - 0.1}] 29.6
 
 # ---------------------------------------------------------------- MB and MX (between the arrays)
-set xm 57.2
+set xm [expr {57.2 + $DX}]
 P $cMB $xm [expr {90 + 22.5 + 0.095}]          ;# MB active 90..135
 P $cMX [expr {$xm + 0.69}] [expr {69 + 10 - 0.095}]   ;# MX active 69..89
 # MB gate via up to tcas, drains up to tcas
@@ -301,19 +312,21 @@ R m1 44.125 13.05 47.875 13.35
 R m1 47.615 13.05 47.875 14.2
 V1 47.745 14.5
 R m2 47.595 14.35 47.895 22.15
-R m2 47.595 21.85 55.05 22.15
+R m2 47.595 21.85 [expr {55.05 + $DX}] 22.15
 R m2 48.105 21.85 48.405 23.6
 V1 48.255 23.45
 # tcas: XMTN drain and XMTP drain on M2
 V1 43.745 15.0
 R m2 43.595 14.85 43.895 25.15
-R m2 43.595 24.85 54.35 25.15
+R m2 43.595 24.85 [expr {54.35 + $DX}] 25.15
 V1 47.745 25.0
 # straps in the channel: tcas, tcs and tgate up to their M3 lines
-R m2 54.05 24.85 54.35 [expr {[mid $Ltcas] + 0.15}]
-V2 54.2 [mid $Ltcas]
-R m2 54.75 21.85 55.05 [expr {[mid $Ltcs] + 0.15}]
-V2 54.9 [mid $Ltcs]
+set xs [expr {54.2 + $DX}]
+R m2 [expr {$xs - 0.15}] 24.85 [expr {$xs + 0.15}] [expr {[mid $Ltcas] + 0.15}]
+V2 $xs [mid $Ltcas]
+set xs [expr {54.9 + $DX}]
+R m2 [expr {$xs - 0.15}] 21.85 [expr {$xs + 0.15}] [expr {[mid $Ltcs] + 0.15}]
+V2 $xs [mid $Ltcs]
 R m2 [expr {$xTgL - 0.15}] [expr {$yA - 0.415}] [expr {$xTgL + 0.15}] [expr {[mid $Ltg] + 0.15}]
 V1 $xTgL [expr {$yA - 0.265}]
 V2 $xTgL [mid $Ltg]
@@ -323,10 +336,10 @@ V2 $xTgR [mid $Ltg]
 
 # ---------------------------------------------------------------- M3 lines and buses
 set xe [xc [expr {$NC - 1}]]
-R m3 [expr {[xp 5] - 1.2}] [lindex $Ltcas 0] [expr {$xe}] [lindex $Ltcas 1]
-R m3 54.75 [lindex $Ltcs 0] [expr {[xc 34] + 0.3}] [lindex $Ltcs 1]
-R m3 $xLe [lindex $Liin 0] [expr {[xp 9] - 0.5}] [lindex $Liin 1]
-R m3 [expr {[xp 2] - 1.2}] [lindex $Ltg 0] [expr {$xTgR + 0.3}] [lindex $Ltg 1]
+R m3 [expr {[xp $kB] - 1.2}] [lindex $Ltcas 0] [expr {$xe}] [lindex $Ltcas 1]
+R m3 [expr {54.75 + $DX}] [lindex $Ltcs 0] [expr {[xc 34] + 0.3}] [lindex $Ltcs 1]
+R m3 $xLe [lindex $Liin 0] [expr {[xp $kI] - 0.5}] [lindex $Liin 1]
+R m3 [expr {[xp $kO] - 1.2}] [lindex $Ltg 0] [expr {$xTgR + 0.3}] [lindex $Ltg 1]
 foreach L [list $Lt1 $Lt2] {
     set y1 [lindex $L 0] ; set y2 [lindex $L 1]
     R m3 [expr {[xc 0] - 1.0}] $y1 $xR $y2

@@ -1,46 +1,216 @@
-Sikar: cases from the second review of the plan
-================================================
+Sikar: design review table
+==========================
 
-Four cases found by reading the plan and the specification. Each that held for the plan is
-entered here, with what now answers it.
+The project's one table of review findings: the architecture review (R1 to R10), the second
+review of the plan (C1 to C4), the review of the first whole circuit (F1 to F6) and the review of
+the revised bias chain (G1 to G5). Each row gives the failing case, its severity (high: a
+specification row or the trim fails; medium: a budget or a corner loses its margin; low: a
+document or a minor figure), the fix or the reason for none, the test or run that covers it,
+and its result today.
 
-1. The detector's baseline hid the oscillation behind the line's DC drop
---------------------------------------------------------------------------
+Runs are ``signoff sim signoff/sikar.toml BENCH --corner CORNER`` or the CI run of
+``make test`` (``signoff run``), on the schematic blocks with the pair, the DAC array and the
+fraction mirror as extracted layouts (C only, reduced by ``layout/reduce.py``) unless a row says
+otherwise. "Held" means a code held through tie cells after the die's own trim at 27 C and 1.2 V.
+The figures are those of the runs named in the README's results table.
 
-The plan sampled the detector's baseline in quench, with the tails off and a2/b2 at VDD, and
-decided with the tails on. The line's series resistance (about 16 ohm from the centre feed to each
-end) and the choke drop a2/b2 by 20 to 60 mV when the tails conduct, more than the ~10 mV that the
-followers rectify from a +-30 mV limit cycle, so an oscillating trial would read quiet.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 24 20 22
 
-Held for the plan. The followers are now AC-coupled (60 fF cap_cmim) with their gates biased from
-a fixed level through 30 kohm (about 2 ns), so the DC step at a2/b2 when the pairs take the tail
-current again after the quench settles within the quench cycle and the wait. Shown by ``det_transfer`` (a -40 mV and a +40 mV common-mode step at a2/b2 do not
-trip; rows detector_dc_step) and by the whole circuit at tt (trim within one code of the
-small-signal onset, row trim_accuracy).
-
-2. Loading the fused code needed a clock that the product does not have
------------------------------------------------------------------------
-
-Held for the plan: with ``load`` as a clocked register, a die whose tester clock is stopped would
-keep code 0 after power-up. The sequencer now puts ``code_in`` on ``code`` and selects normal mode
-combinationally while ``load`` = 1, with no clock edge. Shown by the sequencer bench case
-``load_no_clock`` in ``tests/rtl/tb_seq_edges.sv`` (clock stopped from power-up; code follows
-code_in at once), run by ``make test``.
-
-3. The whole-circuit row passed with a failed trim and an oscillating filter
-----------------------------------------------------------------------------
-
-Held for the plan: an oscillating filter puts more signal on port 2 than a -30 dBm tone at 0 dB,
-so the row's bound alone would pass it. The ``whole`` bench now counts its gain only when the
-sequencer's flag is 1 and, in normal mode before the tone starts, the port-2 amplitude is below
-1 % of the tone's matched level (100 uV); otherwise it prints gain_db = -99.
-
-4. Mismatch samples could trim one die and measure another
-----------------------------------------------------------
-
-Held for the plan: the trim run and the measurement run are two netlists, and ngspice draws the
-mismatch in expansion order. The command benches (``trimmed``, ``onset``) now expand the identical
-die first in both decks, from the same header and seed, with the tester (sequencer, bridges) or
-the tie cells after it; both decks print the drawn threshold shift of probe devices in each pair,
-the DAC and the comparator, and the bench fails unless they agree (``bench/trimlib.py``,
-``same_die``).
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - result today
+   * - R1
+     - The detector trips several codes above the onset: a small limit cycle rectifies under
+       the threshold.
+     - high
+     - Baseline sampled in each quench, AC-coupled followers near weak inversion, threshold
+       delta_h = I_b R_d set midway between the quiet level and onset+1 on the whole die
+       (design notes D7). No gain stage: the gap met its budget without one (G4).
+     - ``det_transfer`` (rows detector_trip, detector_dc_step); ``det_onset`` (row
+       decision_at_onset, whole die); ``onset`` (row trim_accuracy)
+     - The decision flips at the onset or one code above at tt, slow_hot and fast_cold
+       (det_onset); trim error 0 / 1 / 0 codes at ss / tt / ff (onset). The block-level row
+       detector_trip (20 to 35 mV at a2, set for the first 20 um pair) reads 45 mV at tt and
+       41 to 52 mV at slow_hot and fast_cold: unmet, listed in signoff/pending (the threshold
+       moved with G4)
+   * - R2
+     - The hold node remembers the previous trial.
+     - high
+     - The quench resets the hold node and samples the baseline in every step; det_en rises one
+       idle step before the first trial.
+     - ``det_hold`` (row hold_forgets: oscillating, quiet, oscillating, decaying, near-threshold
+       steps)
+     - Quiet steps after oscillating ones read 0 at all four corners (row met)
+   * - R3
+     - The DAC current pointed the wrong way (nMOS DAC into an nMOS diode).
+     - high
+     - A pMOS 1:1 self-cascode mirror sources the DAC current into the diode array.
+     - ``bias_dc`` (codes 0 to 31, both modes; rows bias_ratio, bias_monotonic)
+     - Monotonic at every corner. Ratio error 3.3 % (tt), 2.9 % (slow_cold), 3.0 %
+       (fast_cold) against 2 %: unmet after three attempts (design notes B1, B3/B4, B10),
+       listed in signoff/pending
+   * - R4
+     - The trim depends on the port terminations: open pads lower the onset.
+     - medium
+     - The trim's interface condition is each port at 50 ohm (datasheet); an open port errs to
+       low Q, never to oscillation.
+     - ``make review-r4`` (record, doc/records/r4.md): trim with port 1 open, both open, both
+       at 50 ohm; held and measured at 50 ohm at tt and slow_hot
+     - See doc/records/r4.md
+   * - R5
+     - The search ends wrong at the span's edges (no code 0 trial, wrap at 31).
+     - high
+     - No wrap: no oscillation keeps 31 with flag 0; a search ending at 1 tries code 0.
+     - ``tests/rtl/tb_seq_edges.sv`` with ``tests/cases/seq_edges.txt`` in ``make test``
+     - 50 passed, 0 failed. The Icarus reset test is not built yet (pending)
+   * - R6
+     - Line loss rises with temperature and the pairs' gm does not.
+     - high
+     - Fixture loss +0.18 %/K; a constant-gm reference on rppd, whose current rises with
+       temperature through the mobility (B7); k = 3/5 chosen with the hot drift in view (B8).
+     - ``trimmed`` at slow_hot and fast_cold (rows insertion_loss, bandwidth, stability);
+       ``make review-r6`` (record, doc/records/r6.md): TC 0 and +0.353 %/K
+     - IL 1.77 dB at slow_hot, 1.21 dB at fast_cold; bracket runs in doc/records/r6.md
+   * - R7
+     - The operating-point budget left out the pair's own loss and the MIM corner.
+     - medium
+     - Budget on the net Re Y_pair; k from the filter runs (B8); the passives-against-
+       transistors crossings run.
+     - ``pair_y``, ``filter_ac``; ``make crossings`` (doc/records/crossings.md)
+     - At tt: Re Y_pair -5.28 mS at the onset current 2.98 mA, -3.69 mS at 1.71 mA; crossings
+       in doc/records/crossings.md
+   * - R8
+     - The tail current follows the supply.
+     - medium
+     - Mirrors L >= 0.5 um with cascodes, the reference's drains equalised.
+     - ``bias_vdd`` (VDD 1.08 to 1.32 V at code 14; row bias_supply)
+     - 2.7 % at tt, 2.6 % at fast_cold; 3.5 % at slow_cold and 6.4 % at slow_hot (the DAC's
+       headroom at 1.08 V): unmet after three attempts (B5, B9, B10), listed in signoff/pending
+   * - R9
+     - CI time counted one trim where the rows need about 33.
+     - medium
+     - One ``trimmed`` run a corner serves five rows; the extracted netlists are reduced
+       (parallel fingers merged, dummies dropped) so that the drawn blocks cost no more than
+       their schematics.
+     - Per-run times printed by CI (``make runtimes``) and the CI time
+     - A trimmed run takes about 6.5 minutes when eleven run at once on 8 cores: above the 5
+       minutes asked, listed in signoff/pending
+   * - R10
+     - P1dB (stretch) short at gm/Id 10.
+     - low
+     - The pair sits at gm/Id 9 in normal mode (32 um devices, design notes P7).
+     - ``compression`` (stretch row) at tt
+     - See the README's results table
+   * - C1
+     - The detector's baseline hid the oscillation behind the line's DC drop when the tails
+       return after the quench.
+     - high
+     - Followers AC-coupled (60 fF) with a fixed gate bias through 30 kohm (about 2 ns).
+     - ``det_transfer`` (row detector_dc_step: a -40 mV common-mode step does not trip)
+     - Met at all four corners. A +40 mV step (not met in use: the tails' return lowers a2)
+       trips at slow_cold (printed as cmp_dcstep_pos)
+   * - C2
+     - Loading the fused code needed a clock that the product does not have.
+     - high
+     - ``load`` = 1 puts code_in on code and selects normal mode combinationally.
+     - Sequencer case ``load_no_clock`` (tests/rtl); ``whole`` loads the trimmed code with the
+       clock stopped
+     - Passed; ``whole`` reads the loaded code on the DAC at all four corners
+   * - C3
+     - The whole-circuit row passed with a failed trim and an oscillating filter.
+     - high
+     - ``whole`` counts its gain only with flag = 1 and port 2 quiet (below 1 % of the tone's
+       level) before the tone.
+     - ``whole`` (rows function_tt, function)
+     - Flag 1 and port 2 quiet (under 0.2 uV) at all four corners
+   * - C4
+     - Mismatch samples could trim one die and measure another.
+     - high
+     - The command benches expand the identical die first in every deck and compare probe
+       devices' drawn mismatch (``trimlib.same_die``); the probes are devices that stay
+       schematic (design notes W6).
+     - ``tests/test_trimlib.py``; every command bench's run
+     - Passed
+   * - F1
+     - The reference ran against the pair over process: onset code about 5 at ff, beyond 31 at
+       ss.
+     - high
+     - Reference on rppd alone (B7), pair 1.6 x wider (P7), I_u re-centred.
+     - ``onset`` at ss, tt, ff (27 C, 1.2 V; rows dac_span, trim_accuracy); ``whole`` at all
+       four corners
+     - Onset codes 21 / 15 / 10 at ss / tt / ff, inside 4..27 with at least five codes to
+       spare; function met at all four corners
+   * - F2
+     - No headroom for the onset at the slow corners; the whole bench trimmed at its own corner.
+     - high
+     - Trim at the trim point only (G1); pair 32 um; cascode bias device MX widened (B9).
+     - ``whole`` at all four corners; ``tail_margin`` (rows tail_margin_normal at every
+       corner, tail_margin_test at the trim point)
+     - Function met at all four corners; the tail node can fall at least 71 mV (normal mode,
+       slow_hot) and 141 mV (test mode, trim point) before the tail current drops 1 %
+   * - F3
+     - An undecided onset passed trim_accuracy (code_error |31 - 32| = 1).
+     - high
+     - With no code up to 31 oscillating the onset bench fails: no figure.
+     - ``tests/test_trimlib.py::test_bracket_onset_no_oscillating_code_fails``
+     - Passed; the onset is bracketed at ss, tt and ff
+   * - F4
+     - A quiet trial read as oscillating under mismatch: one die trimmed five codes low.
+     - high
+     - Threshold midway between the quiet level and onset+1 (D7).
+     - Rows trim_accuracy_mismatch (``onset``, 8 samples at tt) and quiet_margin_mismatch
+       (``det_onset``, 8 samples at tt)
+     - See the README's results table; every sample off by more than one code is named there
+   * - F5
+     - Tail current fell too far at cold (fast_cold IL 4.27 dB).
+     - medium
+     - Follows from F1: the rppd reference gives 0.77 x at -40 C (ff).
+     - ``trimmed`` at fast_cold and slow_hot (row insertion_loss)
+     - IL 1.21 dB at fast_cold, 1.77 dB at slow_hot: more than 3 dB of margin
+   * - F6
+     - The review table was in two files and had no severity.
+     - low
+     - This one table; the earlier review file is merged into it.
+     - Read at review
+     - Done
+   * - G1
+     - A trim at slow_hot's own supply and temperature cannot find the onset.
+     - high
+     - ``whole`` trims at 27 C and 1.2 V and powers the same die up at the corner through
+       ``load``; the datasheet states where a trim is valid.
+     - ``whole`` (row function); ``make trim-own`` (record, doc/records/trim_own.md)
+     - Function met at all four corners; trims at the corners' own conditions in
+       doc/records/trim_own.md
+   * - G2
+     - Normal mode at slow_hot runs the tail out of saturation.
+     - high
+     - Pair 32 um, MX 20u/1u (B9).
+     - ``tail_margin`` (rows tail_margin_normal, tail_margin_test)
+     - 71 mV at slow_hot, 171 mV at slow_cold, 216 mV at tt, 287 mV at fast_cold (normal mode,
+       code 24)
+   * - G3
+     - A fixed k = 0.5 and the hot drift of an rppd reference meet at ff/105 C/1.08 V.
+     - medium
+     - k = 3/5 (B8), no temperature term: the measured drift (1.29 x at ss, 1.37 x at ff from
+       27 to 105 C) left the loss inside the limit with margin.
+     - ``trimmed`` at slow_hot (row insertion_loss); ``make crossings`` (fast_hot_low)
+     - IL 1.77 dB at slow_hot; the crossing in doc/records/crossings.md
+   * - G4
+     - The decision's budget did not hold under mismatch.
+     - high
+     - Gap between the last quiet code and onset+1 of 14 to 19 mV at tt, threshold midway: at
+       least 6 mV a side against about 1 mV of offset (comparator 0.7 mV sigma); no gain stage.
+     - Row quiet_margin_mismatch (``det_onset``, 8 samples at tt)
+     - See the README's results table
+   * - G5
+     - One LSB is larger at the low-code end; the mean decision offset was not in k.
+     - low
+     - The trim lands at the onset or one code above (mean about +0.5 code at tt); k = 3/5 was
+       chosen with it. At the ff onset (code 10) one LSB is 1/21 = 4.8 % of the current.
+     - ``onset`` at ff (27 C, 1.2 V)
+     - Trim code 10 against onset 10 at ff

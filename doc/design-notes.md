@@ -169,6 +169,27 @@ an entry says otherwise.
 - Fix: MX 20u/1u (was 5u/1u). `tail_margin` at code 24: 75 / 133 mV (test / normal) at ff/105 C/
   1.08 V, at least 61 mV at every corner of the specification.
 
+### B10. The DAC lost its headroom at the slow, hot corner
+- Seen: `trimmed` at slow_hot read IL 5.82 dB (limit 5). `bias_dc` at slow_hot: the normal-mode
+  tail current at code 22 was 30 % under its ideal value; an operating point showed the pMOS
+  diode at VSG 0.93 V, leaving the DAC 0.16 V at iin (its self-cascode units need ~0.3 V).
+- Fix: the pMOS mirror's units 50u/1u + 50u/0.5u, 8 a side (was 4 units of 50u/2u + 50u/0.5u):
+  VSG 0.74 V and 0.34 V of headroom at slow_hot (`frac_k` on the extracted block). `trimmed` at
+  slow_hot then read IL 1.77 dB. The layout was redrawn with it.
+- Left: the chain still compresses at high codes at 1.08 V and 105 C (`bias_dc` at slow_hot,
+  11 % at code 31), and its ratio and supply errors stay above the review's 2 % and 3 %
+  (bias_ratio 3.3 % at tt, bias_supply 6.4 % at slow_hot). Attempts recorded: the cascoded
+  diode and tail units (B1, 3.9 %), self-cascode DAC and mirror units (B3, B4, 3.9 % at tt
+  after B5), and this wider mirror (3.3 %). The rest is the DAC units' own Vdsat (W/L 1 at
+  I_u) against iin, which a wider unit would lower; the DAC array is drawn at 4u/4u.
+
+### B11. Cascode fingers of another width gave another current
+- Seen: the drawn DAC's unit current came out 2.4 % above the schematic's (10.0 against
+  9.77 uA): its cascodes were drawn in 16 um fingers, the schematic's ng gave 8 um ones, and the
+  kit's model depends on the finger width.
+- Fix: the schematic's cascodes and the reference's replica (MUB) in 16 um fingers (ng), as
+  drawn.
+
 ## Detector, comparator and kick
 
 ### D1. Coupling weaker than estimated
@@ -208,6 +229,30 @@ an entry says otherwise.
 - Fix: R_d 1.0 kohm (was 0.53): delta_h ~6 mV. `det_onset` at tt with 8 mismatch samples: the
   last quiet code sits 6.3 to 7.1 mV below the threshold, onset+1 7.1 to 12.5 mV above it, and
   the decision flips at the onset or one code above.
+
+## Layout
+
+### L1. The drawn blocks multiplied the devices of every whole-circuit run
+- Seen: the extracted pair, DAC and fraction mirror hold 34, 120 and 249 devices (one a finger,
+  dummies included) against 2, 53 and 21 in their schematics; a trimmed run at tt with the pair and
+  the DAC extracted was still in its trim after 7.5 minutes, where the same run on the
+  schematic had finished its trim in 6.5 minutes (both with eight other runs on 8 cores).
+- Fix: `layout/reduce.py` merges parallel fingers of the extracted netlists (same nets, model
+  and L: summed W and junctions, ng = the finger count) and drops dummies, keeping every wiring
+  capacitor; `make extracted` runs each block's own `signoff extract` and then the reduction,
+  and `signoff/sikar.toml` names the reduced netlists as the blocks' extracted views. The
+  drawn blocks then cost 2, 17 and 21 devices.
+
+### L2. Generator and writer traps met while drawing
+- The kit's `sg13_lv_*_draw` procedures draw at the origin: units are made with
+  `magic::gencell_makecell` and placed with `getcell ... child 0 0 parent x y`, then flattened.
+- A one-sided gate contact shifts the device by 0.095 um; multi-finger devices leave their
+  gates unjoined unless `conn_gates 1` or a metal bar joins them.
+- Saving a .mag with a path renames the cell: the GDS is written first (or from the output
+  folder). `units internal` with coordinates on the 5 nm grid, or the via procedures refuse.
+- A tap strip with no metal to vss reads as a source tied only through the substrate in LVS.
+- The fraction mirror's two cascode-bias columns each had their own inner node until an M2
+  line joined them (LVS: 10 pMOS against 8).
 
 ## Noise and compression benches
 

@@ -92,16 +92,13 @@ def spiceinit(folder):
         fh.write("\n".join(lines) + "\n")
 
 
-def run_ngspice(folder, name, text, timeout_s=900):
-    """Write and run one deck; return its figures and log. Any ngspice error fails."""
+def run_ngspice(folder, name, text):
+    """Write and run one deck; return its figures and log. Any ngspice error fails. The run has
+    no time-out of its own: the sign-off tool's bench limit (minutes) ends a run that hangs."""
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as fh:
         fh.write(text)
-    try:
-        p = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                           timeout=timeout_s)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{name}: ngspice did not finish in {timeout_s} s") from exc
+    p = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = p.stdout + p.stderr
     with open(os.path.join(folder, name + ".log"), "w") as fh:
         fh.write(log)

@@ -25,9 +25,7 @@ let gl = 3.38e-3
 * --- onset current
 alter @itail[dc] = ion
 op
-let gmid = @n.xdut.xm1.nsg13_lv_nmos[gm]/@n.xdut.xm1.nsg13_lv_nmos[ids]
 let vtl = v(tail)
-echo "gm_over_id_on = $&gmid"
 echo "vtail_on_v = $&vtl"
 ac lin 54 6.0e9 6.53e9
 let y = 1/(v(a)-v(b))
@@ -41,18 +39,10 @@ destroy all
 * --- normal-mode current
 alter @itail[dc] = inorm
 op
-let gmid = @n.xdut.xm1.nsg13_lv_nmos[gm]/@n.xdut.xm1.nsg13_lv_nmos[ids]
-let gdsm = @n.xdut.xm1.nsg13_lv_nmos[gds]*1e3
 let vtl = v(tail)
 let vdr = v(a)
-let asu = @n.xdut.xm1.nsg13_lv_nmos[as]*1e12
-let adu = @n.xdut.xm1.nsg13_lv_nmos[ad]*1e12
-echo "gm_over_id = $&gmid"
-echo "gds_norm_ms = $&gdsm"
 echo "vtail_norm_v = $&vtl"
 echo "vdrain_norm_v = $&vdr"
-echo "as_um2 = $&asu"
-echo "ad_um2 = $&adu"
 ac lin 54 6.0e9 6.53e9
 let y = 1/(v(a)-v(b))
 let r600 = real(y[0])*1e3

@@ -13,8 +13,11 @@ case $rec in
     for b in startup bias_dc bias_vdd tail_margin pair_y filter_ac det_transfer det_hold cmp_offset; do
       for c in slow_cold fast_hot_low ss_passives_bcs ff_passives_wcs; do runs+="$b:$c "; done
     done
+    # the whole filter after its trim where the budgets bind: fast and hot at low supply
+    # (design review G3) and slow and cold at high supply (stability)
+    runs+="trimmed:fast_hot_low trimmed:slow_cold_high"
     target=crossings
-    what="Each block's shortest bench once at the crossings that the specification's ranges allow: slow and cold (slow_cold, ss 1.08 V -40 C), fast and hot at low supply (fast_hot_low, ff 1.08 V 105 C), and passives against transistors at the trim point (ss_passives_bcs: ss MOS with res and cap bcs; ff_passives_wcs: ff MOS with res and cap wcs)." ;;
+    what="Each block's shortest bench once at the crossings that the specification's ranges allow: slow and cold (slow_cold, ss 1.08 V -40 C), fast and hot at low supply (fast_hot_low, ff 1.08 V 105 C), and passives against transistors at the trim point (ss_passives_bcs: ss MOS with res and cap bcs; ff_passives_wcs: ff MOS with res and cap wcs); then the trimmed filter at fast_hot_low and at slow_cold_high (ss 1.32 V -40 C)." ;;
   r4)
     runs="trimmed:tt trimmed:slow_hot r4_open1:tt r4_open1:slow_hot r4_open:tt r4_open:slow_hot"
     target=review-r4

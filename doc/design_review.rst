@@ -165,7 +165,9 @@ The figures are those of the runs named in the README's results table.
      - Threshold midway between the quiet level and onset+1 (D7).
      - Rows trim_accuracy_mismatch (``onset``, 8 samples at tt) and quiet_margin_mismatch
        (``det_onset``, 8 samples at tt)
-     - See the README's results table; every sample off by more than one code is named there
+     - Trim error 0 or 1 code in all 8 samples (trim codes 14 to 17 against onsets 14 to 17); no
+       sample off by more than one code. The last quiet code sits 5.9 to 7.2 mV below the
+       threshold in all 8 samples (row met)
    * - F5
      - Tail current fell too far at cold (fast_cold IL 4.27 dB).
      - medium
@@ -206,7 +208,8 @@ The figures are those of the runs named in the README's results table.
      - Gap between the last quiet code and onset+1 of 14 to 19 mV at tt, threshold midway: at
        least 6 mV a side against about 1 mV of offset (comparator 0.7 mV sigma); no gain stage.
      - Row quiet_margin_mismatch (``det_onset``, 8 samples at tt)
-     - See the README's results table
+     - Quiet margin 5.9 to 7.2 mV, onset+1 above the threshold by 8.0 to 16.3 mV (8 samples);
+       the decision flips at the onset or one code above in every sample
    * - G5
      - One LSB is larger at the low-code end; the mean decision offset was not in k.
      - low

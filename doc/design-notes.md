@@ -78,6 +78,12 @@ an entry says otherwise.
   sequencer's extra step at code 0 ended after the run's 1.62 us, and the bench failed.
 - Fix: the trim run lasts 1.76 us, the whole search with its code-0 step (D7 removed the cause).
 
+### W8. A bench's own time-out failed runs that were only slow
+- Seen: with 27 runs at once on 8 cores, six of eight mismatch samples of `onset` and `trimmed`
+  failed with "ngspice did not finish in 900 s" while their trims were still running.
+- Fix: the command benches' ngspice runner has no time-out of its own; the sign-off tool's bench
+  limit (`minutes`, 30 for the trim benches) ends a run that hangs.
+
 ## Pair, resonator and inverters
 
 ### P1. Fixture bench read Z0 = 37.2 ohm and Q = 2.69

@@ -82,8 +82,9 @@ The figures are those of the runs named in the README's results table.
      - Budget on the net Re Y_pair; k from the filter runs (B8); the passives-against-
        transistors crossings run.
      - ``pair_y``, ``filter_ac``; ``make crossings`` (doc/records/crossings.md)
-     - At tt: Re Y_pair -5.28 mS at the onset current 2.98 mA, -3.69 mS at 1.71 mA; crossings
-       in doc/records/crossings.md
+     - At tt: Re Y_pair -5.28 mS at the onset current 2.98 mA, -3.70 mS at 1.71 mA (drawn pair).
+       Passives against transistors (ss MOS with res/cap bcs, ff MOS with wcs): every block
+       works; bias_vdd reads 5.7 % at ss with bcs passives (doc/records/crossings.md)
    * - R8
      - The tail current follows the supply.
      - medium
@@ -201,7 +202,8 @@ The figures are those of the runs named in the README's results table.
      - k = 3/5 (B8), no temperature term: the measured drift (1.29 x at ss, 1.37 x at ff from
        27 to 105 C) left the loss inside the limit with margin.
      - ``trimmed`` at slow_hot (row insertion_loss); ``make crossings`` (fast_hot_low)
-     - IL 1.77 dB at slow_hot; the crossing in doc/records/crossings.md
+     - IL 1.77 dB at slow_hot; 1.36 dB at the crossing ff/105 C/1.08 V (fast_hot_low,
+       doc/records/crossings.md); at ss/-40 C/1.32 V the kick decays in 1.91 ns
    * - G4
      - The decision's budget did not hold under mismatch.
      - high

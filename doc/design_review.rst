@@ -187,8 +187,10 @@ The figures are those of the runs named in the README's results table.
      - ``whole`` trims at 27 C and 1.2 V and powers the same die up at the corner through
        ``load``; the datasheet states where a trim is valid.
      - ``whole`` (row function); ``make trim-own`` (record, doc/records/trim_own.md)
-     - Function met at all four corners; trims at the corners' own conditions in
-       doc/records/trim_own.md
+     - Function met at all four corners. A trim at each corner's own supply and temperature
+       (record) also finds the onset with the 32 um pair: codes 16 / 29 / 23 / 11 at tt /
+       slow_hot / slow_cold / fast_cold, gain -0.17 / +1.42 / +0.69 / -1.06 dB; the product
+       still trims at 27 C and 1.2 V only
    * - G2
      - Normal mode at slow_hot runs the tail out of saturation.
      - high

@@ -75,7 +75,10 @@ The figures are those of the runs named in the README's results table.
        temperature through the mobility (B7); k = 3/5 chosen with the hot drift in view (B8).
      - ``trimmed`` at slow_hot and fast_cold (rows insertion_loss, bandwidth, stability);
        ``make review-r6`` (record, doc/records/r6.md): TC 0 and +0.353 %/K
-     - IL 1.77 dB at slow_hot, 1.21 dB at fast_cold; bracket runs in doc/records/r6.md
+     - IL 1.77 dB at slow_hot, 1.21 dB at fast_cold (TC +0.18 %/K). Bracket (record): TC 0 gives
+       IL -1.44 / 3.80 dB at slow_hot / fast_cold; TC +0.353 %/K gives IL 4.30 dB at slow_hot
+       but a bandwidth of 0.76 GHz at fast_cold (limit 0.8): the line then loses less at
+       -40 C and x rises; listed in signoff/pending
    * - R7
      - The operating-point budget left out the pair's own loss and the MIM corner.
      - medium

@@ -61,7 +61,11 @@ The figures are those of the runs named in the README's results table.
        low Q, never to oscillation.
      - ``make review-r4`` (record, doc/records/r4.md): trim with port 1 open, both open, both
        at 50 ohm; held and measured at 50 ohm at tt and slow_hot
-     - See doc/records/r4.md
+     - Both ports at 50 ohm: codes 16 / 21, IL -0.10 / 1.77 dB at tt / slow_hot. Port 1 open
+       during the trim: codes 5 / 7, IL 6.2 / 7.3 dB; both open: codes 2 / 3, IL 7.8 / 9.0 dB and
+       bandwidth up to 1.88 GHz. The filter never oscillates (decay 1.1 to 1.2 ns), but the IL,
+       and with both open the bandwidth, miss their limits: the trim is valid only with the
+       ports at 50 ohm, an interface condition of the datasheet (record, doc/records/r4.md)
    * - R5
      - The search ends wrong at the span's edges (no code 0 trial, wrap at 31).
      - high

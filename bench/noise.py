@@ -30,9 +30,10 @@ import trimlib as T  # noqa: E402
 
 R_SRC = 50.0  # rp1 in the held deck
 # Output-noise vectors of .noise written in this order: total, source resistor, input-referred,
-# port-2 termination, and the reference's rppd and rhigh (kit resistors in the circuit).
+# port-2 termination, the reference's rppd and the detector's rhigh gate resistor on a2 (kit
+# resistors in the circuit).
 VECTORS = ["onoise_spectrum", "onoise_rp1", "inoise_spectrum", "onoise_r.xport2.r1",
-           "onoise_n.xdut.xcore.xbias.xref.xrp.nr1", "onoise_n.xdut.xcore.xbias.xref.xrh.nr1"]
+           "onoise_n.xdut.xcore.xbias.xref.xrp.nr1", "onoise_n.xdut.xcore.xdet.xrba.nr1"]
 
 
 def main():

@@ -274,3 +274,9 @@ an entry says otherwise.
 
 ### N3. A window ending at the run's last instant fell past the last sample
 - Cause: float rounding. Fix: the transient runs 1 ns past the last window.
+
+### N4. The noise bench named a resistor that the reference no longer has
+- Seen: in the CI run of 1ff18f9 `noise` failed at every corner ("no such vector
+  onoise_n.xdut.xcore.xbias.xref.xrh.nr1"): its check that kit resistors make noise in .noise
+  read the reference's rhigh, which B7 removed.
+- Fix: the check reads the reference's rppd and the detector's rhigh gate resistor on a2.

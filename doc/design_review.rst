@@ -113,7 +113,7 @@ The figures are those of the runs named in the README's results table.
      - low
      - The pair sits at gm/Id 9 in normal mode (32 um devices, design notes P7).
      - ``compression`` (stretch row) at tt
-     - See the README's results table
+     - Input P1dB -16.4 dBm at tt (stretch row met; the CI run of 1ff18f9)
    * - C1
      - The detector's baseline hid the oscillation behind the line's DC drop when the tails
        return after the quench.

@@ -16,45 +16,80 @@ transistor level; the sequencer is synthesisable SystemVerilog.
             |             |     |             |
             +--[pair1]----+     +--[pair2]----+--- peak_det --- strongarm --> cmp
                  | tail1             | tail2
- kick switch on a1      tails <- frac_mirror (test N_t / normal N_n) <- dac I_u(11+code) <- cgm_ref
+ kick switch on a1      tails <- frac_mirror (x10 test, x6 normal) <- dac I_u(11+code) <- cgm_ref (rppd)
                         quench: tail current steered off the pairs
  sequencer (rtl/sikar_seq.sv): code[4:0] normal quench kick det_en sample strobe flag
 ```
 
 ## Results
 
-Every figure is after the die's own test-mode trim (at 27 C and 1.2 V for each process corner,
-then held; `whole` trims at the corner itself), on the transistor-level **schematic**: no block is
-drawn yet, so nothing here is from an extracted layout, and the model is not built. Single figures
-can be re-made with `signoff sim signoff/sikar.toml BENCH --corner CORNER`.
-Figures below are from the CI run of `make test` on this tree (`signoff run signoff/sikar.toml`,
-2026-12-22), all on the **schematic**; noise is an estimate from `.noise` at the held code.
+Every figure is taken after the die's own test-mode trim at 27 C and 1.2 V with each corner's
+process, the code then loaded or held at the corner's supply and temperature. **Extracted** means
+that the pair, the DAC array and the fraction mirror (with the tails) are their drawn layouts
+(Magic C-only extraction after an LVS match, reduced by `layout/reduce.py`), while the reference,
+detector, comparator, kick switch and kit cells, which the specification does not draw, stay
+schematic; `signoff` names such a mixed run "schematic" in its table, since some blocks have no
+layout. **Schematic** means every block as its schematic. The model is not built yet.
+
+Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 1ff18f9,
+2026-12-23: `signoff run signoff/sikar.toml`, extracted), except the schematic column of the
+passband rows (`signoff sim signoff/sikar.toml trimmed --corner C --schematic` on the same tree)
+and the noise figure (see its row).
+
+| row | limit | tt | slow_hot | slow_cold | fast_cold | netlist | status |
+|---|---|---|---|---|---|---|---|
+| function_tt: whole.gain_db | >= -8 dB | -0.21 (code 16, flag 1) | | | | extracted | met |
+| function: whole.gain_db (trim at 27 C, code loaded at the corner) | >= -8 dB | -0.21 | -1.93 (code 21) | -0.38 (code 21) | -1.65 (code 10) | extracted | met |
+| centre: trimmed.fc_ghz | 5.7 to 6.3 GHz | 6.139 | 6.068 | 6.133 | 6.156 | extracted | met |
+| | | 6.072 | 6.011 | 6.083 | 6.097 | schematic | |
+| insertion_loss: trimmed.il_db | <= 5 dB | -0.10 | 1.77 | -0.25 | 1.21 | extracted | met |
+| | | 0.29 | 1.71 | -0.41 | 0.91 | schematic | |
+| bandwidth: trimmed.bw_ghz | 0.8 to 1.6 GHz | 0.995 | 1.223 | 1.125 | 1.058 | extracted | met |
+| | | 1.004 | 1.186 | 1.074 | 0.999 | schematic | |
+| stability: trimmed.decay_ns (1 mA kick) | <= 200 ns | 2.00 | 1.68 | 1.83 | 2.05 | extracted | met |
+| | | 2.01 | 1.69 | 1.91 | 2.15 | schematic | |
+| stability_mismatch: 8 samples at tt | <= 200 ns | 1.92 to 2.00 | | | | extracted | met |
+| insertion_loss_mismatch: 8 samples at tt | <= 5 dB | -0.15 to 0.38 (codes 14 to 17) | | | | extracted | met |
+| trim_accuracy: onset.code_error (27 C, 1.2 V) | <= 1 code | 1 (16 against 15) | 0 (21 against 21) | | 0 (10 against 10) | extracted | met |
+| dac_span: onset.onset_code (27 C, 1.2 V) | 4 to 27 | 15 | 21 | | 10 | extracted | met |
+| supply_current: trimmed.idd_ma | <= 13 mA | 4.57 | | | | extracted | met |
+| startup: startup.iref_ratio | >= 0.98 | 1.000 | 1.000 | 1.000 | 1.000 | schematic (reference and DAC) | met |
+| noise_figure (stretch): noise.nf_db, estimated from .noise at the held code | <= 13 dB | 10.73 | 12.55 | 8.72 | 9.49 | extracted | met (`signoff sim ... noise` on the tree after 1ff18f9: the bench failed in that CI run, design notes N4) |
+| compression (stretch): compression.ip1db_dbm | >= -18 dBm | -16.4 | | | | extracted | met |
+| model_agreement, sequencer_bench, sequencer_reset, flow_* | | not built | | | | | open |
+
+The project's own rows (design review; the same CI run):
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | status |
 |---|---|---|---|---|---|---|
-| function_tt: whole.gain_db (own trim at the corner, 6.0 GHz tone) | >= -8 dB | -1.98 (code 15, flag 1) | - | - | - | met |
-| function: whole.gain_db | >= -8 dB | -1.98 | not counted (flag 0: no onset up to code 31) | not counted (flag 0) | -2.47 (code 9) | open |
-| centre: trimmed.fc_ghz | 5.7 to 6.3 GHz | 5.992 | 5.944 | 5.990 | 6.045 | met (schematic) |
-| insertion_loss: trimmed.il_db | <= 5 dB | 2.14 | 2.04 | 1.72 | 4.27 | met (schematic) |
-| bandwidth: trimmed.bw_ghz | 0.8 to 1.6 GHz | 1.177 | 1.218 | 1.293 | 1.226 | met (schematic) |
-| stability: trimmed.decay_ns (1 mA kick) | <= 200 ns | 1.84 | 1.70 | 1.76 | 1.38 | met (schematic) |
-| stability_mismatch: 8 samples at tt | <= 200 ns | 1.25 to 1.85 | | | | met |
-| insertion_loss_mismatch: 8 samples at tt | <= 5 dB | 1.71 to 4.54 (codes 9 to 18) | | | | met |
-| trim_accuracy: onset.code_error (27 C, 1.2 V) | <= 1 code | 0 (15 against 15) | 1 (31; onset beyond 31) | - | 0 (6 against 6) | met |
-| dac_span: onset.onset_code (27 C, 1.2 V) | 4 to 27 | 15 | 32 (beyond the DAC) | - | 6 | open |
-| supply_current: trimmed.idd_ma | <= 13 mA | 4.86 | - | - | - | met |
-| startup: startup.iref_ratio | >= 0.98 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| noise_figure (stretch): noise.nf_db | <= 13 dB | 11.19 | 12.82 | 9.10 | 10.32 | met |
-| compression (stretch): compression.ip1db_dbm | >= -18 dBm | -13.8 | - | - | - | met |
-| model_agreement, sequencer_bench, sequencer_reset, flow_* | | not built | | | | open |
+| trim_accuracy_mismatch: onset.code_error, 8 samples (F4) | <= 1 code | 0 to 1 | | | | met |
+| quiet_margin_mismatch: det_onset.quiet_margin_mv, 8 samples (G4) | >= 4 mV | 5.95 to 7.19 | | | | met |
+| decision_at_onset: det_onset.flip_error (R1, whole die) | 0 to 1 code | 1 | 0 | | 0 | met |
+| tail_margin_normal: tail_margin.margin_normal_mv (G2) | >= 0 mV | 216 | 71 | 171 | 287 | met |
+| tail_margin_test: tail_margin.margin_test_mv, 27 C 1.2 V (G2) | >= 0 mV | 157 | 141 | | 175 | met |
+| bias_monotonic (R3) | 1 | 1 | | 1 | 1 | met |
+| bias_ratio: bias_dc.ratio_err_pct (R3) | <= 2 % | 3.26 | | 2.90 | 2.99 | open (pending) |
+| bias_supply: bias_vdd.itail_vdd_pct (R8) | <= 3 % | 2.70 | 6.45 | 3.45 | 2.57 | open (pending) |
+| detector_trip: det_transfer.trip_mv (R1, block level) | 20 to 35 mV | 45.4 | 41.2 | 27.4 | 51.6 | open (pending) |
+| detector_dc_step, hold_forgets (R1, R2) | 0 | 0 | 0 | 0 | 0 | met |
+| fixture_z0, fixture_q | 33.9 to 34.6 ohm; 3.33 to 3.47 | 34.32; 3.379 | | | | met |
 
-Open items (unmet rows, parts not built yet) are listed in `signoff/pending`, which CI prints.
-The datasheet (per-corner tables and plots) is not written yet.
+The drawn blocks' own configurations (kind analog, KLayout DRC, netgen LVS, C extraction and one
+block row each at tt, ss/1.08 V/105 C and ff/1.32 V/-40 C) end **SIGNOFF PASS** in the same run:
+`pair` (-Re Y at 6 GHz with 2.5 mA: 4.73 / 4.23 / 5.08 mS against 3.38 mS; the planted
+cross-over fault caught by LVS), `dac` (DNL at most 0.11 LSB over 30 mismatch samples a
+corner, monotonic), `frac_mirror` (k = 0.601 / 0.607 / 0.600 against 0.57 to 0.66). Records
+outside CI (crossings, open ports during the trim, the line-loss TC bracket, the trim at each
+corner's own conditions) are in doc/records/, and their findings in doc/design_review.rst.
+The CI run took 56 minutes on 8 cores while record runs shared the machine; a trimmed run took 9
+to 14 minutes there. Open items (unmet rows, parts not built yet) are listed in
+`signoff/pending`, which CI prints. The datasheet is not written yet.
 
 ## Use
 
 Tools needed on PATH: **`signoff`** (the project's sign-off: it runs the benches at every corner
-and holds each figure to the specification), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13,
+and holds each figure to the specification; for a drawn block it runs KLayout DRC, netgen LVS and
+Magic's extraction), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Magic, netgen, KLayout,
 Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line
 **SIGNOFF PASS** from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
@@ -62,20 +97,33 @@ is on the pending list.
 - `make`: builds the sequencer for co-simulation and runs the whole circuit at typical (power-up,
   trim by its own sequencer, normal mode, a -30 dBm tone at 6.0 GHz); prints the trim code, the
   flag and the gain.
-- `make test`: everything CI runs: the project's own tests (measurement code, sequencer edge
-  cases), then `signoff run` on each configuration in `signoff/`, then the pending list.
+- `make test`: everything CI runs: the project's own tests (measurement code, netlist reduction,
+  sequencer edge cases), the three layouts and their reduced extracted netlists, then
+  `signoff run` on each configuration in `signoff/` (`sikar.toml`, kind models; `pair.toml`,
+  `dac.toml`, `frac_mirror.toml`, kind analog), the run times and the pending list.
+- `make layout`: the drawn blocks (Magic Tcl on the kit's generators) into build/layout/;
+  `make extracted`: each block's LVS match and C-only extraction (`signoff extract`), reduced by
+  `layout/reduce.py` (parallel fingers merged, dummies dropped) for the whole-circuit runs.
+- Records outside CI, written to doc/records/: `make crossings` (each block's shortest bench at
+  the crossings of the specification's ranges), `make review-r4` (trim with open ports),
+  `make review-r6` (line-loss TC bracket), `make trim-own` (trim at each corner's own supply and
+  temperature).
 
 ## Layout of the repository
 
-- `design/`: one block a file (pair, cgm_ref, dac, frac_mirror, peak_det, strongarm, kick), the bias
-  composition `sikar_bias.spice` (reference, DAC, mirror, tails, quench switches) and the top level
-  `sikar.spice` (J-inverters, kit buffers between logic and analog, the die and its resonators).
+- `design/`: one block a file (pair, cgm_ref, dac, frac_mirror, peak_det, strongarm, kick), the
+  bias composition `sikar_bias.spice` (reference, DAC, fraction mirror with the tails, quench
+  switches) and the top level `sikar.spice` (J-inverters, kit buffers between logic and analog, the die and its resonators).
 - `fixture/`: the lambda/2 line as a 16-section lossy ladder with its centre feed, and the 50 ohm port.
 - `rtl/sikar_seq.sv`: the sequencer. `bench/sikar_seq_cosim.sv`: its d_cosim wrapper.
-- `bench/`: plain ngspice decks (`whole`, block benches), the command benches `trimmed.py` and
-  `onset.py`, their shared `trimlib.py` and the measurements `meas.py`; `tester.spice` is the test
-  set-up shared by the whole-circuit deck and the trim runs.
-- `tests/`: tests of the measurement code and the sequencer's edge cases (`tests/cases/`).
-- `signoff/`: the configuration, the locked limits (an identical copy) and the pending list.
-- `doc/`: `review.md` (design review findings and their runs), `design-notes.md` (each design
-  failure, cause and fix), `design_review.rst` (the second review's cases).
+- `layout/`: one Magic Tcl script a drawn block (`pair`, `dac`, `frac_mirror`) and `reduce.py`.
+- `bench/`: plain ngspice decks (block benches, `whole_own.sp`), the command benches (`whole.py`,
+  `trimmed.py`, `onset.py`, `det_onset.py`, `noise.py`, `compression.py`), their shared
+  `trimlib.py`, the measurements `meas.py` and `meas_extra.py`, and `records.sh`; `tester.spice`
+  is the test set-up shared by the trim runs.
+- `tests/`: tests of the measurement code, the benches' own checks, the netlist reduction and the
+  sequencer's edge cases (`tests/cases/`); `tests/faults/`: the planted faults (patches).
+- `signoff/`: the configurations, the locked limits (an identical copy), the pending list, and
+  `records/records.toml` (the record runs' corners and benches).
+- `doc/`: `design_review.rst` (every review finding: severity, fix, run, result),
+  `design-notes.md` (each design failure, cause and fix), `records/` (record runs, generated).

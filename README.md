@@ -8,7 +8,9 @@ finds each die's oscillation onset: a sequencer runs a successive-approximation 
 5-bit current DAC, kicking the filter, waiting 100 ns and reading a peak detector through a
 StrongARM comparator at each step, and then sets the pairs' tails a fixed fraction below the onset
 current. The tester reads only a flag and a code. Everything analog is hand-written ngspice SPICE at
-transistor level; the sequencer is synthesisable SystemVerilog.
+transistor level, and the three blocks that set the Q (the pair, the DAC array and the fraction
+mirror with the tails) are drawn by Magic Tcl scripts on the kit's device generators; the
+sequencer is synthesisable SystemVerilog.
 
 ```
  port1 -C01-+            +-C12-+             +-C23- port2         (cap_cmim J-inverters)

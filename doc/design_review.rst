@@ -106,14 +106,15 @@ The figures are those of the runs named in the README's results table.
        (parallel fingers merged, dummies dropped) so that the drawn blocks cost no more than
        their schematics.
      - Per-run times printed by CI (``make runtimes``) and the CI time
-     - A trimmed run takes about 6.5 minutes when eleven run at once on 8 cores: above the 5
-       minutes asked, listed in signoff/pending
+     - In the CI run of 8772399 a trimmed or whole-circuit run took 4.8 to 7.4 minutes and the
+       whole CI 36 min 40 s on 8 cores: above the 5 and 30 minutes asked, listed in
+       signoff/pending
    * - R10
      - P1dB (stretch) short at gm/Id 10.
      - low
      - The pair sits at gm/Id 9 in normal mode (32 um devices, design notes P7).
      - ``compression`` (stretch row) at tt
-     - Input P1dB -16.4 dBm at tt (stretch row met; the CI run of 1ff18f9)
+     - Input P1dB -16.4 dBm at tt (stretch row met; the CI run of 8772399)
    * - C1
      - The detector's baseline hid the oscillation behind the line's DC drop when the tails
        return after the quench.

@@ -33,10 +33,11 @@ detector, comparator, kick switch and kit cells, which the specification does no
 schematic; `signoff` names such a mixed run "schematic" in its table, since some blocks have no
 layout. **Schematic** means every block as its schematic. The model is not built yet.
 
-Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 1ff18f9,
+Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 8772399,
 2026-12-23: `signoff run signoff/sikar.toml`, extracted), except the schematic column of the
-passband rows (`signoff sim signoff/sikar.toml trimmed --corner C --schematic` on the same tree)
-and the noise figure (see its row).
+passband rows (`signoff sim signoff/sikar.toml trimmed --corner C --schematic` on the same
+design). An earlier CI run of 1ff18f9 gave the same figures but for the noise bench, which
+failed there (design notes N4).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +57,7 @@ and the noise figure (see its row).
 | dac_span: onset.onset_code (27 C, 1.2 V) | 4 to 27 | 15 | 21 | | 10 | extracted | met |
 | supply_current: trimmed.idd_ma | <= 13 mA | 4.57 | | | | extracted | met |
 | startup: startup.iref_ratio | >= 0.98 | 1.000 | 1.000 | 1.000 | 1.000 | schematic (reference and DAC) | met |
-| noise_figure (stretch): noise.nf_db, estimated from .noise at the held code | <= 13 dB | 10.73 | 12.55 | 8.72 | 9.49 | extracted | met (`signoff sim ... noise` on the tree after 1ff18f9: the bench failed in that CI run, design notes N4) |
+| noise_figure (stretch): noise.nf_db, estimated from .noise at the held code | <= 13 dB | 10.73 | 12.55 | 8.72 | 9.49 | extracted | met |
 | compression (stretch): compression.ip1db_dbm | >= -18 dBm | -16.4 | | | | extracted | met |
 | model_agreement, sequencer_bench, sequencer_reset, flow_* | | not built | | | | | open |
 
@@ -83,8 +84,9 @@ cross-over fault caught by LVS), `dac` (DNL at most 0.11 LSB over 30 mismatch sa
 corner, monotonic), `frac_mirror` (k = 0.601 / 0.607 / 0.600 against 0.57 to 0.66). Records
 outside CI (crossings, open ports during the trim, the line-loss TC bracket, the trim at each
 corner's own conditions) are in doc/records/, and their findings in doc/design_review.rst.
-The CI run took 56 minutes on 8 cores while record runs shared the machine; a trimmed run took 9
-to 14 minutes there. Open items (unmet rows, parts not built yet) are listed in
+The CI run took 36 min 40 s on 8 cores with the machine to itself; a trimmed or whole-circuit run
+took 4.8 to 7.4 minutes there (`make runtimes`), above the 5 minutes and 30 minutes that design
+review R9 asks (pending). Open items (unmet rows, parts not built yet) are listed in
 `signoff/pending`, which CI prints. The datasheet is not written yet.
 
 ## Use

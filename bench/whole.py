@@ -20,6 +20,7 @@ import trimlib as T  # noqa: E402
 
 T_TONE_NS, T_END_NS = 670, 720
 TONE_EMF = 0.02  # -30 dBm available from 50 ohm: 20 mV EMF, 10 mV across a matched load
+QUIET_UV = 100.0  # 1 % of the tone's matched level (10 mV): port 2 must stay below it before the tone
 
 
 def use_deck(folder, code, vdd):
@@ -58,13 +59,13 @@ def main():
             raise T.BenchError(f"use run printed no {k}")
     if abs(b["code_loaded"] - code) > 0.05:
         raise T.BenchError(f"code {code} was not loaded (the DAC's buffers read {b['code_loaded']})")
-    valid = flag == 1 and b["quiet_uv"] < 0.01 * 10e3
+    valid = flag == 1 and b["quiet_uv"] < QUIET_UV
     gain = T.meas.gain_db(b["tone_mv"], 10.0) if valid else -99.0
     if not valid:
         print("trim not valid (flag 0, or port 2 not quiet): gain not counted", file=sys.stderr)
     print(f"code = {code}")
     print(f"flag = {flag}")
-    print(f"code_loaded = {code}")
+    print(f"code_loaded = {b['code_loaded']:.2f}")
     print(f"quiet_uv = {b['quiet_uv']:.3f}")
     print(f"tone_mv = {b['tone_mv']:.4f}")
     print(f"gain_db = {gain:.3f}")

@@ -288,6 +288,9 @@ def main():
         for c in range(32):
             sel = d[d[:, 0] == c]
             pb = meas.s21_passband(sel[:, 1], sel[:, 2])
+            if f"stable_c{c:02d}" not in m:
+                raise T.BenchError(f"the model run printed no stable_c{c:02d}")
+            print(f"stable_c{c:02d} = {int(m[f'stable_c{c:02d}'])}")
             print(f"il_c{c:02d}_db = {pb['il_db']:.3f}")
             print(f"fc_c{c:02d}_ghz = {pb['fc_ghz']:.4f}")
         return

@@ -2,7 +2,7 @@
 # Record runs outside CI: runs `signoff sim` on signoff/records/records.toml for each bench and
 # corner of a record, in parallel (one run folder and one thread a run), and writes the figures
 # that each run printed, or its failure, to doc/records/RECORD.md (a generated file).
-#   bench/records.sh crossings | r4 | r6 | trim_own
+#   bench/records.sh crossings | r4 | r6 | trim_own | model | datasheet
 set -uo pipefail
 cd "$(dirname "$0")/.."
 rec=${1:?record name}
@@ -30,6 +30,14 @@ case $rec in
     runs="whole_own:tt whole_own:slow_hot whole_own:slow_cold whole_own:fast_cold"
     target=trim-own
     what="Design review G1: the whole circuit trimmed at each corner's own supply and temperature (bench/whole_own.sp), to state in the datasheet where a trim is valid; the product trims at 27 C and 1.2 V." ;;
+  model)
+    runs="model_codes:tt model_temps:tt model_temps:slow_hot model_temps:fast_cold"
+    target=model-records
+    what="The real-number model (model/sikar_model.sv), fitted from block runs at each corner: S21 in normal mode at every code 0 to 31 at tt (model_codes), and the die trimmed at 27 C and 1.2 V and then used from -40 to 105 C at the corner's supply (model_temps; il, fc, bw, x and stability at each temperature). Figures from the model." ;;
+  datasheet)
+    runs="trimmed_wave:tt trimmed:slow_hot trimmed:slow_cold trimmed:fast_cold"
+    target=datasheet
+    what="The datasheet's curves: the trimmed filter's S21 at each corner (trimmed; trimmed_wave at tt also writes its trim run's waveform)." ;;
   *) echo "unknown record $rec"; exit 2 ;;
 esac
 out=build/records/$rec
@@ -51,7 +59,13 @@ mkdir -p doc/records
   echo "|---|---|---|"
   for r in $runs; do
     b=${r%%:*}; c=${r##*:}
-    line=$(grep -m1 -E "^$b $c( |:)" "$out/$b.$c.log" | sed -E "s/^$b $c[^:]*: //")
+    cmdlog="$out/$b.$c/spec/$b/$c/command.log"
+    if [ -f "$cmdlog" ] && grep -qE '^[A-Za-z_][A-Za-z0-9_]* = ' "$cmdlog"; then
+      # a command bench: every figure that it printed
+      line=$(grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' "$cmdlog" | sed -E 's/ = /=/' | paste -sd' ' | sed 's/ /, /g')
+    else
+      line=$(grep -m1 -E "^$b $c( |:)" "$out/$b.$c.log" | sed -E "s/^$b $c[^:]*: //")
+    fi
     [ -n "$line" ] || line="no figures: $(tail -n 2 "$out/$b.$c.log" | tr '\n' ' ')"
     echo "| $b | $c | ${line//|/\\|} |"
   done

@@ -131,7 +131,9 @@ def header(temp_c=None):
 #   --trim-ports 50|open1|open  port terminations during the trim (design review R4): both 50 ohm,
 #                               port 1 open, both open; the measurement is always at 50 ohm
 #   --line-tc X                 the resonators' loss temperature coefficient, 1/K (review R6)
-RECORD = {"trim_ports": "50", "line_tc": None}
+#   --wave                      the trim run also writes its waveform (trim_wave.txt: code,
+#                               detector outputs, comparator, strobe, a2) for the datasheet
+RECORD = {"trim_ports": "50", "line_tc": None, "wave": False}
 
 
 def parse_record_args(argv):
@@ -139,6 +141,9 @@ def parse_record_args(argv):
     args = list(argv)
     while args:
         key = args.pop(0)
+        if key == "--wave":
+            RECORD["wave"] = True
+            continue
         if key not in ("--trim-ports", "--line-tc") or not args:
             raise BenchError(f"unknown or incomplete option {key!r}")
         val = args.pop(0)
@@ -219,6 +224,10 @@ def tester(folder, vt, load_code=None, t_test_ns=T_TEST, tone_amp=0.0, t_tone_ns
 
 def trim_deck(folder, vt, temp_c):
     """Power-up, reset and the test-mode trim by the sequencer at supply vt and temp_c."""
+    save_wave = write_wave = ""
+    if RECORD["wave"]:
+        save_wave = "save v(xdut.xcore.outp) v(xdut.xcore.outn) v(cmp) v(strobe) v(a2) v(b2)"
+        write_wave = "wrdata trim_wave.txt codev v(xdut.xcore.outp) v(xdut.xcore.outn) v(cmp) v(strobe) v(a2) v(b2)"
     return f"""* Sikar trim run at {vt} V, {temp_c} C
 {header(temp_c)}
 {core_text()}
@@ -226,9 +235,11 @@ def trim_deck(folder, vt, temp_c):
 .control
 set noaskquit
 save v(code0_l) v(code1_l) v(code2_l) v(code3_l) v(code4_l) v(flag) v(normal_l)
+{save_wave}
 {chr(10).join(probe_lines())}
 tran 20p {T_TRIM_END}n
 let codev = (v(code0_l) + 2*v(code1_l) + 4*v(code2_l) + 8*v(code3_l) + 16*v(code4_l)) / {vt}
+{write_wave}
 meas tran code find codev at={T_TRIM_END - 5}n
 meas tran flagv find v(flag) at={T_TRIM_END - 5}n
 meas tran normalv find v(normal_l) at={T_TRIM_END - 5}n

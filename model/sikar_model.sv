@@ -317,15 +317,11 @@ module sikar_model (
     lo = 0.0;
     hi = 0.0;
     for (int k = ipk; k > 0; k--)
-      if (s[k-1] < lev && lev <= s[k]) begin
+      if (lo == 0.0 && s[k-1] < lev && lev <= s[k])
         lo = 3e9 + 1e7 * (k - 1 + (lev - s[k-1]) / (s[k] - s[k-1]));
-        break;
-      end
     for (int k = ipk; k < 600; k++)
-      if (s[k] >= lev && lev > s[k+1]) begin
+      if (hi == 0.0 && s[k] >= lev && lev > s[k+1])
         hi = 3e9 + 1e7 * (k + (s[k] - lev) / (s[k] - s[k+1]));
-        break;
-      end
     if (lo == 0.0 || hi == 0.0) return 0.0;
     return 0.5 * (lo + hi) / (hi - lo);
   endfunction
@@ -356,48 +352,48 @@ module sikar_model (
     while (!$feof(fd)) begin
       line = "";
       n = $fgets(line, fd);
-      if (n == 0) break;
-      if (line.len() < 2 || line[0] == "#") continue;
-      if ($sscanf(line, "%s %f", name, v) != 2) $fatal(1, "sikar_model: unparsed line in %s: %s", fname, line);
-      k = -1;
-      if (name == "temp_c") begin temp_c = v; k = 0; end
-      else if (name == "i_u") begin i_u = v; k = 1; end
-      else if (name == "p_ped") begin p_ped = v; k = 2; end
-      else if (name == "n_tail") begin n_tail = v; k = 3; end
-      else if (name == "n_test") begin n_test = v; k = 4; end
-      else if (name == "n_norm") begin n_norm = v; k = 5; end
-      else if (name == "g_1") begin g_1 = v; k = 6; end
-      else if (name == "n_g") begin n_g = v; k = 7; end
-      else if (name == "a_g") begin a_g = v; k = 8; end
-      else if (name == "f_r") begin f_r = v; k = 9; end
-      else if (name == "c_d0") begin c_d0 = v; k = 10; end
-      else if (name == "c_d1") begin c_d1 = v; k = 11; end
-      else if (name == "n_c") begin n_c = v; k = 12; end
-      else if (name == "g_c1") begin g_c1 = v; k = 13; end
-      else if (name == "c_c0") begin c_c0 = v; k = 14; end
-      else if (name == "c_c1") begin c_c1 = v; k = 15; end
-      else if (name == "z0") begin z0 = v; k = 16; end
-      else if (name == "td") begin td = v; k = 17; end
-      else if (name == "q0") begin q0 = v; k = 18; end
-      else if (name == "f_q") begin f_q = v; k = 19; end
-      else if (name == "tc") begin tc = v; k = 20; end
-      else if (name == "l_ch") begin l_ch = v; k = 21; end
-      else if (name == "r_ch") begin r_ch = v; k = 22; end
-      else if (name == "c01") begin c01 = v; k = 23; end
-      else if (name == "c01_b") begin c01_b = v; k = 24; end
-      else if (name == "c12") begin c12 = v; k = 25; end
-      else if (name == "c12_b") begin c12_b = v; k = 26; end
-      else if (name == "c23") begin c23 = v; k = 27; end
-      else if (name == "c23_b") begin c23_b = v; k = 28; end
-      else if (name == "g_k") begin g_k = v; k = 29; end
-      else if (name == "c_k") begin c_k = v; k = 30; end
-      else if (name == "g_d11") begin g_d11 = v; k = 31; end
-      else if (name == "c_d11") begin c_d11 = v; k = 32; end
-      else if (name == "g_d12") begin g_d12 = v; k = 33; end
-      else if (name == "c_d12") begin c_d12 = v; k = 34; end
-      else $fatal(1, "sikar_model: unknown parameter %s in %s", name, fname);
-      if (seen[k]) $fatal(1, "sikar_model: %s given twice in %s", name, fname);
-      seen[k] = 1'b1;
+      if (n != 0 && line.len() >= 2 && line[0] != "#") begin
+        if ($sscanf(line, "%s %f", name, v) != 2) $fatal(1, "sikar_model: unparsed line in %s: %s", fname, line);
+        k = -1;
+        if (name == "temp_c") begin temp_c = v; k = 0; end
+        else if (name == "i_u") begin i_u = v; k = 1; end
+        else if (name == "p_ped") begin p_ped = v; k = 2; end
+        else if (name == "n_tail") begin n_tail = v; k = 3; end
+        else if (name == "n_test") begin n_test = v; k = 4; end
+        else if (name == "n_norm") begin n_norm = v; k = 5; end
+        else if (name == "g_1") begin g_1 = v; k = 6; end
+        else if (name == "n_g") begin n_g = v; k = 7; end
+        else if (name == "a_g") begin a_g = v; k = 8; end
+        else if (name == "f_r") begin f_r = v; k = 9; end
+        else if (name == "c_d0") begin c_d0 = v; k = 10; end
+        else if (name == "c_d1") begin c_d1 = v; k = 11; end
+        else if (name == "n_c") begin n_c = v; k = 12; end
+        else if (name == "g_c1") begin g_c1 = v; k = 13; end
+        else if (name == "c_c0") begin c_c0 = v; k = 14; end
+        else if (name == "c_c1") begin c_c1 = v; k = 15; end
+        else if (name == "z0") begin z0 = v; k = 16; end
+        else if (name == "td") begin td = v; k = 17; end
+        else if (name == "q0") begin q0 = v; k = 18; end
+        else if (name == "f_q") begin f_q = v; k = 19; end
+        else if (name == "tc") begin tc = v; k = 20; end
+        else if (name == "l_ch") begin l_ch = v; k = 21; end
+        else if (name == "r_ch") begin r_ch = v; k = 22; end
+        else if (name == "c01") begin c01 = v; k = 23; end
+        else if (name == "c01_b") begin c01_b = v; k = 24; end
+        else if (name == "c12") begin c12 = v; k = 25; end
+        else if (name == "c12_b") begin c12_b = v; k = 26; end
+        else if (name == "c23") begin c23 = v; k = 27; end
+        else if (name == "c23_b") begin c23_b = v; k = 28; end
+        else if (name == "g_k") begin g_k = v; k = 29; end
+        else if (name == "c_k") begin c_k = v; k = 30; end
+        else if (name == "g_d11") begin g_d11 = v; k = 31; end
+        else if (name == "c_d11") begin c_d11 = v; k = 32; end
+        else if (name == "g_d12") begin g_d12 = v; k = 33; end
+        else if (name == "c_d12") begin c_d12 = v; k = 34; end
+        else $fatal(1, "sikar_model: unknown parameter %s in %s", name, fname);
+        if (seen[k]) $fatal(1, "sikar_model: %s given twice in %s", name, fname);
+        seen[k] = 1'b1;
+      end
     end
     $fclose(fd);
     if (seen != {N_PARAMS{1'b1}}) $fatal(1, "sikar_model: parameters missing in %s (mask %b)", fname, seen);

@@ -8,7 +8,8 @@
 // x_test (loss cancelled at the code in test mode), itail_norm_ma, x_norm, q_enh (normal mode at
 // the operating point), q_loaded (the filter's f_c / BW), and stable_norm (1: no growing mode in normal mode at the code).
 // With +codes=FILE it also writes S21 in normal mode at the operating point for every code 0..31
-// (columns code f_hz s21_db), a record of the response against the code.
+// (columns code f_hz s21_db), a record of the response against the code, and prints
+// stable_cNN (1: no growing mode in normal mode at code NN).
 `timescale 1ns / 1ps
 module tb_model_trim;
   logic clk = 1'b0, rst_n = 1'b0, test_en = 1'b0, load = 1'b0;
@@ -70,12 +71,14 @@ module tb_model_trim;
     if ($value$plusargs("codes=%s", f_codes)) begin
       fd = $fopen(f_codes, "w");
       if (fd == 0) $fatal(1, "tb_model_trim: cannot write %s", f_codes);
-      for (int cc = 0; cc < 32; cc++)
+      for (int cc = 0; cc < 32; cc++) begin
+        $display("stable_c%02d = %0d", cc, !die.unstable(cc, 1'b1));
         for (int k = 0; k <= 600; k++) begin
           real f;
           f = 3e9 + k * 1e7;
           $fdisplay(fd, "%0d %.6e %.6f", cc, f, die.s21_db(f, cc, 1'b1));
         end
+      end
       $fclose(fd);
     end
     $finish;

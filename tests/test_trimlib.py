@@ -120,6 +120,8 @@ def test_record_args_set_ports_and_tc():
     saved = dict(T.RECORD)
     try:
         T.parse_record_args(["--trim-ports", "open1", "--line-tc", "0.00353"])
-        assert T.RECORD == {"trim_ports": "open1", "line_tc": 0.00353}
+        assert T.RECORD == {"trim_ports": "open1", "line_tc": 0.00353, "wave": False}
+        T.parse_record_args(["--wave"])
+        assert T.RECORD["wave"] is True
     finally:
         T.RECORD.update(saved)

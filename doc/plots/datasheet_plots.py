@@ -129,9 +129,9 @@ def trim_waveform(root, png, t0_ns=550.0):
     path = os.path.join(run_dir(root, "datasheet", "trimmed_wave", "tt"), "trim_wave.txt")
     w = table(path, 14)
     w = w[w[:, 0] >= t0_ns * 1e-9]
-    if (w.shape[0] < 2 or np.any(w[:, 0::2] != w[:, :1]) or np.any(np.diff(w[:, 0]) <= 0)
+    if (w.shape[0] < 2 or np.any(w[:, 0::2] != w[:, :1]) or np.any(np.diff(w[:, 0]) < 0)
             or np.ptp(w[:, 9]) <= 0):
-        raise DataError(f"garbled {path}: after {t0_ns:g} ns no rising common time, or no strobe")
+        raise DataError(f"garbled {path}: after {t0_ns:g} ns no common, non-decreasing time (ngspice repeats a time point at breakpoints), or no strobe")
     t = w[:, 0] * 1e9
     code, outp, outn, cmp_, strobe = w[:, 1], w[:, 3], w[:, 5], w[:, 7], w[:, 9]
     hi = strobe > 0.5 * strobe.max()

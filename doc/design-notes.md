@@ -280,3 +280,33 @@ an entry says otherwise.
   onoise_n.xdut.xcore.xbias.xref.xrh.nr1"): its check that kit resistors make noise in .noise
   read the reference's rhigh, which B7 removed.
 - Fix: the check reads the reference's rppd and the detector's rhigh gate resistor on a2.
+
+## Model
+
+### M1. The model's lines had half their loss
+- Seen: the first model bench at tt put the model's onset at code 3 against the transistors' 15,
+  and its S21 at the held code 8.3 dB above the transistors' (a gain of 1.1 dB against a loss of
+  7.2 dB).
+- Cause: each half line's series resistance was written as pi f_q z0 td / (2 q0), half of the
+  fixture ladder's 8 R' = pi f_q z0 td / q0.
+- Fix: R_h = pi f_q z0 td / q0 in model/sikar_model.sv; the model's onset code then equals the
+  transistors' trim code at every process, and its S21 agrees within 0.4 dB (model bench).
+
+### M2. The pair's common mode is a conductance as large as its negative one
+- Seen: at 3 mA a tail, pair 1's Y11 + Y21 (the shunt from each drain to ground) read 10.8 mS
+  with an imaginary part of 3.5 mS, about the size of the cross-coupled element's -10.7 mS.
+- Cause: the tails' cascode drains (the wide MC arrays) are an AC ground at 6 GHz, so in common
+  mode each device is a transconductance to ground, not a current source.
+- Fix: the model stamps that shunt at both ends, as a power law in the tail current
+  (g_c1 (I / 1 mA)^n_c: a straight line in I missed by about 10 % at the ends of the span), and
+  x is the net conductance that a probe across the pair sees (y + y_c / 2) over G_L, as in the
+  pair bench: 1.51 to 1.60 at the onset, 1.03 to 1.16 in normal mode after the trim.
+
+### M3. Icarus traps met in the model
+- `solve` is a SystemVerilog keyword; a function takes only inputs, so a complex value is one
+  128-bit vector of two doubles ($realtobits); a `case` on strings never matched (an if chain
+  reads the parameters); `break` and `continue` need Icarus 13, which CI checks for.
+- One stability check (a 3 to 10 GHz scan of the probe admittance with bisection at each
+  crossing) took 1.1 s; eliminating the lines' centre nodes (6 nodes, not 8) and solving on plain
+  real arrays made it 0.09 s, which the sequencer bench's 26 cases need.
+

@@ -71,7 +71,11 @@ The figures are those of the runs named in the README's results table.
      - high
      - No wrap: no oscillation keeps 31 with flag 0; a search ending at 1 tries code 0.
      - ``tests/rtl/tb_seq_edges.sv`` with ``tests/cases/seq_edges.txt`` in ``make test``
-     - 50 passed, 0 failed. The Icarus reset test is not built yet (pending)
+     - 50 passed, 0 failed (edge cases). Around the model (``sequencer``, row sequencer_bench):
+       0 failures in 26 cases, onsets 0, 1, 2, 16, 29, 30, 31 and none at the ss, tt and ff
+       fits, cmp stuck at 1 and at 0, load with the clock stopped; the planted logic fault
+       (the search keeps the wrong bit) fails it. Icarus reset test (``reset``): 0 unknown
+       output bits (CI run of 2c811eb)
    * - R6
      - Line loss rises with temperature and the pairs' gm does not.
      - high
@@ -91,7 +95,13 @@ The figures are those of the runs named in the README's results table.
      - ``pair_y``, ``filter_ac``; ``make crossings`` (doc/records/crossings.md)
      - At tt: Re Y_pair -5.28 mS at the onset current 2.98 mA, -3.70 mS at 1.71 mA (drawn pair).
        Passives against transistors (ss MOS with res/cap bcs, ff MOS with wcs): every block
-       works; bias_vdd reads 5.7 % at ss with bcs passives (doc/records/crossings.md)
+       works; bias_vdd reads 5.7 % at ss with bcs passives (doc/records/crossings.md). The
+       model (row model_x_window, new with the model): x in normal mode after the trim 1.11 /
+       1.03 / 1.16 / 1.09 at tt / slow_hot / slow_cold / fast_cold, inside 0.72 to 1.30 but
+       above the plan's nominal 0.90; the terminated onset is at x = 1.51 to 1.60, so the
+       filter keeps its stability margin (kick decay 1.7 to 2.1 ns). The planted fault of the
+       fraction mirror's mode pin on the quench net (N_norm 3) reads x = 1.56 and fails the row
+       (CI run of 2c811eb)
    * - R8
      - The tail current follows the supply.
      - medium
@@ -106,15 +116,16 @@ The figures are those of the runs named in the README's results table.
        (parallel fingers merged, dummies dropped) so that the drawn blocks cost no more than
        their schematics.
      - Per-run times printed by CI (``make runtimes``) and the CI time
-     - In the CI run of 8772399 a trimmed or whole-circuit run took 4.8 to 7.4 minutes and the
-       whole CI 36 min 40 s on 8 cores: above the 5 and 30 minutes asked, listed in
-       signoff/pending
+     - In the CI run of 2c811eb a trimmed or whole-circuit run took 4.5 to 7.0 minutes and the
+       whole CI 37 min 28 s on 8 cores, with the model (22 to 35 s a corner), the sequencer
+       bench (88 s), the flow (139 s) and four planted faults: above the 5 and 30 minutes
+       asked, listed in signoff/pending
    * - R10
      - P1dB (stretch) short at gm/Id 10.
      - low
      - The pair sits at gm/Id 9 in normal mode (32 um devices, design notes P7).
      - ``compression`` (stretch row) at tt
-     - Input P1dB -16.4 dBm at tt (stretch row met; the CI run of 8772399)
+     - Input P1dB -16.4 dBm at tt (stretch row met; the CI run of 2c811eb)
    * - C1
      - The detector's baseline hid the oscillation behind the line's DC drop when the tails
        return after the quench.

@@ -19,7 +19,7 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-# Hold repaired 50 ps past zero: the flow's two-corner session and a session with one
+# Hold repaired 50 ps past zero: the flow's two-corner timing and a run with one
 # corner loaded (flow/flow.py's timing) differ by some tens of ps.
 export HOLD_SLACK_MARGIN = 0.05
 

@@ -8,7 +8,7 @@ earlier run. Then reads the flow's own reports and prints, one a line, "name = n
                    + antenna-violating nets (detailed route's check_antennas metric)
                    + unrouted signal nets in 6_final.odb
   setup_slack_ns, hold_slack_ns and per corner setup_slack_slow_ns ... hold_slack_fast_ns:
-                   OpenROAD's timer on 6_final.odb and 6_final.spef, one corner loaded a session,
+                   OpenROAD's timer on 6_final.odb and 6_final.spef, one corner loaded a run,
                    with flow/sikar_seq.sdc (its 5 % derate); worst of the two corners
   cells, area_um2, core_area_um2   standard cells other than fillers, their area, the core (6_report.json)
 A failed step, a missing report or metric, or an unparsed line: the reason on stderr, exit 1.

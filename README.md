@@ -10,7 +10,10 @@ StrongARM comparator at each step, and then sets the pairs' tails a fixed fracti
 current. The tester reads only a flag and a code. Everything analog is hand-written ngspice SPICE at
 transistor level, and the three blocks that set the Q (the pair, the DAC array and the fraction
 mirror with the tails) are drawn by Magic Tcl scripts on the kit's device generators; the
-sequencer is synthesisable SystemVerilog.
+sequencer is synthesisable SystemVerilog, taken through the kit's stock OpenROAD flow. A
+real-number SystemVerilog model of the die (`model/sikar_model.sv`), fitted from block runs at
+each corner, serves the chip's simulations and the sequencer's bench. The datasheet is
+doc/datasheet.md.
 
 ```
  port1 -C01-+            +-C12-+             +-C23- port2         (cap_cmim J-inverters)
@@ -31,13 +34,14 @@ that the pair, the DAC array and the fraction mirror (with the tails) are their 
 (Magic C-only extraction after an LVS match, reduced by `layout/reduce.py`), while the reference,
 detector, comparator, kick switch and kit cells, which the specification does not draw, stay
 schematic; `signoff` names such a mixed run "schematic" in its table, since some blocks have no
-layout. **Schematic** means every block as its schematic. The model is not built yet.
+layout. **Schematic** means every block as its schematic. **Model** is the real-number model
+(`model/sikar_model.sv`) fitted from block runs at the corner.
 
-Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 8772399,
+Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 2c811eb,
 2026-12-23: `signoff run signoff/sikar.toml`, extracted), except the schematic column of the
-passband rows (`signoff sim signoff/sikar.toml trimmed --corner C --schematic` on the same
-design). An earlier CI run of 1ff18f9 gave the same figures but for the noise bench, which
-failed there (design notes N4).
+passband rows (`signoff sim signoff/sikar.toml trimmed --corner C --schematic`, run on the
+circuits of commit 8772399, which are unchanged since). The datasheet (doc/datasheet.md) has the
+full tables and plots.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -57,9 +61,13 @@ failed there (design notes N4).
 | dac_span: onset.onset_code (27 C, 1.2 V) | 4 to 27 | 15 | 21 | | 10 | extracted | met |
 | supply_current: trimmed.idd_ma | <= 13 mA | 4.57 | | | | extracted | met |
 | startup: startup.iref_ratio | >= 0.98 | 1.000 | 1.000 | 1.000 | 1.000 | schematic (reference and DAC) | met |
+| model_agreement: model.s21_error_db (model against transistors at the model's code) | <= 1 dB | 0.175 | 0.403 | 0.126 | 0.013 | model; extracted | met |
+| sequencer_bench: sequencer.failures (26 cases around the model) | 0 | 0 | | | | model, RTL | met |
+| sequencer_reset: reset.unknowns (Icarus) | 0 | 0 | | | | RTL | met |
+| flow_violations: flow.violations (stock OpenROAD flow) | 0 | 0 | | | | routed | met |
+| flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate, 100 MHz) | >= 0 ns | setup 2.806, hold 0.133 | | | | routed | met |
 | noise_figure (stretch): noise.nf_db, estimated from .noise at the held code | <= 13 dB | 10.73 | 12.55 | 8.72 | 9.49 | extracted | met |
 | compression (stretch): compression.ip1db_dbm | >= -18 dBm | -16.4 | | | | extracted | met |
-| model_agreement, sequencer_bench, sequencer_reset, flow_* | | not built | | | | | open |
 
 The project's own rows (design review; the same CI run):
 
@@ -70,6 +78,7 @@ The project's own rows (design review; the same CI run):
 | decision_at_onset: det_onset.flip_error (R1, whole die) | 0 to 1 code | 1 | 0 | | 0 | met |
 | tail_margin_normal: tail_margin.margin_normal_mv (G2) | >= 0 mV | 216 | 71 | 171 | 287 | met |
 | tail_margin_test: tail_margin.margin_test_mv, 27 C 1.2 V (G2) | >= 0 mV | 157 | 141 | | 175 | met |
+| model_x_window: model.x_norm, loss cancelled in normal mode (R7, model) | 0.72 to 1.30 | 1.114 | 1.030 | 1.157 | 1.091 | met |
 | bias_monotonic (R3) | 1 | 1 | | 1 | 1 | met |
 | bias_ratio: bias_dc.ratio_err_pct (R3) | <= 2 % | 3.26 | | 2.90 | 2.99 | open (pending) |
 | bias_supply: bias_vdd.itail_vdd_pct (R8) | <= 3 % | 2.70 | 6.45 | 3.45 | 2.57 | open (pending) |
@@ -77,24 +86,34 @@ The project's own rows (design review; the same CI run):
 | detector_dc_step, hold_forgets (R1, R2) | 0 | 0 | 0 | 0 | 0 | met |
 | fixture_z0, fixture_q | 33.9 to 34.6 ohm; 3.33 to 3.47 | 34.32; 3.379 | | | | met |
 
+The sequencer costs 263 standard cells (29 flip-flops) and 3607 um2 of sg13g2_stdcell area, in a
+core of 10729 um2 at 30 % utilisation (stock OpenROAD flow, the same CI run).
+
+Four planted faults are [[fault]] entries that the sign-off catches: two in circuits (the
+comparator's inputs swapped, caught by detector_dc_step; the fraction mirror's mode pin on the
+quench net, which moves the model's fitted N_norm from 5 to 3 and x to 1.56, caught by
+model_x_window), one in the layout (a cross-over strap of the pair on the wrong track, caught by
+LVS in `signoff/pair.toml`) and one in the logic (the search keeps the wrong bit, caught by
+sequencer_bench).
+
 The drawn blocks' own configurations (kind analog, KLayout DRC, netgen LVS, C extraction and one
 block row each at tt, ss/1.08 V/105 C and ff/1.32 V/-40 C) end **SIGNOFF PASS** in the same run:
-`pair` (-Re Y at 6 GHz with 2.5 mA: 4.73 / 4.23 / 5.08 mS against 3.38 mS; the planted
-cross-over fault caught by LVS), `dac` (DNL at most 0.11 LSB over 30 mismatch samples a
-corner, monotonic), `frac_mirror` (k = 0.601 / 0.607 / 0.600 against 0.57 to 0.66). Records
-outside CI (crossings, open ports during the trim, the line-loss TC bracket, the trim at each
-corner's own conditions) are in doc/records/, and their findings in doc/design_review.rst.
-The CI run took 36 min 40 s on 8 cores with the machine to itself; a trimmed or whole-circuit run
-took 4.8 to 7.4 minutes there (`make runtimes`), above the 5 minutes and 30 minutes that design
-review R9 asks (pending). Open items (unmet rows, parts not built yet) are listed in
-`signoff/pending`, which CI prints. The datasheet is not written yet.
+`pair` (-Re Y at 6 GHz with 2.5 mA: 4.73 / 4.23 / 5.08 mS against 3.38 mS), `dac` (DNL at most
+0.11 LSB over 30 mismatch samples a corner, monotonic), `frac_mirror` (k = 0.601 / 0.607 / 0.600
+against 0.57 to 0.66). Records outside CI (crossings, open ports during the trim, the line-loss TC
+bracket, the trim at each corner's own conditions, the model's sweeps, the datasheet's curves) are
+in doc/records/, and their findings in doc/design_review.rst. The CI run took 37 min 28 s on 8 cores with the machine to itself; a trimmed or whole-circuit run
+took 4.5 to 7.0 minutes there (`make runtimes`), above the 5 minutes and 30 minutes that design
+review R9 asks (pending). Open items (unmet rows)
+are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
 Tools needed on PATH: **`signoff`** (the project's sign-off: it runs the benches at every corner
 and holds each figure to the specification; for a drawn block it runs KLayout DRC, netgen LVS and
 Magic's extraction), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Magic, netgen, KLayout,
-Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line
+Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with NumPy and
+pytest (matplotlib for `make datasheet` only), and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line
 **SIGNOFF PASS** from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
@@ -111,7 +130,14 @@ is on the pending list.
 - Records outside CI, written to doc/records/: `make crossings` (each block's shortest bench at
   the crossings of the specification's ranges), `make review-r4` (trim with open ports),
   `make review-r6` (line-loss TC bracket), `make trim-own` (trim at each corner's own supply and
+  temperature), `make model-records` (the model's S21 against the code, and the trimmed die over
   temperature).
+- `make datasheet`: the datasheet's record runs (the trimmed S21 at each corner, a trim
+  waveform), then its plots (`doc/plots/datasheet_plots.py`, matplotlib) and the layout pictures
+  (`doc/plots/layout_png.py`, run with `$PYTHON_EXE`, which has the klayout module) into doc/img/;
+  the model's curves come from the last `make model-records`.
+- `make model-params`: the sequencer bench's plant parameters (tests/cases/model_params_*.txt,
+  generated): the model bench's trim-point fit at tt, slow_hot (ss) and fast_cold (ff).
 
 ## Layout of the repository
 
@@ -120,14 +146,24 @@ is on the pending list.
   switches) and the top level `sikar.spice` (J-inverters, kit buffers between logic and analog, the die and its resonators).
 - `fixture/`: the lambda/2 line as a 16-section lossy ladder with its centre feed, and the 50 ohm port.
 - `rtl/sikar_seq.sv`: the sequencer. `bench/sikar_seq_cosim.sv`: its d_cosim wrapper.
+- `model/`: the real-number model of the die (`sikar_model.sv`) and the product's sequence on it
+  (`tb_model_trim.sv`: trim at the trim point, code loaded at the corner, S21).
+- `flow/`: the sequencer through the kit's stock OpenROAD flow (`config.mk`, `sikar_seq.sdc`) and
+  the script that runs it and reads its reports (`flow.py`, the `flow` bench).
 - `layout/`: one Magic Tcl script a drawn block (`pair`, `dac`, `frac_mirror`) and `reduce.py`.
 - `bench/`: plain ngspice decks (block benches, `whole_own.sp`), the command benches (`whole.py`,
-  `trimmed.py`, `onset.py`, `det_onset.py`, `noise.py`, `compression.py`), their shared
-  `trimlib.py`, the measurements `meas.py` and `meas_extra.py`, and `records.sh`; `tester.spice`
-  is the test set-up shared by the trim runs.
-- `tests/`: tests of the measurement code, the benches' own checks, the netlist reduction and the
-  sequencer's edge cases (`tests/cases/`); `tests/faults/`: the planted faults (patches).
+  `trimmed.py`, `onset.py`, `det_onset.py`, `noise.py`, `compression.py`, `model.py`), their shared
+  `trimlib.py`, the measurements `meas.py`, `meas_extra.py` and the model's fits `modelfit.py`,
+  the logic's benches (`sequencer.py` around the model, `reset_test.py`), and `records.sh`;
+  `tester.spice` is the test set-up shared by the trim runs.
+- `tests/`: tests of the measurement code, the model's fits, the benches' own checks and log
+  readers, the flow's report reader, the netlist reduction and the sequencer's edge cases;
+  `tests/rtl/`: the sequencer's benches (edge cases, around the model, reset);
+  `tests/cases/`: the project's test inputs; `tests/faults/`: the planted faults (patches: two in
+  circuits, one in the logic; the layout fault is in `signoff/pair.toml`).
 - `signoff/`: the configurations, the locked limits (an identical copy), the pending list, and
   `records/records.toml` (the record runs' corners and benches).
-- `doc/`: `design_review.rst` (every review finding: severity, fix, run, result),
-  `design-notes.md` (each design failure, cause and fix), `records/` (record runs, generated).
+- `doc/`: `datasheet.md`, `design_review.rst` (every review finding: severity, fix, run,
+  result), `design-notes.md` (each design failure, cause and fix), `records/` (record runs,
+  generated), `img/` (the datasheet's plots and layout pictures, generated by `make datasheet`)
+  and `plots/` (their scripts).

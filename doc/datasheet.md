@@ -1,0 +1,314 @@
+# Sikar: Q-enhanced 6.0 GHz bandpass filter, IHP SG13G2 (datasheet)
+
+## 1. Description
+
+Sikar is a second-order bandpass filter IP for the 6 GHz receive path of a radio chip on IHP
+SG13G2 (sg13_lv devices, 1.2 V). Two lossy half-wavelength lines (Q 3.4 at 6.53 GHz, 34.2 ohm),
+coupled to each other and to 50 ohm ports by cap_cmim J-inverters, form the filter; an nMOS
+cross-coupled pair across each line cancels most of its loss. A production test mode trims each
+die without RF equipment: a successive-approximation sequencer finds the tail current at which the
+filter starts to oscillate, and in normal mode the tails carry 3/5 of the current of that code,
+a fixed margin below the onset. The tester reads a flag and a 5-bit code, and the code is stored
+(fuses) and loaded at every power-up.
+
+| feature | value (tt unless named) | source |
+|---|---|---|
+| passband centre after the trim | 6.07 to 6.16 GHz over the four corners | extracted, CI |
+| insertion loss at the centre | -0.25 to 1.77 dB over the four corners (max 5 dB) | extracted, CI |
+| 3 dB bandwidth | 0.99 to 1.22 GHz (0.8 to 1.6 GHz) | extracted, CI |
+| kick decay to 1 % | 1.7 to 2.1 ns (max 200 ns) | extracted, CI |
+| supply current, normal mode | 4.57 mA at tt (max 13 mA) | extracted, CI |
+| noise figure at the centre (estimate, .noise) | 8.7 to 12.6 dB | extracted, CI |
+| input 1 dB compression | -16.4 dBm at tt | extracted, CI |
+| supply, temperature | 1.08 to 1.32 V, -40 to 105 C | specification |
+| trim | 5 bits, at 27 C and 1.2 V; 0.98 us (1.14 us with the code-0 trial) at 50 MHz | RTL |
+| sequencer | 263 cells, 3607 um2 of standard cells (sg13g2_stdcell) | stock OpenROAD flow |
+
+"Extracted" figures come from runs in which the pair, the DAC array and the fraction mirror with
+the tails are their drawn layouts (Magic C-only extraction after an LVS match, reduced by
+`layout/reduce.py`), and the reference, detector, comparator, kick switch and kit buffers are
+schematics (the specification draws only the first three). "CI" is the CI run named in section 8.
+
+## 2. Block diagram
+
+```
+ port1 -C01-+            +-C12-+             +-C23- port2         (cap_cmim J-inverters)
+  50 ohm    a1 == line1 == b1   a2 == line2 == b2     50 ohm       (lambda/2 lines, fed at the centre)
+            |             |     |             |
+            +--[pair1]----+     +--[pair2]----+--- peak_det --- strongarm --> cmp
+                 | tail1             | tail2
+ kick switch on a1      tails <- frac_mirror (x10 test, x6 normal) <- dac I_u(11+code) <- cgm_ref (rppd)
+                        quench: tail current steered off the pairs
+
+ tester: clk rst_n test_en load code_in[4:0]  -->  sikar_seq  -->  code[4:0] normal quench kick
+                                           flag <--            det_en sample strobe (kit buffers)
+```
+
+| block | file | function |
+|---|---|---|
+| pair (x2) | design/pair.spice | 2 x sg13_lv_nmos 32 um / 0.13 um, cross-coupled: the negative conductance (drawn) |
+| cgm_ref | design/cgm_ref.spice | constant-gm beta multiplier on rppd (6.5 kohm), with start-up: I_u = 9.8 / 11.2 / 13.1 uA at ss / tt / ff, 27 C (model fit, CI) |
+| dac | design/dac.spice | 5-bit binary nMOS current DAC, pedestal of 11 units: I_u (11 + code) (drawn, 42-unit common-centroid array) |
+| frac_mirror | design/frac_mirror.spice | pMOS 1:1 mirror, nMOS diode array of 3 units (test) or 5 (normal), two tails of 30 cascoded units: I_tail = (30/N) I_dac (drawn) |
+| kick | design/kick.spice | nMOS switch and rppd: a ~0.3 mA step into a1 to start a trial |
+| peak_det | design/peak_det.spice | AC-coupled source followers on a2/b2, hold node, baseline sampled each quench, threshold I_b R_d ~ 6 mV |
+| strongarm | design/strongarm.spice | latched comparator with SR latch, clocked by strobe |
+| sikar_seq | rtl/sikar_seq.sv | SAR sequencer, code holder; `load` puts code_in on the DAC with no clock |
+| lines, ports | fixture/ | the resonators (16-section lossy ladder, outside the drawn core) and 50 ohm ports |
+
+## 3. Ports
+
+Analog die (`sikar_core` in design/sikar.spice; `sikar` adds the two lines):
+
+| port | direction | description |
+|---|---|---|
+| p1 | RF in | port 1, 50 ohm, AC-coupled through C01 (411 fF); DC free |
+| p2 | RF out | port 2, into a 50 ohm load (the LNA input on chip), AC-coupled through C23 |
+| a1, b1, a2, b2 | analog | the two lambda/2 lines' ends (line 1: a1-b1, line 2: a2-b2); each line's centre is fed from vdd through its RF choke |
+| code0..code4 | in | DAC bits (b0 LSB), from the sequencer through sg13g2_buf_1 |
+| normal | in | 1: normal-mode fraction (5 diode units), 0: test mode (3 units) |
+| quench, kick, det_en, sample, strobe | in | test-mode controls: tails off, kick, detector bias, baseline sample, comparator clock |
+| cmp | out | comparator, 1 = the filter oscillates; to the sequencer through sg13g2_buf_1 |
+| vdd, vss | supply | 1.08 to 1.32 V; vss the ground plane of the lines |
+
+Sequencer (`sikar_seq`):
+
+| port | direction | description |
+|---|---|---|
+| clk | in | tester clock, 50 MHz (timed at 100 MHz); may stop in normal mode |
+| rst_n | in | asynchronous reset, active low: code 0, normal mode (the lowest Q, never oscillates) |
+| test_en | in | 1: run the trim search once; 0: return to normal mode |
+| load, code_in[4:0] | in | load = 1 puts code_in on code at once, with no clock edge (the fused code) |
+| cmp | in | from the die's comparator |
+| code[4:0], normal, quench, kick, det_en, sample, strobe | out | to the die |
+| flag | out | 1: the search ended with the onset inside the span; 0 otherwise (see 5.3) |
+
+## 4. Operating conditions
+
+| condition | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V | one supply for the die and the logic |
+| temperature | -40 | 27 | 105 | C | |
+| port terminations | | 50 | | ohm | in normal mode and during the trim (5.2) |
+| trim supply and temperature | | 1.2 / 27 | | V / C | the trim point; the code is then held over the whole range |
+| tester clock | | 50 | 100 | MHz | the logic closes timing at 100 MHz at both corners (section 7) |
+| process corners checked | ss, tt, ff MOS; res, cap wcs, typ, bcs | | | | corners of the specification (section 6) |
+
+## 5. Test mode: the trim
+
+### 5.1 Procedure and timing
+
+1. Power up with `rst_n` low, `load` = 0, `test_en` = 0. **Raise `test_en` no earlier than
+   0.6 us after the supply ramp starts** (the benches: a 20 ns ramp, `test_en` at 0.6 us). The
+   first trial follows one idle step (160 ns) later, at 0.76 us. The reference settles in
+   0.59 us at tt after a 10 ns ramp (`startup`, settle_ns, schematic, CI) and in 0.47 to
+   0.77 us over the four corners, the slow ones at -40 and 105 C being the slowest; at the trim
+   point it settles in 0.63 us at ss with bcs passives (record `make crossings`). The ss process
+   with wcs passives at 27 C was not run on its own; the trims at that process (onset, whole,
+   trimmed at slow_hot's process) find the onset with this timing.
+2. Release `rst_n`, run `clk` at 50 MHz, raise `test_en`.
+3. The sequencer runs (one step = 8 cycles = 160 ns at 50 MHz):
+   - one idle step: detector biased (`det_en`), tails quenched, code 16 set;
+   - five trials, bit 4 down to bit 0: quench and sample the baseline (1 cycle), release and
+     kick (1 cycle), wait 100 ns (5 cycles), strobe the comparator (1 cycle); the bit is kept
+     when the trial is quiet;
+   - one more trial at code 0 only when the search ended at code 1;
+   - one quench cycle with the final code, then `normal` = 1.
+   The search takes 49 cycles (0.98 us), or 57 cycles (1.14 us) with the code-0 trial.
+4. Read `code[4:0]` and `flag` once `normal` is 1 (at least 1.2 us after `test_en`), store the
+   code, and lower `test_en`.
+5. At every later power-up: `load` = 1 with `code_in` = the stored code, `clk` may stay stopped.
+
+One trim at tt (figure `doc/img/trim_waveform_tt.png`, transistors with the extracted pair, DAC and
+mirror; record `make datasheet`, trimmed_wave at tt, doc/records/datasheet.md): the code steps 16,
+8, 12, 14, 15 and ends at 16 with flag 1; the comparator reads 1 after the trial at 16 only
+(before the first strobe its latch holds its power-up state).
+
+![One trim at tt](img/trim_waveform_tt.png)
+
+### 5.2 Interface conditions of the trim
+
+- **Ports at 50 ohm during the trim** (design review R4): port 2 sees the LNA input on chip, and
+  port 1 must be terminated on the probe card. An open port lowers the onset: the trim then
+  lands low, never at oscillation. Record `make review-r4` (doc/records/r4.md, transistors with the
+  extracted blocks): with port 1 open or both ports open, the held code gives 6.2 to 9.0 dB of
+  insertion loss at tt and slow_hot, against -0.10 and 1.77 dB after a trim at 50 ohm.
+- **Trim at 27 C and 1.2 V** (design review G1). A trim at a corner's own supply and
+  temperature also worked in the record `make trim-own` (doc/records/trim_own.md), but only the
+  trim point is specified.
+- **A stable supply** during the trim: the onset is found at the supply of the trim.
+
+### 5.3 Flag and code
+
+| die | code | flag |
+|---|---|---|
+| onset at code c, 1 <= c <= 31 | c (c + 1 when the detector trips one code late) | 1 |
+| oscillates at every code (onset 0) | 0 | 0 |
+| oscillates at no code | 31 | 0 |
+
+The sequencer bench around the model checks these rules with onsets at 0, 1, 2, 16, 29, 30, 31
+and none at the fitted parameters of each process corner (section 7).
+
+## 6. Electrical characteristics
+
+Every figure is taken after the die's own trim at 27 C and 1.2 V with the corner's process, the
+code then held or loaded at the corner's supply and temperature. Corners: tt (tt, 1.2 V, 27 C),
+slow_hot (ss, res/cap wcs, 1.08 V, 105 C), slow_cold (ss, wcs, 1.08 V, -40 C), fast_cold (ff,
+res/cap bcs, 1.32 V, -40 C).
+
+Source column: **ext** = transistors with the pair, DAC array and fraction mirror extracted (the
+other blocks schematic); **sch** = every block its schematic; **model** = the real-number model.
+Runs: **CI** = `signoff run signoff/sikar.toml` in the CI run of 2c811eb (section 8); **sch run** =
+`signoff sim signoff/sikar.toml trimmed --corner C --schematic`, run on the circuits of commit
+8772399, which are unchanged since; **rec** = the record named.
+
+### 6.1 Passband after the trim (specification rows)
+
+| parameter | limit | tt | slow_hot | slow_cold | fast_cold | source | run |
+|---|---|---|---|---|---|---|---|
+| trim code, flag | | 16, 1 | 21, 1 | 21, 1 | 10, 1 | ext | CI (trimmed) |
+| centre frequency (GHz) | 5.7 to 6.3 | 6.139 | 6.068 | 6.133 | 6.156 | ext | CI (trimmed) |
+| | | 6.072 | 6.011 | 6.083 | 6.097 | sch | sch run |
+| insertion loss at the centre (dB) | <= 5 | -0.10 | 1.77 | -0.25 | 1.21 | ext | CI (trimmed) |
+| | | 0.29 | 1.71 | -0.41 | 0.91 | sch | sch run |
+| 3 dB bandwidth (GHz) | 0.8 to 1.6 | 0.995 | 1.223 | 1.125 | 1.058 | ext | CI (trimmed) |
+| | | 1.004 | 1.186 | 1.074 | 0.999 | sch | sch run |
+| kick decay to 1 % of peak, 1 mA kick (ns) | <= 200 | 2.00 | 1.68 | 1.83 | 2.05 | ext | CI (trimmed) |
+| whole circuit: 6.0 GHz tone gain, fused code loaded, clock stopped (dB) | >= -8 | -0.21 | -1.93 | -0.38 | -1.65 | ext | CI (whole) |
+| small-signal onset code at the trim point | 4 to 27 | 15 | 21 | (= slow_hot) | 10 | ext | CI (onset) |
+| trim code minus onset code | <= 1 | 1 | 0 | | 0 | ext | CI (onset) |
+
+With 8 fixed-seed mismatch samples at tt (CI, ext): insertion loss -0.15 to 0.38 dB (codes 14 to
+17), kick decay 1.92 to 2.00 ns, trim code minus onset 0 to 1, the last quiet code's margin below
+the decision threshold 5.95 to 7.19 mV (at least 4 mV).
+
+S21 after the trim at each corner (record `make datasheet`, doc/records/datasheet.md, ext; the
+same figures as the CI run):
+
+![S21 after the trim](img/s21_trimmed_corners.png)
+
+### 6.2 Supply current
+
+| mode | tt | slow_hot | slow_cold | fast_cold | source | run |
+|---|---|---|---|---|---|---|
+| normal, at the trimmed code (mA; limit 13 at tt) | 4.57 | 5.82 | 3.40 | 3.20 | ext | CI (trimmed) |
+| bias chain alone, code 14 (mA) | 0.76 | | 0.49 | 0.67 | sch | CI (bias_dc, ichain) |
+| test mode, one tail at code 14 (mA) | 2.90 | | 1.83 | 2.59 | sch | CI (bias_dc, itail_test_c14) |
+| test mode during a trial at the onset code, estimate (mA) | 6.8 | | | | | 2 x 3.00 mA (model bench, itail_test_ma at code 15) + 0.76 mA (bias_dc) |
+
+The test-mode figure is an estimate from block runs, not a whole-circuit measurement; the
+detector and comparator add tens of microamperes. The sequencer's own current was not simulated;
+its clock may stop in normal mode. During a quench the tails keep sinking their current through
+the quench switches.
+
+### 6.3 Noise and compression (stretch rows)
+
+| parameter | limit | tt | slow_hot | slow_cold | fast_cold | source | run |
+|---|---|---|---|---|---|---|---|
+| noise figure at the centre (dB), estimated from .noise at the held code | <= 13 | 10.73 | 12.55 | 8.72 | 9.49 | ext | CI (noise) |
+| input 1 dB compression (dBm), tone at 6.0 GHz | >= -18 | -16.4 | | | | ext | CI (compression) |
+
+ngspice has no periodic noise analysis and its devices are silent in transient: the noise figure is
+the small-signal noise of the die with the code held in normal mode (a linear estimate), not a
+measurement of the clocked circuit.
+
+### 6.4 Start-up and bias
+
+| parameter | tt | slow_hot | slow_cold | fast_cold | source | run |
+|---|---|---|---|---|---|---|
+| reference settling after a 10 ns supply ramp (ns) | 586 | 747 | 769 | 474 | sch | CI (startup) |
+| reference current, ramp against forced start (ratio; >= 0.98) | 1.000 | 1.000 | 1.000 | 1.000 | sch | CI (startup) |
+| tail node margin, normal mode, code 24 (mV; >= 0) | 216 | 71 | 171 | 287 | sch bias, ext tails | CI (tail_margin) |
+| tail node margin, test mode at 27 C / 1.2 V (mV; >= 0) | 157 | 141 | | 175 | | CI (tail_margin) |
+| tail current against the design ratio (%; 2 % asked, open) | 3.26 | | 2.90 | 2.99 | | CI (bias_dc) |
+| tail current over VDD 1.08 to 1.32 V (%; 3 % asked, open) | 2.70 | 6.45 | 3.45 | 2.57 | | CI (bias_vdd) |
+
+## 7. Model and logic
+
+### 7.1 Real-number model (model/sikar_model.sv)
+
+The model gives the tail current against code and mode (I_u, pedestal P, N_tail = 30,
+N_test = 3, N_norm), the pairs' negative conductance and common-mode shunt against tail current,
+the onset code, the resonators' and the filter's Q against code, and S21(f) of the two lines with
+their J-inverters, the detector and kick loads, and 50 ohm ports (nodal analysis). It takes the
+sequencer's outputs and gives `cmp`, so a chip simulation trims it. The `model` bench fits it at
+each corner from block runs (the bias chain with both pairs, pair 1's 2-port, the kick switch, the
+detector, the J-inverters), trims it with the sequencer's RTL at the trim point, and compares its
+S21 in normal mode at the corner with the transistors' (ext) held at the same code.
+
+| figure | tt | slow_hot | slow_cold | fast_cold | source | run |
+|---|---|---|---|---|---|---|
+| model's trim code, flag | 15, 1 | 20, 1 | 20, 1 | 10, 1 | model | CI (model) |
+| model's onset code at the trim point | 15 | 20 | 20 | 10 | model | CI (model) |
+| S21 at the transistors' centre, model against transistors (dB; <= 1) | 0.175 | 0.403 | 0.126 | 0.013 | model, ext | CI (model) |
+| insertion loss at the held code: model / transistors (dB) | 0.64 / 0.57 | 2.49 / 2.15 | 0.25 / 0.20 | 1.11 / 1.21 | model, ext | CI (model) |
+| bandwidth: model / transistors (GHz) | 1.057 / 1.062 | 1.284 / 1.258 | 1.175 / 1.174 | 1.039 / 1.058 | model, ext | CI (model) |
+| loss cancelled in normal mode, x (design review R7: 0.72 to 1.30) | 1.114 | 1.030 | 1.157 | 1.091 | model | CI (model) |
+| x at the onset, test mode | 1.560 | 1.597 | 1.597 | 1.513 | model | CI (model) |
+| filter's loaded Q, f_c / BW | 5.82 | 4.75 | 5.23 | 5.95 | model | CI (model) |
+| fitted I_u at the trim point (uA) | 11.25 | 9.78 | 9.78 | 13.08 | model fit | CI (model) |
+| fitted pedestal P | 11.66 | 11.66 | 11.66 | 11.62 | model fit | CI (model) |
+| fitted N_norm at the corner (diode units, normal mode; design 5) | 4.97 | 4.85 | 4.97 | 4.99 | model fit | CI (model) |
+| pair g_1 at 1 mA (mS), exponent n_g (trim point) | 5.28, 0.634 | 5.38, 0.620 | 5.38, 0.620 | 5.37, 0.624 | model fit | CI (model) |
+
+The model's code is the onset code itself (it decides at the small-signal onset); the die's
+detector trips at the onset or one code above (design review R1: 16 against 15 at tt), so the
+transistors in this comparison hold the model's code. At slow_hot the bias fit's worst point is
+9 % off the straight line (the DAC's headroom at 1.08 V and 105 C, design notes B10); the
+agreement there is still 0.40 dB.
+
+Records from the model (`make model-records`, doc/records/model.md):
+
+![S21 against the code at tt, model](img/s21_vs_code_tt.png)
+
+![The trimmed die over temperature, model](img/model_temperature.png)
+
+Trimmed at 27 C and 1.2 V, then used from -40 to 105 C at the corner's supply (model): insertion
+loss 0.58 to 1.30 dB at tt, 0.18 to 2.49 dB at slow_hot's process and supply, 0.94 to 1.11 dB at
+fast_cold's; bandwidth 0.92 to 1.28 GHz; stable at every temperature.
+
+### 7.2 Sequencer
+
+| figure | value | limit | run |
+|---|---|---|---|
+| sequencer bench around the model: failures | 0 of 26 cases (onsets 0, 1, 2, 16, 29, 30, 31, none at ss, tt and ff parameters; cmp stuck at 1 and 0; load with the clock stopped) | 0 | CI (sequencer) |
+| Icarus reset test: unknown output bits after reset | 0 | 0 | CI (reset) |
+| stock OpenROAD flow: routing DRC, antenna and unrouted nets | 0 | 0 | CI (flow) |
+| worst setup slack at 100 MHz, 5 % derate (ns): slow / fast | 2.806 / 3.369 | >= 0 | CI (flow) |
+| worst hold slack, 5 % derate (ns): slow / fast | 0.386 / 0.133 | >= 0 | CI (flow) |
+| standard cells (without fillers), of which flip-flops | 263, 29 | | CI (flow) |
+| standard-cell area / core area (um2) | 3607 / 10729 (30 % utilisation) | | CI (flow) |
+
+Flow: ORFS on `rtl/sikar_seq.sv` with sg13g2_stdcell, CORNERS = slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C), each corner's slack read by OpenSTA with that corner's Liberty alone on the
+routed database and its parasitics (`flow/flow.py`).
+
+## 8. Runs that made these figures
+
+| run | what | netlists |
+|---|---|---|
+| CI of 2c811eb | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on pair, dac, frac_mirror (SIGNOFF PASS) | pair, DAC array, fraction mirror extracted; the rest schematic |
+| sch run | `signoff sim signoff/sikar.toml trimmed --corner C --schematic` on the circuits of 8772399, unchanged since (README) | every block schematic |
+| rec datasheet | `make datasheet` (doc/records/datasheet.md): trimmed at the four corners, the trim waveform at tt | extracted as CI |
+| rec model | `make model-records` (doc/records/model.md): the model's S21 against the code, and over temperature | model fitted from extracted-as-CI block runs |
+| rec r4, trim_own | `make review-r4`, `make trim-own` (doc/records/) | extracted as CI |
+
+## 9. Layout
+
+| block | size (um) | picture |
+|---|---|---|
+| pair | 19.92 x 4.66 | ![pair](img/layout_pair.png) |
+| dac | 87.66 x 50.10 | ![dac](img/layout_dac.png) |
+| frac_mirror | 273.10 x 156.50 | ![frac_mirror](img/layout_frac_mirror.png) |
+
+Magic Tcl scripts on the kit's device generators (layout/); KLayout DRC clean and netgen LVS
+matched in the blocks' own configurations (`signoff run signoff/pair.toml` etc., SIGNOFF PASS in
+the CI run).
+
+## 10. Open items
+
+The rows that the design does not meet, each listed in `signoff/pending` with its attempts:
+tail current against the design ratio (3.3 % against 2 %, design review R3); tail current over
+the supply at slow_hot (6.45 % against 3 %, R8); the detector's block-level trip amplitude
+(R1; the whole-die decision rows are met); the CI and trimmed-run times (R9); and the bandwidth
+at fast_cold with the line-loss TC at the top of its bracket (0.76 GHz, R6 record).

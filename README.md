@@ -40,8 +40,9 @@ layout. **Schematic** means every block as its schematic. **Model** is the real-
 Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 2c811eb,
 2026-12-23: `signoff run signoff/sikar.toml`, extracted), except the schematic column of the
 passband rows (`signoff sim signoff/sikar.toml trimmed --corner C --schematic`, run on the
-circuits of commit 8772399, which are unchanged since). The datasheet (doc/datasheet.md) has the
-full tables and plots.
+circuits of commit 8772399, which are unchanged since). The CI run of aeccd7c (the same
+circuits, benches and configurations, with these documents) printed the same figures and took
+38 min 29 s. The datasheet (doc/datasheet.md) has the full tables and plots.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -60,7 +61,7 @@ full tables and plots.
 | trim_accuracy: onset.code_error (27 C, 1.2 V) | <= 1 code | 1 (16 against 15) | 0 (21 against 21) | | 0 (10 against 10) | extracted | met |
 | dac_span: onset.onset_code (27 C, 1.2 V) | 4 to 27 | 15 | 21 | | 10 | extracted | met |
 | supply_current: trimmed.idd_ma | <= 13 mA | 4.57 | | | | extracted | met |
-| startup: startup.iref_ratio | >= 0.98 | 1.000 | 1.000 | 1.000 | 1.000 | schematic (reference and DAC) | met |
+| startup: startup.iref_ratio | >= 0.98 | 1.000 | 1.000 | 1.000 | 1.000 | schematic reference, extracted DAC | met |
 | model_agreement: model.s21_error_db (model against transistors at the model's code) | <= 1 dB | 0.175 | 0.403 | 0.126 | 0.013 | model; extracted | met |
 | sequencer_bench: sequencer.failures (26 cases around the model) | 0 | 0 | | | | model, RTL | met |
 | sequencer_reset: reset.unknowns (Icarus) | 0 | 0 | | | | RTL | met |

@@ -103,9 +103,10 @@ Sequencer (`sikar_seq`):
    first trial follows one idle step (160 ns) later, at 0.76 us. The reference settles in
    0.59 us at tt after a 10 ns ramp (`startup`, settle_ns, schematic, CI) and in 0.47 to
    0.77 us over the four corners, the slow ones at -40 and 105 C being the slowest; at the trim
-   point it settles in 0.63 us at ss with bcs passives (record `make crossings`). The ss process
-   with wcs passives at 27 C was not run on its own; the trims at that process (onset, whole,
-   trimmed at slow_hot's process) find the onset with this timing.
+   point it settles in 0.63 us at ss with bcs passives (record `make crossings`). The reference's
+   settling at ss with wcs passives at 27 C was not measured on its own; the trims at that
+   process and those passives (onset, whole and trimmed at slow_hot, CI) find the onset with
+   this timing.
 2. Release `rst_n`, run `clk` at 50 MHz, raise `test_en`.
 3. The sequencer runs (one step = 8 cycles = 160 ns at 50 MHz):
    - one idle step: detector biased (`det_en`), tails quenched, code 16 set;
@@ -192,8 +193,8 @@ same figures as the CI run):
 | mode | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|
 | normal, at the trimmed code (mA; limit 13 at tt) | 4.57 | 5.82 | 3.40 | 3.20 | ext | CI (trimmed) |
-| bias chain alone, code 14 (mA) | 0.76 | | 0.49 | 0.67 | sch | CI (bias_dc, ichain) |
-| test mode, one tail at code 14 (mA) | 2.90 | | 1.83 | 2.59 | sch | CI (bias_dc, itail_test_c14) |
+| bias chain alone, code 14 (mA) | 0.76 | | 0.49 | 0.67 | ext | CI (bias_dc, ichain) |
+| test mode, one tail at code 14 (mA) | 2.90 | | 1.83 | 2.59 | ext | CI (bias_dc, itail_test_c14) |
 | test mode during a trial at the onset code, estimate (mA) | 6.8 | | | | | 2 x 3.00 mA (model bench, itail_test_ma at code 15) + 0.76 mA (bias_dc) |
 
 The test-mode figure is an estimate from block runs, not a whole-circuit measurement; the
@@ -212,16 +213,19 @@ ngspice has no periodic noise analysis and its devices are silent in transient: 
 the small-signal noise of the die with the code held in normal mode (a linear estimate), not a
 measurement of the clocked circuit.
 
+The extracted blocks (ext) are also those of the deck benches: the sign-off tool substitutes the
+drawn blocks' reduced extracted netlists wherever a bench instantiates them.
+
 ### 6.4 Start-up and bias
 
 | parameter | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|
-| reference settling after a 10 ns supply ramp (ns) | 586 | 747 | 769 | 474 | sch | CI (startup) |
-| reference current, ramp against forced start (ratio; >= 0.98) | 1.000 | 1.000 | 1.000 | 1.000 | sch | CI (startup) |
-| tail node margin, normal mode, code 24 (mV; >= 0) | 216 | 71 | 171 | 287 | sch bias, ext tails | CI (tail_margin) |
-| tail node margin, test mode at 27 C / 1.2 V (mV; >= 0) | 157 | 141 | | 175 | | CI (tail_margin) |
-| tail current against the design ratio (%; 2 % asked, open) | 3.26 | | 2.90 | 2.99 | | CI (bias_dc) |
-| tail current over VDD 1.08 to 1.32 V (%; 3 % asked, open) | 2.70 | 6.45 | 3.45 | 2.57 | | CI (bias_vdd) |
+| reference settling after a 10 ns supply ramp (ns) | 586 | 747 | 769 | 474 | sch reference, ext DAC | CI (startup) |
+| reference current, ramp against forced start (ratio; >= 0.98) | 1.000 | 1.000 | 1.000 | 1.000 | sch reference, ext DAC | CI (startup) |
+| tail node margin, normal mode, code 24 (mV; >= 0) | 216 | 71 | 171 | 287 | ext | CI (tail_margin) |
+| tail node margin, test mode at 27 C / 1.2 V (mV; >= 0) | 157 | 141 | | 175 | ext | CI (tail_margin) |
+| tail current against the design ratio (%; 2 % asked, open) | 3.26 | | 2.90 | 2.99 | ext | CI (bias_dc) |
+| tail current over VDD 1.08 to 1.32 V (%; 3 % asked, open) | 2.70 | 6.45 | 3.45 | 2.57 | ext | CI (bias_vdd) |
 
 ## 7. Model and logic
 
@@ -253,7 +257,9 @@ S21 in normal mode at the corner with the transistors' (ext) held at the same co
 
 The model's code is the onset code itself (it decides at the small-signal onset); the die's
 detector trips at the onset or one code above (design review R1: 16 against 15 at tt), so the
-transistors in this comparison hold the model's code. At slow_hot the bias fit's worst point is
+transistors in this comparison hold the model's code. The model's onset is the transistors'
+small-signal onset at tt and ff (15, 10) and one code below it at ss (20 against 21, CI onset).
+At slow_hot the bias fit's worst point is
 9 % off the straight line (the DAC's headroom at 1.08 V and 105 C, design notes B10); the
 agreement there is still 0.40 dB.
 
@@ -288,6 +294,7 @@ routed database and its parasitics (`flow/flow.py`).
 | run | what | netlists |
 |---|---|---|
 | CI of 2c811eb | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on pair, dac, frac_mirror (SIGNOFF PASS) | pair, DAC array, fraction mirror extracted; the rest schematic |
+| CI of aeccd7c | the same, on the commit that added this datasheet: the same figures | as above |
 | sch run | `signoff sim signoff/sikar.toml trimmed --corner C --schematic` on the circuits of 8772399, unchanged since (README) | every block schematic |
 | rec datasheet | `make datasheet` (doc/records/datasheet.md): trimmed at the four corners, the trim waveform at tt | extracted as CI |
 | rec model | `make model-records` (doc/records/model.md): the model's S21 against the code, and over temperature | model fitted from extracted-as-CI block runs |

@@ -174,7 +174,7 @@ The figures are those of the runs named in the README's results table.
      - Function met at all four corners; the tail node can fall at least 71 mV (normal mode,
        slow_hot) and 141 mV (test mode, trim point) before the tail current drops 1 %
    * - F3
-     - An undecided onset passed trim_accuracy (code_error |31 - 32| = 1).
+     - An undecided onset passed trim_accuracy (code_error ``|31 - 32|`` = 1).
      - high
      - With no code up to 31 oscillating the onset bench fails: no figure.
      - ``tests/test_trimlib.py::test_bracket_onset_no_oscillating_code_fails``

@@ -21,6 +21,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import meas  # noqa: E402  (the benches' wrdata reader)
 TRANSISTORS = "transistors, extracted pair/DAC/mirror"
 TEMPS = (-40, -20, 0, 27, 50, 75, 105)
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
@@ -37,13 +39,13 @@ def run_dir(root, record, bench, corner):
 
 
 def table(path, ncol):
-    """A numeric text file of ncol columns, every value finite."""
+    """A numeric text table (bench/meas.py's wrdata reader) of ncol columns, every value finite."""
     if not os.path.isfile(path):
         raise DataError(f"missing {path}")
     try:
-        d = np.loadtxt(path, ndmin=2)
-    except ValueError as e:
-        raise DataError(f"garbled {path}: {e}") from None
+        d = meas.read_wrdata(path)
+    except meas.MeasureError as e:
+        raise DataError(f"garbled {e}") from None
     if d.shape[0] < 2 or d.shape[1] != ncol:
         raise DataError(f"garbled {path}: {d.shape[0]} rows of {d.shape[1]} columns, {ncol} expected")
     if not np.all(np.isfinite(d)):

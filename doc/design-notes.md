@@ -290,7 +290,8 @@ an entry says otherwise.
 - Cause: each half line's series resistance was written as pi f_q z0 td / (2 q0), half of the
   fixture ladder's 8 R' = pi f_q z0 td / q0.
 - Fix: R_h = pi f_q z0 td / q0 in model/sikar_model.sv; the model's onset code then equals the
-  transistors' trim code at every process, and its S21 agrees within 0.4 dB (model bench).
+  transistors' small-signal onset at tt and ff (15, 10) and is one code below it at ss (20
+  against 21), and its S21 agrees within 0.41 dB (model bench, CI run of 2c811eb).
 
 ### M2. The pair's common mode is a conductance as large as its negative one
 - Seen: at 3 mA a tail, pair 1's Y11 + Y21 (the shunt from each drain to ground) read 10.8 mS

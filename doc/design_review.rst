@@ -116,10 +116,11 @@ The figures are those of the runs named in the README's results table.
        (parallel fingers merged, dummies dropped) so that the drawn blocks cost no more than
        their schematics.
      - Per-run times printed by CI (``make runtimes``) and the CI time
-     - In the CI run of 2c811eb a trimmed or whole-circuit run took 4.5 to 7.0 minutes and the
-       whole CI 37 min 28 s on 8 cores, with the model (22 to 35 s a corner), the sequencer
-       bench (88 s), the flow (139 s) and four planted faults: above the 5 and 30 minutes
-       asked, listed in signoff/pending
+     - In the CI run of cf5a07d a trimmed or whole-circuit run took 3.9 to 6.0 minutes and the
+       whole CI 33 min 43 s on 8 cores, with the model (22 to 29 s a corner), the sequencer
+       bench (76 s), the flow (117 s) and four planted faults (4.5 to 7.0 minutes and
+       37 min 28 s in the run of 2c811eb): above the 5 and 30 minutes asked, listed in
+       signoff/pending
    * - R10
      - P1dB (stretch) short at gm/Id 10.
      - low

@@ -42,7 +42,8 @@ Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit
 passband rows (`signoff sim signoff/sikar.toml trimmed --corner C --schematic`, run on the
 circuits of commit 8772399, which are unchanged since). The CI run of aeccd7c (the same
 circuits, benches and configurations, with these documents) printed the same figures and took
-38 min 29 s. The datasheet (doc/datasheet.md) has the full tables and plots.
+38 min 29 s; the CI run of cf5a07d (2026-12-23) printed the same figures in 33 min 43 s. The
+datasheet (doc/datasheet.md) has the full tables and plots.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -103,10 +104,11 @@ block row each at tt, ss/1.08 V/105 C and ff/1.32 V/-40 C) end **SIGNOFF PASS** 
 0.11 LSB over 30 mismatch samples a corner, monotonic), `frac_mirror` (k = 0.601 / 0.607 / 0.600
 against 0.57 to 0.66). Records outside CI (crossings, open ports during the trim, the line-loss TC
 bracket, the trim at each corner's own conditions, the model's sweeps, the datasheet's curves) are
-in doc/records/, and their findings in doc/design_review.rst. The CI run took 37 min 28 s on 8 cores with the machine to itself; a trimmed or whole-circuit run
-took 4.5 to 7.0 minutes there (`make runtimes`), above the 5 minutes and 30 minutes that design
-review R9 asks (pending). Open items (unmet rows)
-are listed in `signoff/pending`, which CI prints.
+in doc/records/, and their findings in doc/design_review.rst. In the CI run of cf5a07d, with the
+machine to itself, CI took 33 min 43 s on 8 cores and a trimmed or whole-circuit run 3.9 to 6.0
+minutes (`make runtimes`; 37 min 28 s and 4.5 to 7.0 minutes in the run of 2c811eb), above the 5
+minutes and 30 minutes that design review R9 asks (pending). Open items (unmet rows) are listed in
+`signoff/pending`, which CI prints.
 
 ## Use
 

@@ -295,6 +295,7 @@ routed database and its parasitics (`flow/flow.py`).
 |---|---|---|
 | CI of 2c811eb | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on pair, dac, frac_mirror (SIGNOFF PASS) | pair, DAC array, fraction mirror extracted; the rest schematic |
 | CI of aeccd7c | the same, on the commit that added this datasheet: the same figures | as above |
+| CI of cf5a07d | the same, on the commit before this row was added: the same figures, in 33 min 43 s | as above |
 | sch run | `signoff sim signoff/sikar.toml trimmed --corner C --schematic` on the circuits of 8772399, unchanged since (README) | every block schematic |
 | rec datasheet | `make datasheet` (doc/records/datasheet.md): trimmed at the four corners, the trim waveform at tt | extracted as CI |
 | rec model | `make model-records` (doc/records/model.md): the model's S21 against the code, and over temperature | model fitted from extracted-as-CI block runs |

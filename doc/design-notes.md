@@ -311,3 +311,16 @@ an entry says otherwise.
   crossing) took 1.1 s; eliminating the lines' centre nodes (6 nodes, not 8) and solving on plain
   real arrays made it 0.09 s, which the sequencer bench's 26 cases need.
 
+## Logic checks and records
+
+### S1. CI's Icarus check stopped CI on a good Icarus
+- Seen: `.ci/run` stopped at its Icarus 13 check on a machine with Icarus 13 (commit 0d905f9).
+- Cause: `iverilog -V` with no source exits 1 after printing its version, and under `set -o
+  pipefail` the pipe into `grep` took that status.
+- Fix: the version line is read first (`|| true`) and matched in bash (commit 2c811eb).
+
+### S2. The trim-waveform plot refused a good waveform
+- Seen: `make datasheet` refused the trim run's trim_wave.txt as garbled.
+- Cause: the plot asked for strictly rising time, and ngspice writes a time point twice at a
+  source's breakpoint.
+- Fix: time must not fall; the common-time and strobe checks stay (doc/plots/datasheet_plots.py).

@@ -10,7 +10,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 REDUCED := $(patsubst layout/%.tcl,build/extracted/reduced/%.spice,$(wildcard layout/*.tcl))
 
-.PHONY: crossings review-r4 review-r6 trim-own model-records model-params datasheet
+.PHONY: crossings review-r4 review-r6 trim-own detector-sweep step-limit model-records model-params datasheet
 .PHONY: all rtl layout extracted whole test test-own test-meas test-rtl signoff runtimes pending clean
 
 all: whole
@@ -59,15 +59,12 @@ test-rtl: build/rtl/tb_seq_edges.vvp
 signoff: rtl layout extracted
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-# wall time of each simulation run of the last sign-off (its command file is written at the
-# start of a run, its log at the end); design review R9 asks at most 5 minutes a trimmed run
+# simulation cost of the last sign-off (bench/runcost.py): each run's wall time (its command file
+# is written at the start of a run, its log at the end) and ngspice data rows, fault reruns apart,
+# and core-minutes a configuration; fails over design review H5's budgets (trim-class runs of
+# sikar, rows of a trim run). Design review R9 asks at most 5 minutes a trimmed run
 runtimes:
-	@echo "== run times (s) of the last signoff run"
-	@for c in build/signoff/*/spec/*/*/; do \
-	  for s in run.log command.log; do \
-	    if [ -f "$$c$$s" ] && [ -f "$$c$$s.cmd" ]; then \
-	      echo "$$(( $$(stat -c %Y "$$c$$s") - $$(stat -c %Y "$$c$$s.cmd") )) $${c#build/signoff/}"; fi; \
-	  done; done | sort -n | awk '{printf "%6d  %s\n", $$1, $$2}'
+	@$(PYTHON) bench/runcost.py --root build/signoff
 
 # record runs outside CI (results in doc/records/): crossings of the specification's ranges,
 # design review R4 (trim with open ports) and R6 (line-loss TC bracket), and the trim at each
@@ -80,6 +77,13 @@ review-r6: rtl layout extracted
 	bench/records.sh r6
 trim-own: rtl layout extracted
 	bench/records.sh trim_own
+
+# the full detector sweep on the whole die (design review R1: codes onset-2 ... onset+4, one trial
+# step each), and the step limits of the trim run against 20 ps throughout (design notes W9)
+detector-sweep: rtl layout extracted
+	bench/records.sh detector
+step-limit: rtl layout extracted
+	bench/records.sh step
 
 # the model's records (doc/records/model.md): S21 against the code, the trimmed die over temperature
 model-records: rtl layout extracted

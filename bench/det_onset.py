@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """det_onset: the detector's decision against the small-signal onset, on the whole die
-(design review R1).
+(design review R1): the full sweep onset-2 ... onset+4, a design bench (make detector-sweep);
+the sign-off's rows read the decision from the trimmed bench's own trim.
 
-First the small-signal onset code: codes held through tie cells in test mode, a differential AC
-probe across resonator 1, swept until bracketed (as the onset bench does, without a trim). Then,
+First the small-signal onset code: codes held in test mode, a differential AC probe across
+resonator 1, swept from code 16 until bracketed (trimlib.onset_probe, without a trim). Then,
 for codes onset-2 ... onset+4, one trial step as the sequencer runs it, with the code held by tie
 cells and the step's controls from bench sources through the logic's 300 ohm with 50 ps edges:
 quench and sample for 40 ns (tails settle, baseline sampled), kick for 20 ns, a 100 ns wait,
@@ -19,9 +20,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import meas  # noqa: E402
 import trimlib as T  # noqa: E402
-from onset import unstable_at  # noqa: E402
 
 STEP = """vqu quench_l 0 pwl(0 {v} 40n {v} 40.05n 0)
 vsa sample_l 0 pwl(0 {v} 40n {v} 40.05n 0)
@@ -55,21 +54,7 @@ def main():
     folder = T.env("SIGNOFF_DIR")
     T.spiceinit(folder)
     vdd = float(T.env("SIGNOFF_VDD"))
-    res = {}
-    c = 16
-    while True:
-        res[c] = unstable_at(folder, c, vdd, None)
-        if res[c] and (c == 0 or (c - 1) in res and not res[c - 1]):
-            break
-        if not res[c] and c < 31 and (c + 1) not in res:
-            c += 1
-        elif res[c] and c > 0:
-            c -= 1
-        else:
-            break
-    if not any(res.values()):
-        raise T.BenchError("no code up to 31 oscillates: no onset to test the decision against")
-    onset = meas.onset_code(res)
+    onset = T.bracket_onset(T.onset_probe(folder, vdd), 16)
     cmp, held_at = {}, {}
     for code in range(max(0, onset - 2), min(31, onset + 4) + 1):
         held, q = trial(folder, code, vdd, None)

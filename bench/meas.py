@@ -168,3 +168,79 @@ def gain_db(v_out_amp, v_ref_amp):
     if not (v_out_amp > 0 and v_ref_amp > 0) or math.isnan(v_out_amp):
         raise MeasureError("amplitudes must be positive")
     return 20.0 * math.log10(v_out_amp / v_ref_amp)
+
+
+def strobe_trials(t, strobe, code, held, cmp, v_high, before, after):
+    """The trials of a trim run, read from its waveform.
+
+    Each rising edge of the strobe (its crossing of v_high / 2) is one trial. At `before`
+    seconds ahead of the edge the code under trial (code, in LSB, must lie within 0.05 of a
+    whole code) and the detector's held level (held, in the signal's unit) are read, and
+    `after` seconds past it the comparator's decision (cmp must be below 0.3 v_high or above
+    0.7 v_high: 0 or 1). Returns a list of (t_edge, code, held_level, decision) in time order.
+    Time may repeat (ngspice writes a point twice at some breakpoints) but not fall. A record
+    with no strobe edge, an edge too close to either end, a code between codes or an
+    undecided comparator is an error.
+    """
+    t, s, c, h, q = _arrays(t, strobe, code, held, cmp)
+    if np.any(np.diff(t) < 0):   # ngspice writes a time point twice at some breakpoints
+        raise MeasureError("time must not fall")
+    if not v_high > 0 or not (before > 0 and after > 0):
+        raise MeasureError("v_high, before and after must be positive")
+    half = 0.5 * v_high
+    edges = [_crossing(t[i], t[i + 1], s[i], s[i + 1], half)
+             for i in range(t.size - 1) if s[i] < half <= s[i + 1]]
+    if not edges:
+        raise MeasureError("no strobe edge in the record")
+    out = []
+    for te in edges:
+        if te - before < t[0] or te + after > t[-1]:
+            raise MeasureError(f"strobe edge at {te:.4g} s too close to the record's end")
+        cv = float(np.interp(te - before, t, c))
+        k = int(round(cv))
+        if abs(cv - k) > 0.05:
+            raise MeasureError(f"code {cv:.3f} before the strobe at {te:.4g} s is no code")
+        qv = float(np.interp(te + after, t, q))
+        if 0.3 * v_high <= qv <= 0.7 * v_high:
+            raise MeasureError(f"comparator at {qv:.3f} V after the strobe at {te:.4g} s: undecided")
+        out.append((te, k, float(np.interp(te - before, t, h)), int(qv > half)))
+    return out
+
+
+def decision_margins(trials, found, onset):
+    """The decision's margins in a trim that ended at code `found` (flag 1), from its trials
+    (strobe_trials: held level relative to the threshold, positive above it) and the die's
+    small-signal onset code.
+
+    A successive-approximation search for the lowest oscillating code always tries the code it
+    ends at and the code below it (its last quiet trial); each code's last trial counts.
+    Returns a dict:
+      quiet_margin  the smallest margin below the threshold, -held, over the trials at codes below
+                    the onset (small-signal stable: each must read quiet; one that read
+                    oscillating gives a negative margin). A trial at the onset code itself may
+                    read either way (the trim then lands at the onset or one above it), and its
+                    level sits at the threshold by nature, so it is no margin. None when the
+                    search tried no code below the onset;
+      quiet_code    the code of that trial;
+      trip_margin   the found code's level above the threshold, held(found);
+      last_quiet    the level of the last quiet trial, held(found - 1) (None at found = 0).
+    A missing trial, or one whose decision disagrees with the search's result, is an error.
+    """
+    last = {}
+    for _, k, h, d in trials:
+        last[k] = (h, d)
+    if found not in last:
+        raise MeasureError(f"code {found} was never tried")
+    h_found, d_found = last[found]
+    if d_found != 1:
+        raise MeasureError(f"code {found}'s trial read quiet, yet the search ended there")
+    last_quiet = None
+    if found > 0:
+        if found - 1 not in last:
+            raise MeasureError(f"code {found - 1} was never tried")
+        last_quiet, d_quiet = last[found - 1]
+        if d_quiet != 0:
+            raise MeasureError(f"code {found - 1}'s trial read oscillating, yet the search ended above it")
+    below = [(-h, k) for k, (h, _) in last.items() if k < onset]
+    quiet, qcode = min(below) if below else (None, None)
+    return {"quiet_margin": quiet, "quiet_code": qcode, "trip_margin": h_found, "last_quiet": last_quiet}

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""noise: Sikar's noise figure at the passband centre, after its own test-mode trim.
+"""noise: Sikar's noise figure at the passband centre, after its own test-mode trim (a design
+bench: the sign-off's noise_figure row takes the same figure from the trimmed bench).
 
 ngspice has no periodic noise analysis, and its devices are silent in transient: the figure is
 an estimate from a small-signal .noise analysis of the filter held at its trimmed code in normal
@@ -21,19 +22,9 @@ Exits non-zero when a run or a measurement fails.
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import meas  # noqa: E402
-import meas_extra as MX  # noqa: E402
 import trimlib as T  # noqa: E402
-
-R_SRC = 50.0  # rp1 in the held deck
-# Output-noise vectors of .noise written in this order: total, source resistor, input-referred,
-# port-2 termination, the reference's rppd and the detector's rhigh gate resistor on a2 (kit
-# resistors in the circuit).
-VECTORS = ["onoise_spectrum", "onoise_rp1", "inoise_spectrum", "onoise_r.xport2.r1",
-           "onoise_n.xdut.xcore.xbias.xref.xrp.nr1", "onoise_n.xdut.xcore.xdet.xrba.nr1"]
 
 
 def main():
@@ -45,31 +36,15 @@ def main():
     control = f"""ac lin 601 3e9 9e9
 let s21 = 2 * v(p2)
 wrdata s21.txt db(s21)
-noise v(p2) vp1 dec 200 4e9 8e9 1
-setplot noise1
-wrdata noise.txt {' '.join(VECTORS)}"""
+{T.NOISE_CONTROL}"""
     b, log = T.run_ngspice(folder, "noise", T.held_deck(code, 1, vdd, control))
     T.same_die(a, b)
-    if "KLU" in log:
-        raise T.BenchError("the noise analysis ran on KLU, which breaks .noise")
     s = meas.read_wrdata(os.path.join(folder, "s21.txt"))
     pb = meas.s21_passband(s[:, 0], s[:, 1])
-    n = meas.read_wrdata(os.path.join(folder, "noise.txt"))
-    if n.shape[1] != 2 * len(VECTORS):
-        raise meas.MeasureError(f"noise.txt has {n.shape[1]} columns, not {2 * len(VECTORS)}")
-    f, on, osrc, inn, oload, orppd, orhigh = (n[:, 0],) + tuple(n[:, 2 * i + 1] for i in range(6))
-    if not (np.max(orppd) > 0 and np.max(orhigh) > 0):
-        raise T.BenchError("a kit resistor (rppd or rhigh) makes no noise in .noise")
-    fc = pb["fc_ghz"] * 1e9
-    r = MX.noise_figure(f, on, osrc, inn, fc, R_SRC, temp_c, onoise_load=oload)
-    r_all = MX.noise_figure(f, on, osrc, inn, fc, R_SRC, temp_c)
-    on2 = float(np.interp(fc, f, on ** 2))
-    print(f"noise at {fc / 1e9:.3f} GHz, {temp_c:g} C: F_T with the termination counted "
-          f"{r_all['f_t']:.3f}, without {r['f_t']:.3f}; gain from EMF {r['gain_db']:.2f} dB; "
-          f"shares of total: rp1 {np.interp(fc, f, osrc ** 2) / on2:.3%}, "
-          f"termination {np.interp(fc, f, oload ** 2) / on2:.3%}, "
-          f"rppd {np.interp(fc, f, orppd ** 2) / on2:.2e}, "
-          f"rhigh {np.interp(fc, f, orhigh ** 2) / on2:.2e}", file=sys.stderr)
+    r = T.noise_figure(folder, log, pb["fc_ghz"] * 1e9, temp_c)
+    print(f"noise at {pb['fc_ghz']:.3f} GHz, {temp_c:g} C: F_T with the termination counted "
+          f"{r['f_t_all']:.3f}, without {r['f_t']:.3f}; gain from EMF {r['gain_db']:.2f} dB; shares "
+          + ", ".join(f"{n} {v:.2e}" for n, v in r["shares"].items()), file=sys.stderr)
     print(f"code = {code}")
     print(f"flag = {flag}")
     print(f"fc_ghz = {pb['fc_ghz']:.4f}")

@@ -2,11 +2,29 @@
 # Record runs outside CI: runs `signoff sim` on signoff/records/records.toml for each bench and
 # corner of a record, in parallel (one run folder and one thread a run), and writes the figures
 # that each run printed, or its failure, to doc/records/RECORD.md (a generated file).
-#   bench/records.sh crossings | r4 | r6 | trim_own | model | datasheet
+#   bench/records.sh crossings | r4 | r6 | trim_own | model | datasheet | detector | step
 set -uo pipefail
 cd "$(dirname "$0")/.."
 rec=${1:?record name}
 cfg=signoff/records/records.toml
+jobs_max=${JOBS:-8}
+if [ "$rec" = step ]; then
+  # the step limits (design notes W9): trimmed and whole as the sign-off runs them, beside the
+  # same benches with the trim run stepped at 20 ps (trimmed_ref, whole_ref), at tt with the
+  # mismatch rows' 8 samples, slow_hot and fast_cold; bench/step_record.py sets them side by side
+  out=build/records/step
+  rm -rf "$out"; mkdir -p "$out"
+  signoff sim "$cfg" trimmed trimmed_ref --corner tt -j $(( jobs_max / 2 )) --out "$out/tt" > "$out/tt.log" 2>&1 &
+  signoff sim "$cfg" whole whole_ref --corner tt --samples 0 -j 1 --out "$out/tt_whole" > "$out/tt_whole.log" 2>&1 &
+  for c in slow_hot fast_cold; do
+    signoff sim "$cfg" trimmed trimmed_ref whole whole_ref --corner $c --samples 0 -j $(( jobs_max / 4 )) \
+      --out "$out/$c" > "$out/$c.log" 2>&1 &
+  done
+  wait
+  python3 bench/side_by_side.py step "$out" > doc/records/step_limit.md || exit 1
+  echo "wrote doc/records/step_limit.md"
+  exit 0
+fi
 case $rec in
   crossings)  # each block's shortest bench at the crossings of the specification's ranges
     runs=""
@@ -34,6 +52,11 @@ case $rec in
     runs="model_codes:tt model_temps:tt model_temps:slow_hot model_temps:fast_cold"
     target=model-records
     what="The real-number model (model/sikar_model.sv), fitted from block runs at each corner: S21 in normal mode at every code 0 to 31 at tt (model_codes), and the die trimmed at 27 C and 1.2 V and then used from -40 to 105 C at the corner's supply (model_temps; il, fc, bw, x and stability at each temperature). Figures from the model." ;;
+  detector)  # the full detector sweep on the whole die (design review R1), at the trim point
+    runs="det_onset:tt det_onset:slow_hot det_onset:fast_cold"
+    simargs="--at temp=27 --at vdd=1.2"
+    target=detector-sweep
+    what="Design review R1: the detector's decision against the small-signal onset on the whole die (bench/det_onset.py): codes onset-2 to onset+4 held in test mode, one trial step each, at 27 C and 1.2 V with each corner's process; the sign-off's rows read the same decision from the trimmed bench's own trim." ;;
   datasheet)
     runs="trimmed_wave:tt trimmed:slow_hot trimmed:slow_cold trimmed:fast_cold"
     target=datasheet
@@ -42,11 +65,10 @@ case $rec in
 esac
 out=build/records/$rec
 rm -rf "$out"; mkdir -p "$out"
-jobs_max=${JOBS:-8}
 for r in $runs; do
   b=${r%%:*}; c=${r##*:}
   while [ "$(jobs -rp | wc -l)" -ge "$jobs_max" ]; do sleep 2; done
-  signoff sim "$cfg" "$b" --corner "$c" --samples 0 --out "$out/$b.$c" > "$out/$b.$c.log" 2>&1 &
+  signoff sim "$cfg" "$b" --corner "$c" --samples 0 ${simargs:-} --out "$out/$b.$c" > "$out/$b.$c.log" 2>&1 &
 done
 wait
 mkdir -p doc/records

@@ -1,5 +1,6 @@
-"""Shared parts of Sikar's command benches (trimmed, onset): they trim the filter with its own
-sequencer at the trim supply and temperature, then hold the code through tie cells and measure.
+"""Shared parts of Sikar's command benches (trimmed, whole, compression and the design benches
+onset, det_onset, noise): they trim the filter with its own sequencer at the trim supply and
+temperature, then hold the code through tie cells and measure.
 
 The sign-off tool gives each run a header (models, corner, seed) and the listed cells'
 netlists; the benches write their decks around them in $SIGNOFF_DIR and run ngspice there.
@@ -13,9 +14,12 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.dirname(__file__))
 import meas  # noqa: E402
+import meas_extra as MX  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -23,6 +27,27 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s
 # power-up: the reference and the tail gate lines take ~0.5 us), end of the run.
 T_RAMP, T_RST, T_TEST, T_TRIM_END = 20, 60, 600, 1760
 CLK_NS = 20.0
+# Step limit of the trim run's transient (ps). The truncation-error control sets the step while
+# the resonators ring (5 to 6 ps for a 6 GHz limit cycle, whatever the limit: XSPICE holds trtol
+# at 1); the limit only caps the step in the quiet phases: bias settling, quench, decayed trials.
+# The StrongARM's decision is the exception: its regeneration from a few mV passes the truncation
+# test at steps of 250 ps, and one sample then read a trial at -6.3 mV as oscillating. So a step
+# guard puts breakpoints every GUARD_STEP_PS for GUARD_NS from each strobe's start (the edge
+# comes 1.2 ns later, the decision within about 2 ns of it): after each breakpoint ngspice starts
+# again at a tenth of the spacing and at most doubles its step, so the step stays at 26 ps or
+# less there (median 8.5 ps at tt), four to six points a breakpoint. Chosen against runs at 20 ps throughout at tt, slow_hot, fast_cold and 8 mismatch
+# samples (design notes W9).
+TRIM_TMAX_PS = 500
+GUARD_STEP_PS, GUARD_NS = 50, 5
+# The strobes of a search (bench/tester.spice clock, rtl/sikar_seq.sv): test_en is taken at the
+# first clock edge after T_TEST (10 ns later), the idle step lasts 8 cycles and each trial's
+# strobe starts its 8th cycle: the strobes start at T_TEST + 310 ns + k x 160 ns, k = 0 ... 5
+# (five trials and the code-0 trial).
+STROBES_NS = tuple(T_TEST + 10 + 300 + 160 * k for k in range(6))
+# The trials of a trim run read from its waveform (bench/meas.py strobe_trials): the held level
+# 1 ns before each strobe edge, the comparator 15 ns after it (the sequencer samples it at the
+# end of the strobe's 20 ns cycle).
+HELD_BEFORE_NS, CMP_AFTER_NS = 1.0, 15.0
 
 # Devices whose drawn mismatch parameters show that two decks expand the same die: devices of
 # blocks that stay schematic (the drawn blocks' extracted devices are renamed), in the
@@ -133,7 +158,11 @@ def header(temp_c=None):
 #   --line-tc X                 the resonators' loss temperature coefficient, 1/K (review R6)
 #   --wave                      the trim run also writes its waveform (trim_wave.txt: code,
 #                               detector outputs, comparator, strobe, a2) for the datasheet
-RECORD = {"trim_ports": "50", "line_tc": None, "wave": False}
+#   --trim-tmax PS              the trim run's step limit in ps in place of TRIM_TMAX_PS
+#   --meas-tmax PS              the measurement run's step limit in ps in place of the bench's
+#                               own (the step-limit record compares the former limits with these)
+RECORD = {"trim_ports": "50", "line_tc": None, "wave": False, "trim_tmax_ps": None, "meas_tmax_ps": None}
+TMAX_OPTIONS = {"--trim-tmax": "trim_tmax_ps", "--meas-tmax": "meas_tmax_ps"}
 
 
 def parse_record_args(argv):
@@ -144,10 +173,18 @@ def parse_record_args(argv):
         if key == "--wave":
             RECORD["wave"] = True
             continue
-        if key not in ("--trim-ports", "--line-tc") or not args:
+        if key not in ("--trim-ports", "--line-tc", *TMAX_OPTIONS) or not args:
             raise BenchError(f"unknown or incomplete option {key!r}")
         val = args.pop(0)
-        if key == "--trim-ports":
+        if key in TMAX_OPTIONS:
+            try:
+                ps = float(val)
+            except ValueError as exc:
+                raise BenchError(f"{key} takes a number of ps, not {val!r}") from exc
+            if not ps > 0:
+                raise BenchError(f"{key} must be positive, not {val!r}")
+            RECORD[TMAX_OPTIONS[key]] = ps
+        elif key == "--trim-ports":
             if val not in ("50", "open1", "open"):
                 raise BenchError(f"--trim-ports takes 50, open1 or open, not {val!r}")
             RECORD["trim_ports"] = val
@@ -222,23 +259,60 @@ def tester(folder, vt, load_code=None, t_test_ns=T_TEST, tone_amp=0.0, t_tone_ns
     return "\n".join([DIE, params, text])
 
 
+def trim_tmax_ps():
+    return RECORD["trim_tmax_ps"] if RECORD["trim_tmax_ps"] is not None else TRIM_TMAX_PS
+
+
+def meas_tmax_ps(default):
+    """A measurement run's step limit: the bench's own (default), or the record option's."""
+    return RECORD["meas_tmax_ps"] if RECORD["meas_tmax_ps"] is not None else default
+
+
+def step_guard(strobes_ns=STROBES_NS, step_ps=GUARD_STEP_PS, window_ns=GUARD_NS):
+    """A PWL source on a node of its own, no part of the die: its corners, every step_ps for
+    window_ns from each strobe's start, are breakpoints that hold the simulator's step there
+    while the StrongARM decides (TRIM_TMAX_PS)."""
+    pts = ["0 0"]
+    n = int(round(window_ns * 1e3 / step_ps))
+    for t0 in strobes_ns:
+        for i in range(n + 1):
+            pts.append(f"{t0 + i * step_ps * 1e-3:.3f}n {(i % 2) * 1e-3:g}")
+    lines = [" ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
+    return ("* step guard (bench only, no part of the die): breakpoints every "
+            f"{step_ps} ps for {window_ns} ns from each strobe\n"
+            "vguard sguard 0 pwl(" + "\n+ ".join(lines) + ")\nrguard sguard 0 1k")
+
+
+def guarded(t_edge_s, strobes_ns=STROBES_NS, window_ns=GUARD_NS):
+    """A strobe edge lies in a step guard's window, at least 3 ns before its end (the decision
+    takes about 2 ns)."""
+    t = t_edge_s * 1e9
+    return any(t0 <= t <= t0 + window_ns - 3 for t0 in strobes_ns)
+
+
 def trim_deck(folder, vt, temp_c):
-    """Power-up, reset and the test-mode trim by the sequencer at supply vt and temp_c."""
+    """Power-up, reset and the test-mode trim by the sequencer at supply vt and temp_c. Besides
+    the code, flag and mode at the end, it writes trials.txt (code, detector output outp - outn,
+    strobe, comparator) for the trials' levels (strobe_trials)."""
     save_wave = write_wave = ""
     if RECORD["wave"]:
-        save_wave = "save v(xdut.xcore.outp) v(xdut.xcore.outn) v(cmp) v(strobe) v(a2) v(b2)"
+        save_wave = "save v(a2) v(b2)"
         write_wave = "wrdata trim_wave.txt codev v(xdut.xcore.outp) v(xdut.xcore.outn) v(cmp) v(strobe) v(a2) v(b2)"
     return f"""* Sikar trim run at {vt} V, {temp_c} C
 {header(temp_c)}
 {core_text()}
 {tester(folder, vt, ports=RECORD["trim_ports"])}
+{step_guard()}
 .control
 set noaskquit
 save v(code0_l) v(code1_l) v(code2_l) v(code3_l) v(code4_l) v(flag) v(normal_l)
+save v(xdut.xcore.outp) v(xdut.xcore.outn) v(strobe) v(cmp)
 {save_wave}
 {chr(10).join(probe_lines())}
-tran 20p {T_TRIM_END}n
+tran 20p {T_TRIM_END}n 0 {trim_tmax_ps():g}p
 let codev = (v(code0_l) + 2*v(code1_l) + 4*v(code2_l) + 8*v(code3_l) + 16*v(code4_l)) / {vt}
+let heldv = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+wrdata trials.txt codev heldv v(strobe) v(cmp)
 {write_wave}
 meas tran code find codev at={T_TRIM_END - 5}n
 meas tran flagv find v(flag) at={T_TRIM_END - 5}n
@@ -274,11 +348,11 @@ def tie_line(net, value):
     return f"xtie_{net} {net} vdd 0 sg13g2_tielo"
 
 
-def held_deck(code, normal, vdd, control, extra="", det_en=0, driven=()):
-    """The die at the corner with a held code, supplied through 0.1 ohm, port 1 a 50 ohm
-    source (EMF ac 1), port 2 the 50 ohm LNA input."""
+def held_deck(code, normal, vdd, control, extra="", det_en=0, driven=(), temp_c=None):
+    """The die at the corner (or at temp_c) with a held code, supplied through 0.1 ohm, port 1 a
+    50 ohm source (EMF ac 1), port 2 the 50 ohm LNA input."""
     return f"""* Sikar held at code {code}, normal = {normal}
-{header()}
+{header(temp_c)}
 {core_text()}
 {held_text(code, normal, det_en, driven)}
 vsup vsupi 0 dc {vdd}
@@ -313,6 +387,129 @@ def trim(folder):
     if a["normal"] < 0.5:
         raise BenchError("the sequencer did not return to normal mode by the end of the trim run")
     return code, int(a["flag"] > 0.5), a
+
+
+def trim_trials(folder, vt):
+    """The trials of the trim run in `folder` (its trials.txt): a list of (t_edge, code,
+    held_mv, decision), the held level outp - outn in mV relative to the decision threshold."""
+    w = meas.read_wrdata(os.path.join(folder, "trials.txt"))
+    if w.shape[1] != 8:
+        raise BenchError(f"trials.txt has {w.shape[1]} columns, not 8")
+    tr = meas.strobe_trials(w[:, 0], w[:, 5], w[:, 1], w[:, 3], w[:, 7], vt,
+                            HELD_BEFORE_NS * 1e-9, CMP_AFTER_NS * 1e-9)
+    for te, *_ in tr:
+        if not guarded(te):
+            raise BenchError(f"the strobe at {te * 1e9:.2f} ns lies outside the step guard's windows")
+    return [(te, k, h * 1e3, d) for te, k, h, d in tr]
+
+
+# The onset from the small-signal admittance across resonator 1 (design review F3): the die held
+# in test mode (normal = 0, the fraction the search uses, detector off) at a code, a differential
+# AC current probe across a1-b1, both ports 50 ohm. A code oscillates when Re Y < 0 where Im Y rises
+# through zero (bench/meas.py oscillates).
+ONSET_AC = "ac lin 701 3e9 10e9"
+CODE_BITS = tuple(f"code{i}" for i in range(5))
+
+
+def onset_probe(folder, vdd, temp_c=None, a=None, tag="onset"):
+    """A probe for bracket_onset: probe(codes) -> {code: unstable}. All the codes of one call are
+    held in turn in one ngspice run (the code bits driven through the logic's 300 ohm, altered
+    between the .ac runs), at supply vdd and temp_c (None: the corner's). With `a`, the figures
+    of a trim run, the run must be the same die."""
+    calls = [0]
+
+    def probe(codes):
+        codes = list(codes)
+        if not codes or any(not 0 <= c <= 31 for c in codes):
+            raise BenchError(f"codes {codes} are not DAC codes")
+        calls[0] += 1
+        name = f"{tag}_{calls[0]}"
+        src = "\n".join(f"vcb{i} {b}_l 0 dc {((codes[0] >> i) & 1) * vdd:g}"
+                         for i, b in enumerate(CODE_BITS))
+        steps = []
+        for c in codes:
+            steps += [f"alter vcb{i} dc = {((c >> i) & 1) * vdd:g}" for i in range(5)]
+            steps += [ONSET_AC, "let y = 1 / (v(a1) - v(b1))", f"wrdata {name}_c{c}.txt real(y) imag(y)",
+                      f'echo "swept_c{c} = 1"']
+        figs, _ = run_ngspice(folder, name, held_deck(codes[0], 0, vdd, "\n".join(steps), extra=src + "\niprobe b1 a1 dc 0 ac 1",
+                                                      driven=CODE_BITS, temp_c=temp_c))
+        if a is not None:
+            same_die(a, figs)
+        res = {}
+        for c in codes:
+            if figs.get(f"swept_c{c}") != 1:
+                raise BenchError(f"{name}: code {c} was not swept")
+            y = meas.read_wrdata(os.path.join(folder, f"{name}_c{c}.txt"))
+            if y.shape[1] != 4:
+                raise BenchError(f"{name}_c{c}.txt has {y.shape[1]} columns, not 4")
+            unstable, modes, gs = meas.oscillates(y[:, 0], y[:, 1], y[:, 3])
+            print(f"code {c}: modes " + ", ".join(f"{f / 1e9:.3f} GHz G={g * 1e3:+.3f} mS"
+                                                 for f, g in zip(modes, gs)), file=sys.stderr)
+            res[c] = unstable
+        return res
+    return probe
+
+
+def bracket_onset(probe, start, width=2, step=4):
+    """The small-signal onset code, searched outward from the trim code `start` with
+    probe(codes) -> {code: unstable}, a batch of codes a call: start-width ... start+width, then
+    `step` codes upward at a time while nothing oscillates and downward while the lowest code
+    swept oscillates. An onset not bracketed inside the DAC (no code up to 31 oscillates) is
+    unknown: meas.onset_code raises, and the bench fails rather than print a figure."""
+    res = {}
+    lo, hi = max(0, start - width), min(31, start + width)
+
+    def sweep(codes):
+        got = probe(codes)
+        if set(got) != set(codes):
+            raise BenchError(f"the probe answered codes {sorted(got)}, not {codes}")
+        res.update(got)
+
+    sweep(list(range(lo, hi + 1)))
+    while not any(res.values()) and hi < 31:
+        new = list(range(hi + 1, min(31, hi + step) + 1))
+        hi = new[-1]
+        sweep(new)
+    while res[min(res)] and lo > 0:
+        new = list(range(max(0, lo - step), lo))
+        lo = new[0]
+        sweep(new)
+    return meas.onset_code(res)
+
+
+# The noise figure at the passband centre, estimated from .noise of the die held at its code in
+# normal mode (ngspice has no periodic noise analysis; the devices are silent in transient).
+# Output-noise vectors written in this order: total, source resistor, input-referred, port-2
+# termination, the reference's rppd and the detector's rhigh gate resistor on a2 (kit resistors
+# in the circuit: they must make noise).
+NOISE_VECTORS = ["onoise_spectrum", "onoise_rp1", "inoise_spectrum", "onoise_r.xport2.r1",
+                 "onoise_n.xdut.xcore.xbias.xref.xrp.nr1", "onoise_n.xdut.xcore.xdet.xrba.nr1"]
+NOISE_CONTROL = ("noise v(p2) vp1 dec 200 4e9 8e9 1\nsetplot noise1\n"
+                 f"wrdata noise.txt {' '.join(NOISE_VECTORS)}")
+R_SRC = 50.0  # rp1 in the held deck
+
+
+def noise_figure(folder, log, fc_hz, temp_c):
+    """NF at fc_hz from the held deck's noise.txt, in the standard definition
+    (bench/meas_extra.py noise_figure, the port-2 termination left out as the next stage's own
+    noise). Returns the figures of meas_extra.noise_figure, with f_t_all (the termination
+    counted) and the kit resistors' shares of the total output noise at fc."""
+    if "KLU" in log:
+        raise BenchError("the noise analysis ran on KLU, which breaks .noise")
+    n = meas.read_wrdata(os.path.join(folder, "noise.txt"))
+    if n.shape[1] != 2 * len(NOISE_VECTORS):
+        raise meas.MeasureError(f"noise.txt has {n.shape[1]} columns, not {2 * len(NOISE_VECTORS)}")
+    f, on, osrc, inn, oload, orppd, orhigh = (n[:, 0],) + tuple(n[:, 2 * i + 1] for i in range(6))
+    if not (np.max(orppd) > 0 and np.max(orhigh) > 0):
+        raise BenchError("a kit resistor (rppd or rhigh) makes no noise in .noise")
+    r = MX.noise_figure(f, on, osrc, inn, fc_hz, R_SRC, temp_c, onoise_load=oload)
+    r_all = MX.noise_figure(f, on, osrc, inn, fc_hz, R_SRC, temp_c)
+    on2 = float(np.interp(fc_hz, f, on ** 2))
+    r = dict(r)
+    r["f_t_all"] = r_all["f_t"]
+    r["shares"] = {name: float(np.interp(fc_hz, f, v ** 2)) / on2
+                   for name, v in (("rp1", osrc), ("termination", oload), ("rppd", orppd), ("rhigh", orhigh))}
+    return r
 
 
 def run_bench(name, main):

@@ -11,6 +11,7 @@ quiet_uv, the port-2 amplitude before the tone; tone_mv with the tone; gain_db =
 20 log(tone_mv / 10 mV) (10 mV: the matched level of -30 dBm). gain_db counts only for a working
 trim: with flag = 0, or an oscillating filter (port 2 not below 1 % of the tone's matched level
 before the tone), it is -99. Exits non-zero when a run or a measurement fails.
+Record option (bench/trimlib.py): --trim-tmax PS, the trim run's step limit.
 """
 import os
 import sys
@@ -48,6 +49,7 @@ echo "tone_mv = $&tone_mv"
 
 
 def main():
+    T.parse_record_args(sys.argv[1:])
     folder = T.env("SIGNOFF_DIR")
     T.spiceinit(folder)
     code, flag, a = T.trim(folder)

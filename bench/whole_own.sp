@@ -1,9 +1,11 @@
 Sikar whole circuit trimmed at the corner's own supply and temperature (a record, not the product's sequence)
 * The product trims at 27 C and 1.2 V (bench/whole.py); this deck shows where a trim at a corner's
 * own conditions still works, for the datasheet. The die with its resonators; the sequencer's RTL
-* acts through d_cosim (bench/tester.spice). The trim runs at the corner's own supply and temperature, from 0.6 us after the supply ramp (the bias has settled:
-* the reference and the tail gate lines take ~0.5 us to start). Then a -30 dBm tone at 6.0 GHz
-* enters port 1.
+* acts through d_cosim (bench/tester.spice). The trim runs at the corner's own supply and
+* temperature, from 0.6 us after the supply ramp (the bias has settled: the reference and the tail
+* gate lines take ~0.5 us to start), and ends by 1.76 us, as in the trim runs of the command
+* benches (bench/trimlib.py); code and flag are read at 1.755 us. Then, in normal mode, port 2 is
+* read quiet for 50 ns and a -30 dBm tone at 6.0 GHz enters port 1 at 1.81 us.
 * Printed: code and flag after the search; quiet_uv, the port-2 amplitude in normal mode before
 * the tone; tone_mv, the port-2 amplitude with the tone; gain_db = 20 log(tone_mv / 10 mV)
 * (10 mV: the source's matched level at -30 dBm). gain_db counts only for a working trim: with
@@ -13,18 +15,18 @@ Sikar whole circuit trimmed at the corner's own supply and temperature (a record
 .include ../fixture/port50.spice
 xdut p1 p2 a1 b1 a2 b2 code0 code1 code2 code3 code4 normal quench kick det_en sample strobe cmp vdd 0 sikar
 * -30 dBm available from 50 ohm: EMF 20 mV peak, 10 mV across a matched load
-.param vt={vdd} tone_amp=20m t_tone=1.67u t_test=600n ld=0 clk_on=1 ci0=0 ci1=0 ci2=0 ci3=0 ci4=0
+.param vt={vdd} tone_amp=20m t_tone=1.81u t_test=600n ld=0 clk_on=1 ci0=0 ci1=0 ci2=0 ci3=0 ci4=0
 .include tester.spice
 .save v(vsupi) v(p2) v(flag) v(code0_l) v(code1_l) v(code2_l) v(code3_l) v(code4_l)
 .control
-tran 20p 1.72u
-meas tran vt find v(vsupi) at=1.615u
+tran 20p 1.86u
+meas tran vt find v(vsupi) at=1.755u
 let codev = (v(code0_l) + 2*v(code1_l) + 4*v(code2_l) + 8*v(code3_l) + 16*v(code4_l)) / vt
-meas tran code find codev at=1.615u
-meas tran flagv find v(flag) at=1.615u
+meas tran code find codev at=1.755u
+meas tran flagv find v(flag) at=1.755u
 let flag = flagv / vt
-meas tran quiet_pp pp v(p2) from=1.62u to=1.67u
-meas tran tone_pp pp v(p2) from=1.69u to=1.72u
+meas tran quiet_pp pp v(p2) from=1.76u to=1.81u
+meas tran tone_pp pp v(p2) from=1.83u to=1.86u
 let quiet_uv = quiet_pp / 2 * 1e6
 let tone_mv = tone_pp / 2 * 1e3
 let gain = 20 * log10(tone_mv / 10)

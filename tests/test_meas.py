@@ -160,3 +160,137 @@ def test_read_wrdata(tmp_path):
         meas.read_wrdata(e)
     with pytest.raises(OSError):
         meas.read_wrdata(tmp_path / "missing.txt")
+
+
+# --- the trials of a trim run (strobe_trials, decision_margins)
+VT = 1.2
+T_TR = np.arange(0, 1000e-9, 0.1e-9)
+EDGES = (200e-9, 400e-9, 600e-9)
+
+
+def trim_waveform(codes=(16, 8, 12), held=(0.012, -0.007, -0.0002), cmps=(1, 0, 0)):
+    """Strobes rising at EDGES (0.2 ns ramps); the code under trial and the detector's held level
+    (with a slow slope, so that the read instant matters) stand from 150 ns before each edge; the
+    comparator settles 2 ns after each edge to its decision and returns low before the next."""
+    s = np.zeros_like(T_TR)
+    c = np.zeros_like(T_TR)
+    h = np.zeros_like(T_TR)
+    q = np.zeros_like(T_TR)
+    for te, k, hv, d in zip(EDGES, codes, held, cmps):
+        s = np.maximum(s, VT * np.clip((T_TR - te) / 0.2e-9, 0, 1) * (T_TR < te + 20e-9))
+        win = (T_TR >= te - 150e-9) & (T_TR < te + 30e-9)
+        c[win] = k
+        h[win] = hv + 1e3 * (T_TR[win] - te)   # 1 mV/us slope: 1 ns early reads hv - 1 uV
+        q[(T_TR >= te + 2e-9) & (T_TR < te + 25e-9)] = VT * d
+    return T_TR, s, c, h, q
+
+
+def test_strobe_trials_known_answer():
+    tr = meas.strobe_trials(*trim_waveform(), VT, 1e-9, 15e-9)
+    assert [k for _, k, _, _ in tr] == [16, 8, 12]
+    assert [d for _, _, _, d in tr] == [1, 0, 0]
+    for (te, _, h, _), e, hv in zip(tr, EDGES, (0.012, -0.007, -0.0002)):
+        assert te == pytest.approx(e + 0.1e-9, abs=1e-12)   # the crossing of VT/2 on the ramp
+        assert h == pytest.approx(hv - 0.9e-6, abs=1e-9)     # read 1 ns before the crossing
+
+
+def test_strobe_trials_reads_after_the_edge_not_before():
+    # a comparator that decides only 10 ns after the edge: read at 15 ns it counts, at 5 ns not
+    t, s, c, h, q = trim_waveform()
+    q = np.zeros_like(t)
+    q[(t >= EDGES[0] + 10e-9) & (t < EDGES[0] + 25e-9)] = VT
+    assert [d for *_, d in meas.strobe_trials(t, s, c, h, q, VT, 1e-9, 15e-9)] == [1, 0, 0]
+    assert [d for *_, d in meas.strobe_trials(t, s, c, h, q, VT, 1e-9, 5e-9)] == [0, 0, 0]
+
+
+def test_strobe_trials_takes_a_repeated_time_point():
+    t, s, c, h, q = trim_waveform()
+    i = 1000
+    rep = [np.insert(a, i, a[i]) for a in (t, s, c, h, q)]
+    assert meas.strobe_trials(*rep, VT, 1e-9, 15e-9) == meas.strobe_trials(t, s, c, h, q, VT, 1e-9, 15e-9)
+
+
+@pytest.mark.parametrize("damage", ["no_edge", "half_code", "undecided", "nan", "late_edge", "short",
+                                    "time_falls"])
+def test_strobe_trials_rejects_bad_input(damage):
+    t, s, c, h, q = trim_waveform()
+    if damage == "no_edge":
+        s = np.zeros_like(t)
+    elif damage == "half_code":
+        c = c + 0.5
+    elif damage == "undecided":
+        q = np.where(q > 0, 0.5 * VT, 0.0)
+    elif damage == "nan":
+        h = h.copy()
+        h[100] = np.nan
+    elif damage == "late_edge":
+        t, s, c, h, q = (a[t < EDGES[2] + 10e-9] for a in (t, s, c, h, q))
+    elif damage == "short":
+        q = q[:-1]
+    elif damage == "time_falls":
+        t = t.copy()
+        t[500], t[501] = t[501], t[500]
+    with pytest.raises(meas.MeasureError):
+        meas.strobe_trials(t, s, c, h, q, VT, 1e-9, 15e-9)
+
+
+def trials(*rows):
+    return [(i * 160e-9, k, h, d) for i, (k, h, d) in enumerate(rows)]
+
+
+def test_decision_margins_known_answer_and_sign():
+    # tt's search: 16 oscillates, 8, 12, 14, 15 quiet; ends at 16; onset 15 (read quiet)
+    tr = trials((16, 12.09, 1), (8, -6.94, 0), (12, -6.80, 0), (14, -6.86, 0), (15, -0.19, 0))
+    m = meas.decision_margins(tr, 16, 15)
+    assert m["quiet_margin"] == pytest.approx(6.80)   # worst below the onset: code 12, positive
+    assert m["quiet_code"] == 12
+    assert m["trip_margin"] == pytest.approx(12.09)
+    assert m["last_quiet"] == pytest.approx(-0.19)    # the onset code's trial: no margin
+    # the same trials with onset 16 (the trim at the onset): code 15 is the worst below it
+    m = meas.decision_margins(tr, 16, 16)
+    assert m["quiet_margin"] == pytest.approx(0.19) and m["quiet_code"] == 15
+
+
+def test_decision_margins_picks_the_worst_either_order():
+    a = trials((16, 12.0, 1), (8, -3.0, 0), (12, -7.0, 0), (14, -6.0, 0), (15, -5.0, 0))
+    b = trials((16, 12.0, 1), (8, -7.0, 0), (12, -3.0, 0), (14, -5.0, 0), (15, -6.0, 0))
+    assert meas.decision_margins(a, 16, 16)["quiet_margin"] == pytest.approx(3.0)
+    assert meas.decision_margins(a, 16, 16)["quiet_code"] == 8
+    assert meas.decision_margins(b, 16, 16)["quiet_margin"] == pytest.approx(3.0)
+    assert meas.decision_margins(b, 16, 16)["quiet_code"] == 12
+
+
+def test_decision_margins_takes_each_codes_last_trial_either_order():
+    a = trials((21, 2.0, 1), (20, -6.6, 0), (21, 3.5, 1))
+    b = trials((21, 3.5, 1), (20, -6.6, 0), (21, 2.0, 1))
+    assert meas.decision_margins(a, 21, 21)["trip_margin"] == pytest.approx(3.5)
+    assert meas.decision_margins(b, 21, 21)["trip_margin"] == pytest.approx(2.0)
+    assert meas.decision_margins(a, 21, 21)["quiet_margin"] == pytest.approx(6.6)
+
+
+def test_decision_margins_no_trial_below_the_onset():
+    # onset 16, trim at 17: 16 quiet, then 24, 20, 18, 17 oscillate; nothing below 16 was tried
+    tr = trials((16, -0.3, 0), (24, 30.0, 1), (20, 20.0, 1), (18, 9.0, 1), (17, 4.0, 1))
+    m = meas.decision_margins(tr, 17, 16)
+    assert m["quiet_margin"] is None and m["last_quiet"] == pytest.approx(-0.3)
+
+
+def test_decision_margins_at_code_zero_has_no_quiet_trial():
+    tr = trials((16, 30.0, 1), (8, 25.0, 1), (4, 20.0, 1), (2, 15.0, 1), (1, 9.0, 1), (0, 4.0, 1))
+    m = meas.decision_margins(tr, 0, 0)
+    assert m["quiet_margin"] is None and m["last_quiet"] is None and m["trip_margin"] == 4.0
+    # ending at 1 after code 0 read quiet: the quiet trial is code 0
+    tr = trials((16, 30.0, 1), (8, 25.0, 1), (4, 20.0, 1), (2, 15.0, 1), (1, 9.0, 1), (0, -5.0, 0))
+    m = meas.decision_margins(tr, 1, 1)
+    assert (m["quiet_margin"], m["trip_margin"]) == pytest.approx((5.0, 9.0))
+
+
+@pytest.mark.parametrize("tr,found", [
+    (trials((16, 12.0, 1), (8, -6.9, 0)), 16),           # code 15 never tried
+    (trials((16, 12.0, 1), (15, -0.2, 0)), 14),          # the found code never tried
+    (trials((16, -2.0, 0), (15, -0.2, 0)), 16),          # the found code read quiet
+    (trials((16, 12.0, 1), (15, 0.5, 1)), 16),           # the code below read oscillating
+])
+def test_decision_margins_rejects_inconsistent_trials(tr, found):
+    with pytest.raises(meas.MeasureError):
+        meas.decision_margins(tr, found, 15)

@@ -8,7 +8,6 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import meas  # noqa: E402
-import onset as O  # noqa: E402
 import trimlib as T  # noqa: E402
 
 N = len(T.PROBES)
@@ -79,38 +78,53 @@ def test_env_missing_fails(monkeypatch):
         T.env("SIGNOFF_DIR")
 
 
-# --- the onset bench's search (bench/onset.py): a fake probe with a known onset
+# --- the onset search (trimlib.bracket_onset): a fake batch probe with a known onset
 
 
 def _probe(onset, log):
-    def unstable(code):
-        log.append(code)
-        return code >= onset
-    return unstable
+    def probe(codes):
+        log.append(list(codes))
+        return {c: c >= onset for c in codes}
+    return probe
 
 
 @pytest.mark.parametrize("onset,start", [(14, 14), (14, 9), (14, 20), (0, 1), (31, 31), (5, 25), (25, 5)])
 def test_bracket_onset_finds_the_onset(onset, start):
     log = []
-    assert O.bracket_onset(_probe(onset, log), start) == onset
-    assert len(log) == len(set(log))  # no code simulated twice
+    assert T.bracket_onset(_probe(onset, log), start) == onset
+    swept = [c for batch in log for c in batch]
+    assert len(swept) == len(set(swept))  # no code simulated twice
+    assert log[0] == list(range(max(0, start - 2), min(31, start + 2) + 1))
+
+
+def test_bracket_onset_batches_are_few():
+    # onset 14 from a trim at 20: codes 18..22 (all oscillate), then 14..17, then 10..13
+    log = []
+    assert T.bracket_onset(_probe(14, log), 20) == 14
+    assert log == [[18, 19, 20, 21, 22], [14, 15, 16, 17], [10, 11, 12, 13]]
 
 
 def test_bracket_onset_no_oscillating_code_fails():
     # nothing oscillates up to 31: the onset is beyond the DAC, unknown, and the bench must fail
     for start in (31, 29, 10):
         with pytest.raises(meas.MeasureError):
-            O.bracket_onset(lambda c: False, start)
+            T.bracket_onset(lambda codes: {c: False for c in codes}, start)
 
 
 def test_bracket_onset_non_monotonic_fails():
     with pytest.raises(meas.MeasureError):
-        O.bracket_onset(lambda c: c in (12, 13, 15), 13)
+        T.bracket_onset(lambda codes: {c: c in (12, 13, 15) for c in codes}, 13)
+
+
+def test_bracket_onset_probe_answering_other_codes_fails():
+    with pytest.raises(T.BenchError):
+        T.bracket_onset(lambda codes: {c + 1: True for c in codes}, 13)
 
 
 # --- record options of the command benches (design review R4, R6)
 @pytest.mark.parametrize("argv", [["--trim-ports", "short"], ["--trim-ports"], ["--line-tc", "warm"],
-                                  ["--other", "1"]])
+                                  ["--other", "1"], ["--trim-tmax", "fast"], ["--trim-tmax", "-20"],
+                                  ["--trim-tmax"], ["--meas-tmax", "0"]])
 def test_record_args_refuse_garbled(argv):
     with pytest.raises(T.BenchError):
         T.parse_record_args(argv)
@@ -120,8 +134,32 @@ def test_record_args_set_ports_and_tc():
     saved = dict(T.RECORD)
     try:
         T.parse_record_args(["--trim-ports", "open1", "--line-tc", "0.00353"])
-        assert T.RECORD == {"trim_ports": "open1", "line_tc": 0.00353, "wave": False}
-        T.parse_record_args(["--wave"])
+        assert T.RECORD == {"trim_ports": "open1", "line_tc": 0.00353, "wave": False, "trim_tmax_ps": None,
+                            "meas_tmax_ps": None}
+        assert T.trim_tmax_ps() == T.TRIM_TMAX_PS and T.meas_tmax_ps(10) == 10
+        T.parse_record_args(["--wave", "--trim-tmax", "20", "--meas-tmax", "5"])
         assert T.RECORD["wave"] is True
+        assert T.trim_tmax_ps() == 20.0 and T.meas_tmax_ps(10) == 5.0
     finally:
         T.RECORD.update(saved)
+
+
+# --- the trim run's step guard (trimlib.step_guard, guarded)
+def test_step_guard_corners_every_step_in_each_window():
+    text = T.step_guard(strobes_ns=(910, 1070), step_ps=20, window_ns=1)
+    pwl = text.split("pwl(")[1].split(")")[0].replace("\n+", " ").split()
+    times = [float(v.rstrip("n")) for v in pwl[0::2]]
+    assert times[0] == 0 and times[1] == 910.0 and times[2] == 910.02
+    assert times[51] == 911.0 and times[52] == 1070.0 and times[-1] == 1071.0
+    assert len(times) == 1 + 2 * 51
+    assert all(b > a for a, b in zip(times, times[1:]))      # a PWL's times must rise
+    assert "xdut" not in text and "vguard sguard 0" in text   # no node of the die
+
+
+def test_strobes_follow_the_sequencers_schedule():
+    # trim runs of tt: strobe edges seen at 911.19, 1071.19, ... 1551.19 ns (test_en at 600 ns)
+    assert T.STROBES_NS[:5] == (910, 1070, 1230, 1390, 1550)
+    for te in (911.19e-9, 1071.19e-9, 1551.19e-9, 1711.2e-9):
+        assert T.guarded(te)
+    for te in (905e-9, 912.5e-9, 1000e-9):
+        assert not T.guarded(te)

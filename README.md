@@ -126,14 +126,18 @@ is on the pending list.
 - `make test`: everything CI runs: the project's own tests (measurement code, netlist reduction,
   sequencer edge cases), the three layouts and their reduced extracted netlists, then
   `signoff run` on each configuration in `signoff/` (`sikar.toml`, kind models; `pair.toml`,
-  `dac.toml`, `frac_mirror.toml`, kind analog), the run times and the pending list.
+  `dac.toml`, `frac_mirror.toml`, kind analog), the simulation's cost (`make runtimes`,
+  `bench/runcost.py`: each run's wall time and time points, the trim-class runs and the
+  core-minutes, held to design review H5's budgets) and the pending list.
 - `make layout`: the drawn blocks (Magic Tcl on the kit's generators) into build/layout/;
   `make extracted`: each block's LVS match and C-only extraction (`signoff extract`), reduced by
   `layout/reduce.py` (parallel fingers merged, dummies dropped) for the whole-circuit runs.
 - Records outside CI, written to doc/records/: `make crossings` (each block's shortest bench at
   the crossings of the specification's ranges), `make review-r4` (trim with open ports),
   `make review-r6` (line-loss TC bracket), `make trim-own` (trim at each corner's own supply and
-  temperature), `make model-records` (the model's S21 against the code, and the trimmed die over
+  temperature), `make detector-sweep` (the detector's decision at codes onset-2 to onset+4 on
+  the whole die), `make step-limit` (the trim run's step limits against 20 ps throughout),
+  `make model-records` (the model's S21 against the code, and the trimmed die over
   temperature).
 - `make datasheet`: the datasheet's record runs (the trimmed S21 at each corner, a trim
   waveform), then its plots (`doc/plots/datasheet_plots.py`, matplotlib) and the layout pictures
@@ -155,10 +159,11 @@ is on the pending list.
   the script that runs it and reads its reports (`flow.py`, the `flow` bench).
 - `layout/`: one Magic Tcl script a drawn block (`pair`, `dac`, `frac_mirror`) and `reduce.py`.
 - `bench/`: plain ngspice decks (block benches, `whole_own.sp`), the command benches (`whole.py`,
-  `trimmed.py`, `onset.py`, `det_onset.py`, `noise.py`, `compression.py`, `model.py`), their shared
-  `trimlib.py`, the measurements `meas.py`, `meas_extra.py` and the model's fits `modelfit.py`,
-  the logic's benches (`sequencer.py` around the model, `reset_test.py`), and `records.sh`;
-  `tester.spice` is the test set-up shared by the trim runs.
+  `trimmed.py`, `compression.py`, `model.py`, and the design benches `onset.py`, `det_onset.py`,
+  `noise.py`, which no row uses), their shared `trimlib.py`, the measurements `meas.py`,
+  `meas_extra.py` and the model's fits `modelfit.py`, the logic's benches (`sequencer.py` around
+  the model, `reset_test.py`), the cost report `runcost.py`, `records.sh` with the side-by-side
+  records' writer `side_by_side.py`; `tester.spice` is the test set-up shared by the trim runs.
 - `tests/`: tests of the measurement code, the model's fits, the benches' own checks and log
   readers, the flow's report reader, the netlist reduction and the sequencer's edge cases;
   `tests/rtl/`: the sequencer's benches (edge cases, around the model, reset);

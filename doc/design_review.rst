@@ -2,8 +2,9 @@ Sikar: design review table
 ==========================
 
 The project's one table of review findings: the architecture review (R1 to R10), the second
-review of the plan (C1 to C4), the review of the first whole circuit (F1 to F6) and the review of
-the revised bias chain (G1 to G5). Each row gives the failing case, its severity (high: a
+review of the plan (C1 to C4), the review of the first whole circuit (F1 to F6), the review of
+the revised bias chain (G1 to G5) and the review of the signed-off second order and of the plan
+for the third-order mode (H1 to H6). Each row gives the failing case, its severity (high: a
 specification row or the trim fails; medium: a budget or a corner loses its margin; low: a
 document or a minor figure), the fix or the reason for none, the test or run that covers it,
 and its result today.
@@ -31,10 +32,11 @@ The figures are those of the runs named in the README's results table.
      - Baseline sampled in each quench, AC-coupled followers near weak inversion, threshold
        delta_h = I_b R_d set midway between the quiet level and onset+1 on the whole die
        (design notes D7). No gain stage: the gap met its budget without one (G4).
-     - ``det_transfer`` (rows detector_trip, detector_dc_step); ``det_onset`` (row
-       decision_at_onset, whole die); ``onset`` (row trim_accuracy)
-     - The decision flips at the onset or one code above at tt, slow_hot and fast_cold
-       (det_onset); trim error 0 / 1 / 0 codes at ss / tt / ff (onset). The block-level row
+     - ``det_transfer`` (rows detector_trip, detector_dc_step); ``trimmed`` (rows
+       decision_at_onset and trim_accuracy, the whole die's own trim against the onset at the
+       trim point); ``make detector-sweep`` (record: codes onset-2 to onset+4 on the whole die)
+     - The trim lands at the onset or one code above at every corner and sample (flip_error 0 /
+       1 / 0 / 0 at slow_hot / tt / slow_cold / fast_cold; 0 to 1 over the 8 samples). The block-level row
        detector_trip (20 to 35 mV at a2, set for the first 20 um pair) reads 45 mV at tt and
        41 to 52 mV at slow_hot and fast_cold: unmet, listed in signoff/pending (the threshold
        moved with G4)
@@ -162,7 +164,7 @@ The figures are those of the runs named in the README's results table.
        ss.
      - high
      - Reference on rppd alone (B7), pair 1.6 x wider (P7), I_u re-centred.
-     - ``onset`` at ss, tt, ff (27 C, 1.2 V; rows dac_span, trim_accuracy); ``whole`` at all
+     - ``trimmed`` (rows dac_span, trim_accuracy: the onset at the trim point); ``whole`` at all
        four corners
      - Onset codes 21 / 15 / 10 at ss / tt / ff, inside 4..27 with at least five codes to
        spare; function met at all four corners
@@ -177,18 +179,19 @@ The figures are those of the runs named in the README's results table.
    * - F3
      - An undecided onset passed trim_accuracy (code_error ``|31 - 32|`` = 1).
      - high
-     - With no code up to 31 oscillating the onset bench fails: no figure.
-     - ``tests/test_trimlib.py::test_bracket_onset_no_oscillating_code_fails``
-     - Passed; the onset is bracketed at ss, tt and ff
+     - With no code up to 31 oscillating the onset sweep fails: no figure.
+     - ``tests/test_trimlib.py::test_bracket_onset_no_oscillating_code_fails`` (the sweep of
+       ``trimlib.bracket_onset``, which ``trimmed`` runs)
+     - Passed; the onset is bracketed at every corner and sample
    * - F4
      - A quiet trial read as oscillating under mismatch: one die trimmed five codes low.
      - high
      - Threshold midway between the quiet level and onset+1 (D7).
-     - Rows trim_accuracy_mismatch (``onset``, 8 samples at tt) and quiet_margin_mismatch
-       (``det_onset``, 8 samples at tt)
+     - Rows trim_accuracy_mismatch and quiet_margin_mismatch (``trimmed``, 8 samples at tt:
+       the die's own trim and its trials)
      - Trim error 0 or 1 code in all 8 samples (trim codes 14 to 17 against onsets 14 to 17); no
-       sample off by more than one code. The last quiet code sits 5.9 to 7.2 mV below the
-       threshold in all 8 samples (row met)
+       sample off by more than one code. The trials below the onset sit 6.2 to 7.3 mV below the
+       threshold in all 8 samples (row met; design notes W10)
    * - F5
      - Tail current fell too far at cold (fast_cold IL 4.27 dB).
      - medium
@@ -231,13 +234,63 @@ The figures are those of the runs named in the README's results table.
      - high
      - Gap between the last quiet code and onset+1 of 14 to 19 mV at tt, threshold midway: at
        least 6 mV a side against about 1 mV of offset (comparator 0.7 mV sigma); no gain stage.
-     - Row quiet_margin_mismatch (``det_onset``, 8 samples at tt)
-     - Quiet margin 5.9 to 7.2 mV, onset+1 above the threshold by 8.0 to 16.3 mV (8 samples);
-       the decision flips at the onset or one code above in every sample
+     - Row quiet_margin_mismatch (``trimmed``, 8 samples at tt, from the trim's own trials);
+       ``make detector-sweep`` (record)
+     - Quiet margin 6.2 to 7.3 mV over the trials below the onset (8 samples; 5.9 to 7.2 mV at
+       onset-1 in the former detector bench); the trim lands at the onset or one code above in
+       every sample
    * - G5
      - One LSB is larger at the low-code end; the mean decision offset was not in k.
      - low
      - The trim lands at the onset or one code above (mean about +0.5 code at tt); k = 3/5 was
        chosen with it. At the ff onset (code 10) one LSB is 1/21 = 4.8 % of the current.
-     - ``onset`` at ff (27 C, 1.2 V)
+     - ``trimmed`` at fast_cold (row trim_accuracy: the onset at the trim point)
      - Trim code 10 against onset 10 at ff
+   * - H1
+     - Zeros placed by normalised frequency miss the rejection points of the third-order mode.
+     - high
+     - Zeros to be placed by frequency just outside 4.5 and 7.5 GHz, the band near 1.0 to
+       1.1 GHz.
+     - Rejection and zero rows of ``sikar3``
+     - Open: the third-order mode (not built; signoff/pending review_h1_h4)
+   * - H2
+     - The zeros ride on paths that neither the coupling matrix nor the fixture holds (even
+       mode, strays, C13's wire).
+     - high
+     - Couplings fitted on the fixture's own two-mode response; a record bracketing strays.
+     - That record run (zero frequencies and rejection at tt)
+     - Open: the third-order mode (not built; signoff/pending review_h1_h4)
+   * - H3
+     - A detector on the last resonator decides too late in the third-order mode.
+     - high
+     - Detector on R2, its load counted in R2's tuning.
+     - trim_accuracy and quiet_margin_mismatch on ``sikar3``
+     - Open: the third-order mode (not built; signoff/pending review_h1_h4)
+   * - H4
+     - The third-order mode's onset leaves the DAC's span.
+     - high
+     - ``frac_mirror3`` with its own test ratio.
+     - dac_span and trim_accuracy on ``sikar3``; the frac_mirror3 k row
+     - Open: the third-order mode (not built; signoff/pending review_h1_h4)
+   * - H5
+     - CI could not absorb a second mode: 43 trim-class runs, faults on long benches.
+     - high
+     - One trim a die serves every figure: ``trimmed`` prints the onset at the trim point, the
+       decision's margins from its own trials and the noise figure, so ``onset``, ``det_onset``
+       and ``noise`` are design benches no row uses; the trim run steps at up to 500 ps outside
+       the oscillating trials, with a step guard at each strobe (design notes W9); the comparator
+       fault on a bench of seconds; the detector's block benches cut to a few thousand points.
+     - The count of trim-class runs and each run's time points, printed by CI
+       (``make runtimes``, ``bench/runcost.py``); ``make step-limit`` (record,
+       doc/records/step_limit.md); doc/records/one_trim.md (the figures that moved bench)
+     - H5_RESULT
+   * - H6
+     - The filter is only conditionally stable in normal mode: reflection gain above the band,
+       oscillation with both ports open or behind a bond-wire source.
+     - high
+     - The loss law examined and bracketed; up to three attempts at mu >= 1; a stable region of
+       at least 0.8 at both ports at once, and quench as the idle state in the datasheet.
+     - Rows stable_gamma and mu_min on the trimmed die; the both-ports-open kick; the loss-law
+       record
+     - Open: taken up next, once the cheaper sign-off (H5) stands (not built; signoff/pending
+       review_h6)

@@ -84,6 +84,61 @@ an entry says otherwise.
 - Fix: the command benches' ngspice runner has no time-out of its own; the sign-off tool's bench
   limit (`minutes`, 30 for the trim benches) ends a run that hangs.
 
+### W9. A trim run wrote 113,312 time points, and lifting its step limit broke a decision
+- Seen: the trim run's transient (`tran 20p 1760n`) stepped at 20 ps throughout, also through the
+  0.6 us of bias settling, the quench phases and the decayed trials: 113,312 points at tt,
+  125,841 at slow_hot and 137,260 at fast_cold, 4 to 6 minutes a run (design review H5).
+- Tried (scratch decks made from a trim run's deck with the corner's header; levels are the held
+  detector level 1 ns before each of the five strobes):
+  - step limit 100 ps and 500 ps (`tran 20p 1760n 0 TMAX`): 55,698 and 45,119 points at tt,
+    62,804 at slow_hot and 73,639 at fast_cold at 500 ps, the same codes and every level within
+    0.02 mV of the 20 ps runs. What is left is the oscillating trials: XSPICE holds ngspice's
+    trtol at 1 ("Reducing trtol to 1 for xspice 'A' devices"), so the truncation-error control
+    steps a 6 GHz limit cycle at 5 to 6 ps (30 points a period) whatever the limit, 14,000 to
+    17,000 points for each oscillating trial's 140 ns.
+  - `set xtrtol` 2, 3 and 7 (the truncation tolerance of a circuit without XSPICE devices is 7):
+    22,721 to 57,310 points, but the oscillating trials' levels fell by up to 1.9 mV (6 %), the
+    onset-code trial at slow_hot moved 0.37 mV towards the threshold, and the StrongARM misread
+    trials: at 3 a trial at -5.4 mV read oscillating at slow_hot, at 7 the code-10 trial at
+    fast_cold read quiet (code 11 against 10). Refused: the decision is the trim's product.
+  - At 500 ps the first whole set of samples showed the same failure in sample 5 at tt: its trial
+    at code 14 held -6.32 mV and read oscillating, and the trim ended at code 14 against an onset
+    of 16 (code_error 2; at 20 ps it trims to 16). Cause: the StrongARM's regeneration from a few
+    mV passes the truncation test at 250 ps steps (the kickback halves the input in the first
+    nanosecond and the latch decides 1.5 ns after the edge), and the error of those steps is
+    larger than the input.
+- Fix: step limit 500 ps, and a step guard in the trim run (bench/trimlib.py, bench-side, no part
+  of the die): a PWL source on a node of its own with a breakpoint every 50 ps for 5 ns from
+  each strobe's start, which keeps the step at 26 ps or less (median 8.5 ps) while the comparator
+  decides. The trials' reader fails when a strobe edge falls outside the guard's windows. Points
+  at tt: 47,429; samples at tt: 38,655 to 91,187; slow_hot 65,149; fast_cold 75,993 (runs
+  `signoff sim signoff/sikar.toml trimmed --corner tt` and `--corner slow_hot,fast_cold`, 2026-12-23).
+  Every code, onset and trial decision equals the 20 ps runs'; the side-by-side record is
+  `make step-limit` (doc/records/step_limit.md). The budget of 60,000 points a trim run is met
+  at tt and in seven of eight samples, not at slow_hot, fast_cold and sample 1 (three or four
+  oscillating trials), listed in signoff/pending.
+- The measurement run's transient (the kick, `tran 10p 300n 0 10p`) keeps its 10 ps: at a 20 ps
+  limit the kick's few-mV ring at port 2 passes the truncation test at half-period steps, where
+  gear damps it, and decay_ns read 1.41 ns against 2.00 (scratch deck at tt). The whole
+  circuit's use run (`whole`) keeps its 20 ps, since its gain is a peak-to-peak over the points.
+
+### W10. The trim's last quiet trial is the onset code when the trim lands one above it
+- Seen: read from the trim run's own trials, the held level of the last quiet trial (the code
+  below the one found) sat 0.19 mV below the threshold at tt, against 6.65 mV for code 14 in the
+  former detector bench (`det_onset`, the code below the onset).
+- Cause: at tt the trim lands one code above the onset (16 against 15), so its last quiet trial is
+  the onset code itself, which is small-signal unstable and grows too slowly to trip within the
+  100 ns wait. A trial at the onset code may read either way (the trim then lands at the onset or
+  one above, both within design review R1), and its level sits at the threshold by nature
+  (-4.3 to +5.6 mV over the 8 samples in the detector sweep): it measures no margin.
+- Fix: `trimmed` prints as quiet_margin_mv the smallest margin below the threshold of the
+  trials at codes below the small-signal onset (design review G4: a quiet code must not read
+  oscillating; one that did would give a negative margin), with the code of that trial
+  (quiet_code); the last quiet trial's level is printed beside it as last_quiet_mv. Over the 8
+  samples at tt: 6.23 to 7.34 mV (row quiet_margin_mismatch, 4 mV). When a search tries no code
+  below the onset (an onset at a power of two, trimmed one above) there is no such trial, the
+  figure is not printed, and the row fails: none of the sign-off's dice does that today.
+
 ## Pair, resonator and inverters
 
 ### P1. Fixture bench read Z0 = 37.2 ohm and Q = 2.69
@@ -235,6 +290,31 @@ an entry says otherwise.
 - Fix: R_d 1.0 kohm (was 0.53): delta_h ~6 mV. `det_onset` at tt with 8 mismatch samples: the
   last quiet code sits 6.3 to 7.1 mV below the threshold, onset+1 7.1 to 12.5 mV above it, and
   the decision flips at the onset or one code above.
+
+### D8. Block benches stepped at 4 ps throughout
+- Seen: `det_transfer`, `det_hold` and `cmp_offset` took fixed 4 or 5 ps steps (409,842,
+  205,610 and 200,596 points; 3.5, 2 and 1 minutes a corner). Lifting only the step limit broke
+  their figures: with gear on truncation-error steps the 45 mV level at tt read 0.2 to 0.6 mV
+  low; with 1 ns steps the sampled baseline moved 26 to 37 uV at slow_hot and slow_cold; in
+  `cmp_offset` the SR latch stayed metastable from the operating point until the first strobe.
+- Cause: the peak detector rectifies at the tone's peaks, which gear and long steps misjudge;
+  outp follows the hold node through R_iso with about 3.6 ns, so the tone must run about 35 ns
+  before the strobe. The latch had only ever settled through the small steps' numerical noise
+  (q = 1 at tt, q = 0 at slow_hot and fast_cold, not by the idle reading at slow_cold, which
+  therefore read 1.66 uA).
+- Fix: trapezoidal integration, steps of at most 100 ps (1 ns in `cmp_offset`), the tone from
+  35 ns before the strobe, and a step pilot (an 8 GHz pair in quadrature on 1 fF, on nodes of its
+  own) that holds the steps at 6 to 7 ps over the last 18 ns; in `det_hold` the pilot runs on to
+  each quench after an oscillating step. In `cmp_offset` an `.ic` starts the latch at q = 0.
+- Runs: `signoff sim signoff/sikar.toml det_transfer|det_hold|cmp_offset --corner C` at tt,
+  slow_hot, slow_cold and fast_cold against fixed 4 ps and 3 ps gear runs of the former decks:
+  decisions equal, quiet levels within 0.7 uV, tone levels within half of the 4 ps runs' own step
+  error, trip_mv within 0.018 mV; 38,867 to 39,115, 27,543 to 27,843 and 11,549 to 12,728 points,
+  26, 18 and 6 s a corner. In `cmp_offset` idle_na now reads the q = 0 state (0.618 nA against
+  0.586 at tt, 0.019 nA against 1659 at slow_cold) and avg_ua is 0.011 uA lower at tt.
+- The comparator's swapped inputs (the planted circuit fault) move os_mv to -6.02 mV at all four
+  corners: the new row comparator_offset (|os_mv| <= 3 mV, design review R1's offset budget)
+  catches it in about 6 s a corner; detector_dc_step fails with it too.
 
 ## Layout
 

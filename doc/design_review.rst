@@ -117,12 +117,13 @@ The figures are those of the runs named in the README's results table.
      - One ``trimmed`` run a corner serves five rows; the extracted netlists are reduced
        (parallel fingers merged, dummies dropped) so that the drawn blocks cost no more than
        their schematics.
-     - Per-run times printed by CI (``make runtimes``) and the CI time
-     - In the CI run of cf5a07d a trimmed or whole-circuit run took 3.9 to 6.0 minutes and the
-       whole CI 33 min 43 s on 8 cores, with the model (22 to 29 s a corner), the sequencer
-       bench (76 s), the flow (117 s) and four planted faults (4.5 to 7.0 minutes and
-       37 min 28 s in the run of 2c811eb): above the 5 and 30 minutes asked, listed in
-       signoff/pending
+     - Per-run times and time points printed by CI (``make runtimes``, ``bench/runcost.py``) and
+       the CI time
+     - In the CI run of 7f38ba3 the sign-off ran 17 trim-class runs of 2.8 to 5.5 minutes and
+       CI took 16 min 3 s on 8 cores (85.1 core-minutes of simulation), with the model, the
+       sequencer bench, the flow and four planted faults; the 30 minutes are met, the 5 minutes a
+       run not at fast_cold (5.0 and 5.1) and in sample 1 (5.5): listed in signoff/pending, answered
+       by H5's counts
    * - R10
      - P1dB (stretch) short at gm/Id 10.
      - low
@@ -283,7 +284,16 @@ The figures are those of the runs named in the README's results table.
      - The count of trim-class runs and each run's time points, printed by CI
        (``make runtimes``, ``bench/runcost.py``); ``make step-limit`` (record,
        doc/records/step_limit.md); doc/records/one_trim.md (the figures that moved bench)
-     - H5_RESULT
+     - CI run of 7f38ba3: 17 trim-class runs (``whole`` 4, ``trimmed`` 12, ``compression`` 1;
+       43 before), 2.8 to 5.5 minutes each; CI 16 min 3 s on 8 cores, 85.1 core-minutes of
+       simulation (34 min 48 s and 434 core-minutes before, by the review's count). Every
+       code, onset and decision equals the 20 ps runs' and the former benches'
+       (doc/records/step_limit.md, doc/records/one_trim.md). A trim run writes 38,655 to 91,187
+       time points (47,429 at tt; 113,312 before): the budget of 60,000 is missed at slow_hot,
+       slow_cold, fast_cold and sample 1, listed in signoff/pending (design notes W9). The
+       comparator fault is caught in 5 to 6 s a corner (comparator_offset); ``det_transfer``,
+       ``det_hold`` and ``cmp_offset`` write about 39,000, 27,600 and 12,000 points (410,000,
+       206,000, 201,000 before; design notes D8), more than the few thousand asked
    * - H6
      - The filter is only conditionally stable in normal mode: reflection gain above the band,
        oscillation with both ports open or behind a bond-wire source.

@@ -87,3 +87,12 @@ def test_moved_maps_old_benches_and_the_slow_cold_trim_point(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "| slow_cold | quiet_margin_mv | 5.41 (det_onset) | 6.6 | +1.19 |" in out
     assert "| slow_hot | quiet_margin_mv | 5.41 (det_onset) | 5.41 |  |" in out
+
+
+def test_fault_reruns_are_left_out(tmp_path, capsys):
+    run(tmp_path, "trimmed_ref", "tt", dict(code=16, **TRIALS), rows=1000)
+    run(tmp_path, "trimmed", "tt", dict(code=16, **TRIALS), rows=900)
+    run(tmp_path / "faults" / "swap" / "run", "trimmed", "tt", dict(code=3, **TRIALS), rows=900)
+    S.main(["step", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "16 / 16" in out and "16 / 3" not in out

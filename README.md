@@ -37,13 +37,15 @@ schematic; `signoff` names such a mixed run "schematic" in its table, since some
 layout. **Schematic** means every block as its schematic. **Model** is the real-number model
 (`model/sikar_model.sv`) fitted from block runs at the corner.
 
-Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 2c811eb,
+Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 7f38ba3,
 2026-12-23: `signoff run signoff/sikar.toml`, extracted), except the schematic column of the
 passband rows (`signoff sim signoff/sikar.toml trimmed --corner C --schematic`, run on the
-circuits of commit 8772399, which are unchanged since). The CI run of aeccd7c (the same
-circuits, benches and configurations, with these documents) printed the same figures and took
-38 min 29 s; the CI run of cf5a07d (2026-12-23) printed the same figures in 33 min 43 s. The
-datasheet (doc/datasheet.md) has the full tables and plots.
+circuits of commit 8772399, which are unchanged since). One trim a die serves every figure of
+that die: `trimmed` prints the passband, decay, current, noise figure, the onset at the trim
+point and the decision's margins from its own trial steps. Against the former benches (one trim
+each, commit 72a367f) every code, onset, fc, IL, BW, NF, decay and current is equal; only the
+quiet margin moved (+0.0 to +0.3 mV, doc/records/one_trim.md, design notes W10). The datasheet
+(doc/datasheet.md) has the full tables and plots.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -59,8 +61,8 @@ datasheet (doc/datasheet.md) has the full tables and plots.
 | | | 2.01 | 1.69 | 1.91 | 2.15 | schematic | |
 | stability_mismatch: 8 samples at tt | <= 200 ns | 1.92 to 2.00 | | | | extracted | met |
 | insertion_loss_mismatch: 8 samples at tt | <= 5 dB | -0.15 to 0.38 (codes 14 to 17) | | | | extracted | met |
-| trim_accuracy: onset.code_error (27 C, 1.2 V) | <= 1 code | 1 (16 against 15) | 0 (21 against 21) | | 0 (10 against 10) | extracted | met |
-| dac_span: onset.onset_code (27 C, 1.2 V) | 4 to 27 | 15 | 21 | | 10 | extracted | met |
+| trim_accuracy: trimmed.code_error (onset at 27 C, 1.2 V) | <= 1 code | 1 (16 against 15) | 0 (21 against 21) | 0 (= slow_hot) | 0 (10 against 10) | extracted | met |
+| dac_span: trimmed.onset_code (27 C, 1.2 V) | 4 to 27 | 15 | 21 | 21 | 10 | extracted | met |
 | supply_current: trimmed.idd_ma | <= 13 mA | 4.57 | | | | extracted | met |
 | startup: startup.iref_ratio | >= 0.98 | 1.000 | 1.000 | 1.000 | 1.000 | schematic reference, extracted DAC | met |
 | model_agreement: model.s21_error_db (model against transistors at the model's code) | <= 1 dB | 0.175 | 0.403 | 0.126 | 0.013 | model; extracted | met |
@@ -68,16 +70,17 @@ datasheet (doc/datasheet.md) has the full tables and plots.
 | sequencer_reset: reset.unknowns (Icarus) | 0 | 0 | | | | RTL | met |
 | flow_violations: flow.violations (stock OpenROAD flow) | 0 | 0 | | | | routed | met |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate, 100 MHz) | >= 0 ns | setup 2.806, hold 0.133 | | | | routed | met |
-| noise_figure (stretch): noise.nf_db, estimated from .noise at the held code | <= 13 dB | 10.73 | 12.55 | 8.72 | 9.49 | extracted | met |
+| noise_figure (stretch): trimmed.nf_db, estimated from .noise at the held code | <= 13 dB | 10.73 | 12.55 | 8.72 | 9.49 | extracted | met |
 | compression (stretch): compression.ip1db_dbm | >= -18 dBm | -16.4 | | | | extracted | met |
 
 The project's own rows (design review; the same CI run):
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | status |
 |---|---|---|---|---|---|---|
-| trim_accuracy_mismatch: onset.code_error, 8 samples (F4) | <= 1 code | 0 to 1 | | | | met |
-| quiet_margin_mismatch: det_onset.quiet_margin_mv, 8 samples (G4) | >= 4 mV | 5.95 to 7.19 | | | | met |
-| decision_at_onset: det_onset.flip_error (R1, whole die) | 0 to 1 code | 1 | 0 | | 0 | met |
+| trim_accuracy_mismatch: trimmed.code_error, 8 samples (F4) | <= 1 code | 0 to 1 | | | | met |
+| quiet_margin_mismatch: trimmed.quiet_margin_mv, the trim's trials below the onset, 8 samples (G4) | >= 4 mV | 6.23 to 7.34 | | | | met |
+| decision_at_onset: trimmed.flip_error (R1, whole die) | 0 to 1 code | 1 | 0 | 0 | 0 | met |
+| comparator_offset: cmp_offset.os_mv (R1 offset budget) | -3 to 3 mV | 0.23 | 0.23 | 0.23 | -0.02 | met |
 | tail_margin_normal: tail_margin.margin_normal_mv (G2) | >= 0 mV | 216 | 71 | 171 | 287 | met |
 | tail_margin_test: tail_margin.margin_test_mv, 27 C 1.2 V (G2) | >= 0 mV | 157 | 141 | | 175 | met |
 | model_x_window: model.x_norm, loss cancelled in normal mode (R7, model) | 0.72 to 1.30 | 1.114 | 1.030 | 1.157 | 1.091 | met |
@@ -86,13 +89,14 @@ The project's own rows (design review; the same CI run):
 | bias_supply: bias_vdd.itail_vdd_pct (R8) | <= 3 % | 2.70 | 6.45 | 3.45 | 2.57 | open (pending) |
 | detector_trip: det_transfer.trip_mv (R1, block level) | 20 to 35 mV | 45.4 | 41.2 | 27.4 | 51.6 | open (pending) |
 | detector_dc_step, hold_forgets (R1, R2) | 0 | 0 | 0 | 0 | 0 | met |
-| fixture_z0, fixture_q | 33.9 to 34.6 ohm; 3.33 to 3.47 | 34.32; 3.379 | | | | met |
+| fixture_z0, fixture_q, fixture_f_half (f(lambda/2) = 1/(2 td)) | 33.9 to 34.6 ohm; 3.33 to 3.47; 7.9 to 8.1 GHz | 34.32; 3.379; 7.995 | | | | met |
 
 The sequencer costs 263 standard cells (29 flip-flops) and 3607 um2 of sg13g2_stdcell area, in a
 core of 10729 um2 at 30 % utilisation (stock OpenROAD flow, the same CI run).
 
-Four planted faults are [[fault]] entries that the sign-off catches: two in circuits (the
-comparator's inputs swapped, caught by detector_dc_step; the fraction mirror's mode pin on the
+Four planted faults are [[fault]] entries that the sign-off catches, each on a short bench: two
+in circuits (the comparator's inputs swapped, caught by comparator_offset on the comparator's own
+bench in seconds; the fraction mirror's mode pin on the
 quench net, which moves the model's fitted N_norm from 5 to 3 and x to 1.56, caught by
 model_x_window), one in the layout (a cross-over strap of the pair on the wrong track, caught by
 LVS in `signoff/pair.toml`) and one in the logic (the search keeps the wrong bit, caught by
@@ -104,10 +108,14 @@ block row each at tt, ss/1.08 V/105 C and ff/1.32 V/-40 C) end **SIGNOFF PASS** 
 0.11 LSB over 30 mismatch samples a corner, monotonic), `frac_mirror` (k = 0.601 / 0.607 / 0.600
 against 0.57 to 0.66). Records outside CI (crossings, open ports during the trim, the line-loss TC
 bracket, the trim at each corner's own conditions, the model's sweeps, the datasheet's curves) are
-in doc/records/, and their findings in doc/design_review.rst. In the CI run of cf5a07d, with the
-machine to itself, CI took 33 min 43 s on 8 cores and a trimmed or whole-circuit run 3.9 to 6.0
-minutes (`make runtimes`; 37 min 28 s and 4.5 to 7.0 minutes in the run of 2c811eb), above the 5
-minutes and 30 minutes that design review R9 asks (pending). Open items (unmet rows) are listed in
+in doc/records/, and their findings in doc/design_review.rst. In the CI run of 7f38ba3, with the
+machine to itself, CI took 16 min 3 s on 8 cores and 85.1 core-minutes of simulation (82.4 of
+them for `sikar`), with 17 trim-class runs (`whole` 4, `trimmed` 12, `compression` 1; 43 before
+one trim a die) of 2.8 to 5.5 minutes each (`make runtimes`, which prints each run's time and
+time points). A trim run writes 38,655 to 91,187 time points (47,429 at tt): the budget of
+60,000 (design review H5) is met at tt and in seven of eight samples, not at slow_hot, slow_cold,
+fast_cold and sample 1, whose oscillating trials are stepped at 5 to 6 ps (pending, design notes
+W9). Open items (unmet rows) are listed in
 `signoff/pending`, which CI prints.
 
 ## Use

@@ -159,7 +159,7 @@ res/cap bcs, 1.32 V, -40 C).
 
 Source column: **ext** = transistors with the pair, DAC array and fraction mirror extracted (the
 other blocks schematic); **sch** = every block its schematic; **model** = the real-number model.
-Runs: **CI** = `signoff run signoff/sikar.toml` in the CI run of 2c811eb (section 8); **sch run** =
+Runs: **CI** = `signoff run signoff/sikar.toml` in the CI run of 7f38ba3 (section 8); **sch run** =
 `signoff sim signoff/sikar.toml trimmed --corner C --schematic`, run on the circuits of commit
 8772399, which are unchanged since; **rec** = the record named.
 
@@ -176,12 +176,13 @@ Runs: **CI** = `signoff run signoff/sikar.toml` in the CI run of 2c811eb (sectio
 | | | 1.004 | 1.186 | 1.074 | 0.999 | sch | sch run |
 | kick decay to 1 % of peak, 1 mA kick (ns) | <= 200 | 2.00 | 1.68 | 1.83 | 2.05 | ext | CI (trimmed) |
 | whole circuit: 6.0 GHz tone gain, fused code loaded, clock stopped (dB) | >= -8 | -0.21 | -1.93 | -0.38 | -1.65 | ext | CI (whole) |
-| small-signal onset code at the trim point | 4 to 27 | 15 | 21 | (= slow_hot) | 10 | ext | CI (onset) |
-| trim code minus onset code | <= 1 | 1 | 0 | | 0 | ext | CI (onset) |
+| small-signal onset code at the trim point | 4 to 27 | 15 | 21 | 21 (= slow_hot) | 10 | ext | CI (trimmed) |
+| trim code minus onset code | <= 1 | 1 | 0 | 0 | 0 | ext | CI (trimmed) |
 
 With 8 fixed-seed mismatch samples at tt (CI, ext): insertion loss -0.15 to 0.38 dB (codes 14 to
-17), kick decay 1.92 to 2.00 ns, trim code minus onset 0 to 1, the last quiet code's margin below
-the decision threshold 5.95 to 7.19 mV (at least 4 mV).
+17), kick decay 1.92 to 2.00 ns, trim code minus onset 0 to 1, the trim's trials below the onset at
+least 6.23 to 7.34 mV below the decision threshold (at least 4 mV; read from each die's own trim,
+design notes W10).
 
 S21 after the trim at each corner (record `make datasheet`, doc/records/datasheet.md, ext; the
 same figures as the CI run):
@@ -206,7 +207,7 @@ the quench switches.
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| noise figure at the centre (dB), estimated from .noise at the held code | <= 13 | 10.73 | 12.55 | 8.72 | 9.49 | ext | CI (noise) |
+| noise figure at the centre (dB), estimated from .noise at the held code | <= 13 | 10.73 | 12.55 | 8.72 | 9.49 | ext | CI (trimmed) |
 | input 1 dB compression (dBm), tone at 6.0 GHz | >= -18 | -16.4 | | | | ext | CI (compression) |
 
 ngspice has no periodic noise analysis and its devices are silent in transient: the noise figure is
@@ -293,13 +294,12 @@ routed database and its parasitics (`flow/flow.py`).
 
 | run | what | netlists |
 |---|---|---|
-| CI of 2c811eb | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on pair, dac, frac_mirror (SIGNOFF PASS) | pair, DAC array, fraction mirror extracted; the rest schematic |
-| CI of aeccd7c | the same, on the commit that added this datasheet: the same figures | as above |
-| CI of cf5a07d | the same, on the commit before this row was added: the same figures, in 33 min 43 s | as above |
+| CI of 7f38ba3 | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on pair, dac, frac_mirror (SIGNOFF PASS), in 16 min 3 s (85.1 core-minutes of simulation); one trim a die serves every figure of `trimmed` | pair, DAC array, fraction mirror extracted; the rest schematic |
+| CI of 2c811eb, cf5a07d | the same before one trim a die (separate `onset`, `det_onset` and `noise` benches): the same figures but the quiet margin (doc/records/one_trim.md) | as above |
 | sch run | `signoff sim signoff/sikar.toml trimmed --corner C --schematic` on the circuits of 8772399, unchanged since (README) | every block schematic |
 | rec datasheet | `make datasheet` (doc/records/datasheet.md): trimmed at the four corners, the trim waveform at tt | extracted as CI |
 | rec model | `make model-records` (doc/records/model.md): the model's S21 against the code, and over temperature | model fitted from extracted-as-CI block runs |
-| rec r4, trim_own | `make review-r4`, `make trim-own` (doc/records/) | extracted as CI |
+| rec r4, trim_own, detector, step | `make review-r4`, `make trim-own`, `make detector-sweep`, `make step-limit` (doc/records/) | extracted as CI |
 
 ## 9. Layout
 
@@ -318,5 +318,10 @@ the CI run).
 The rows that the design does not meet, each listed in `signoff/pending` with its attempts:
 tail current against the design ratio (3.3 % against 2 %, design review R3); tail current over
 the supply at slow_hot (6.45 % against 3 %, R8); the detector's block-level trip amplitude
-(R1; the whole-die decision rows are met); the CI and trimmed-run times (R9); and the bandwidth
+(R1; the whole-die decision rows are met); the CI and trimmed-run times (R9) and the trim run's time points (H5); and the bandwidth
 at fast_cold with the line-loss TC at the top of its bracket (0.76 GHz, R6 record).
+Not yet characterised (design review H6, listed as open): normal mode is stable with both ports
+at 50 ohm (the rows above), but it shows reflection gain above the band (about 6.6 to 8.5 GHz)
+and is only conditionally stable with other terminations: keep both ports terminated in normal
+mode. An idle state with the pairs quenched, for a port that is switched away, is planned with
+that work and is not offered by the sequencer today.

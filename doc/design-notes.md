@@ -138,6 +138,12 @@ an entry says otherwise.
   samples at tt: 6.23 to 7.34 mV (row quiet_margin_mismatch, 4 mV). When a search tries no code
   below the onset (an onset at a power of two, trimmed one above) there is no such trial, the
   figure is not printed, and the row fails: none of the sign-off's dice does that today.
+- Against the former bench's figure (onset-1 in `det_onset`, one trial step from a settled
+  operating point with the step's controls from bench sources), the new one reads -0.004 to
+  +0.28 mV more (doc/records/one_trim.md, CI run of 7f38ba3 against runs of 72a367f): the same code
+  sits further below the threshold in the search itself (code 14 at tt: -6.86 mV in the trim,
+  -6.65 mV in the single step), and the smallest margin can be a lower code's (code 12 at tt,
+  -6.79 mV). Why the single step reads 0.2 mV higher was not traced further.
 
 ## Pair, resonator and inverters
 

@@ -141,7 +141,8 @@ class Run:
 def find_runs(root):
     """(own, copies, others): run folders below root as (folder, label, config). Own runs are
     CONFIG/spec/BENCH/RUN; a fault copy's are any other .../spec/BENCH/RUN below a configuration's
-    folder; others are folders with run logs elsewhere (the sign-off's own simulations)."""
+    folder; others are folders with run logs elsewhere (the sign-off's own logs, such as a fault's
+    patch and run logs)."""
     if not os.path.isdir(root):
         raise RunCostError(f"{root}: no such folder")
     own, copies, others = [], [], []
@@ -281,7 +282,7 @@ def report(root, trim_runs=DEFAULT_TRIM_RUNS, trim_rows=DEFAULT_TRIM_ROWS, shown
     for config in sorted({c for _, _, c in others}):
         mine = [lb for _, lb, c in others if c == config]
         lines.append(f"note: {config}: {len(mine)} folders with run logs outside spec/BENCH/RUN "
-                     f"(the sign-off's own simulations, not counted), e.g. {mine[0]}")
+                     f"(the sign-off's own logs, such as a fault's patch and run logs: no bench run, not counted), e.g. {mine[0]}")
     if errors:
         return lines, [(None, e) for e in errors] + [(None, f"{len(errors)} run folders unread: no totals")]
     per = summarise(runs)

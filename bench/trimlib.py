@@ -35,8 +35,8 @@ CLK_NS = 20.0
 # guard puts breakpoints every GUARD_STEP_PS for GUARD_NS from each strobe's start (the edge
 # comes 1.2 ns later, the decision within about 2 ns of it): after each breakpoint ngspice starts
 # again at a tenth of the spacing and at most doubles its step, so the step stays at 26 ps or
-# less there (median 8.5 ps at tt), four to six points a breakpoint. Chosen against runs at 20 ps throughout at tt, slow_hot, fast_cold and 8 mismatch
-# samples (design notes W9).
+# less there (median 8.5 ps at tt), four to six points a breakpoint. Chosen against runs at 20 ps
+# throughout at tt, slow_hot, fast_cold and 8 mismatch samples (design notes W9).
 TRIM_TMAX_PS = 500
 GUARD_STEP_PS, GUARD_NS = 50, 5
 # The strobes of a search (bench/tester.spice clock, rtl/sikar_seq.sv): test_en is taken at the
@@ -431,8 +431,9 @@ def onset_probe(folder, vdd, temp_c=None, a=None, tag="onset"):
             steps += [f"alter vcb{i} dc = {((c >> i) & 1) * vdd:g}" for i in range(5)]
             steps += [ONSET_AC, "let y = 1 / (v(a1) - v(b1))", f"wrdata {name}_c{c}.txt real(y) imag(y)",
                       f'echo "swept_c{c} = 1"']
-        figs, _ = run_ngspice(folder, name, held_deck(codes[0], 0, vdd, "\n".join(steps), extra=src + "\niprobe b1 a1 dc 0 ac 1",
-                                                      driven=CODE_BITS, temp_c=temp_c))
+        deck = held_deck(codes[0], 0, vdd, "\n".join(steps), extra=src + "\niprobe b1 a1 dc 0 ac 1",
+                         driven=CODE_BITS, temp_c=temp_c)
+        figs, _ = run_ngspice(folder, name, deck)
         if a is not None:
             same_die(a, figs)
         res = {}

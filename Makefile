@@ -10,7 +10,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 REDUCED := $(patsubst layout/%.tcl,build/extracted/reduced/%.spice,$(wildcard layout/*.tcl))
 
-.PHONY: crossings review-r4 review-r6 trim-own detector-sweep step-limit model-records model-params datasheet
+.PHONY: crossings review-r4 review-r6 loss-law trim-own detector-sweep step-limit stability-attempts model-records model-params datasheet
 .PHONY: all rtl layout extracted whole test test-own test-meas test-rtl signoff runtimes pending clean
 
 all: whole
@@ -75,6 +75,11 @@ review-r4: rtl layout extracted
 	bench/records.sh r4
 review-r6: rtl layout extracted
 	bench/records.sh r6
+# the line-loss law (design review H6): the trimmed die and the lines alone with the design's law
+# (series R' constant), R' as sqrt(f) and R' as f (fixture/resonator_sqrtf.spice and
+# _constq.spice, written by fixture/line_law.py), at tt, slow_cold, slow_hot and fast_cold
+loss-law: rtl layout extracted
+	bench/records.sh loss_law
 trim-own: rtl layout extracted
 	bench/records.sh trim_own
 
@@ -84,6 +89,10 @@ detector-sweep: rtl layout extracted
 	bench/records.sh detector
 step-limit: rtl layout extracted
 	bench/records.sh step
+
+# design review H6's attempts at unconditional stability on ideal decks (doc/records/stability_attempts.md)
+stability-attempts:
+	$(PYTHON) bench/stability_ideal.py --record
 
 # the model's records (doc/records/model.md): S21 against the code, the trimmed die over temperature
 model-records: rtl layout extracted

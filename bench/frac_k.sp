@@ -1,9 +1,9 @@
-frac_k: fraction mirror alone, tail current in normal mode over test mode (k, drawn 3/5)
+frac_k: fraction mirror alone, tail current in normal mode over test mode (k, drawn 3/6)
 * The DAC's level (250 uA) is sunk from iin by a current source with the DAC's output
 * resistance beside it; both tails are held at 0.45 V (the pair sources' level) by sources
 * whose currents are the tail currents; normal comes from a {vdd}-level source through 200 ohm.
 * Prints k_ratio = I_tail1(normal)/I_tail1(test), the tail-to-input ratios (10 in test mode,
-* 6 in normal) and the tail1/tail2 mismatch in both modes.
+* 5 in normal) and the tail1/tail2 mismatch in both modes.
 .include ../design/frac_mirror.spice
 
 vdd  vdd 0 {vdd}

@@ -121,6 +121,17 @@ def decay_time(t, v, t_kick, frac=0.01, period=None):
     return ta[last + 1] - t_kick if last + 1 < ta.size else ta[last] - t_kick, True, peak
 
 
+def worst_decay(t, signals, t_kick, frac=0.01):
+    """decay_time of each signal on one time axis (each judged against its own peak); the
+    longest, and whether every signal settled. Returns (decay_s, all_settled, index of the
+    worst)."""
+    if len(signals) < 1:
+        raise MeasureError("no signal to judge")
+    res = [decay_time(t, v, t_kick, frac) for v in signals]
+    worst = max(range(len(res)), key=lambda i: res[i][0])
+    return res[worst][0], all(r[1] for r in res), worst
+
+
 def oscillates(freq_hz, y_re, y_im):
     """Small-signal stability from the admittance that a probe sees across a resonator.
 
@@ -244,3 +255,143 @@ def decision_margins(trials, found, onset):
     below = [(-h, k) for k, (h, _) in last.items() if k < onset]
     quiet, qcode = min(below) if below else (None, None)
     return {"quiet_margin": quiet, "quiet_code": qcode, "trip_margin": h_found, "last_quiet": last_quiet}
+
+
+# --- two-port stability (design review H6) -----------------------------------------------------
+
+def _complex_arrays(*cols):
+    out = []
+    for c in cols:
+        a = np.asarray(c, dtype=complex)
+        if a.ndim != 1 or a.size < 1:
+            raise MeasureError("need 1-D complex arrays")
+        if not np.all(np.isfinite(a)):
+            raise MeasureError("signal holds NaN or infinity")
+        out.append(a)
+    if len({a.size for a in out}) != 1:
+        raise MeasureError("signals of unequal length")
+    return out
+
+
+def two_port_s(v1_fwd, v2_fwd, v1_rev, v2_rev):
+    """S-parameters (reference 50 ohm) from two .ac runs of a two-port whose ports are each a
+    50 ohm termination: first port 1 driven from an EMF of 1 V through its 50 ohm (v1_fwd, v2_fwd
+    the port voltages), then port 2 likewise (v1_rev, v2_rev). A matched port reads half the EMF,
+    so S11 = 2 V1 - 1 and S21 = 2 V2 in the first run, S12 = 2 V1 and S22 = 2 V2 - 1 in the
+    second. Returns an array of shape (n, 2, 2), S[:, i, j] = S_(i+1)(j+1)."""
+    v1f, v2f, v1r, v2r = _complex_arrays(v1_fwd, v2_fwd, v1_rev, v2_rev)
+    s = np.empty((v1f.size, 2, 2), dtype=complex)
+    s[:, 0, 0] = 2 * v1f - 1
+    s[:, 1, 0] = 2 * v2f
+    s[:, 0, 1] = 2 * v1r
+    s[:, 1, 1] = 2 * v2r - 1
+    return s
+
+
+def _s_array(s):
+    s = np.asarray(s, dtype=complex)
+    if s.ndim != 3 or s.shape[1:] != (2, 2) or s.shape[0] < 1:
+        raise MeasureError("S must have the shape (n, 2, 2)")
+    if not np.all(np.isfinite(s)):
+        raise MeasureError("S holds NaN or infinity")
+    return s
+
+
+def mu_edwards_sinsky(s):
+    """Edwards-Sinsky mu (seen from port 1) at each frequency:
+    mu = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|), Delta = det S. mu > 1 at every
+    frequency is unconditional stability: any passive terminations at both ports."""
+    s = _s_array(s)
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    den = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)
+    if np.any(den == 0):
+        raise MeasureError("mu undefined: S22 - Delta conj(S11) and S12 S21 both vanish")
+    return (1 - np.abs(s11) ** 2) / den
+
+
+def structured_gain(s):
+    """The gain that bounds the terminations both ports may present at once, at each frequency:
+    the structured singular value of S for a diagonal complex termination diag(G1, G2). The loop
+    closed by terminations G1, G2 has a natural mode where det(I - diag(G1, G2) S) = 0; none
+    exists while |G1|, |G2| < 1 / mu at every frequency, and some G of that size and the right
+    phases makes one (the bound is exact, not only sufficient).
+
+    For two scalar blocks mu equals its D-scaled upper bound, which has a closed form here:
+    min over d of sigma_max(diag(d, 1) S diag(1/d, 1)) keeps det S and minimises the Frobenius
+    norm at d^2 = |S21| / |S12|, so mu^2 = (F + sqrt(F^2 - 4 |det S|^2)) / 2 with
+    F = |S11|^2 + |S22|^2 + 2 |S12 S21|. (For a reciprocal two-port, S12 = S21, mu is the
+    largest singular value: the small-gain bound.) The worst phases come from the lower bound,
+    max over phi of the spectral radius of diag(exp(j phi), 1) S, which must meet mu: if the two
+    bounds disagree by more than 1e-4 relative, the figure is undecided and an error.
+    Returns (mu, phi, lam): mu at each frequency, and the worst phase phi with the dominant
+    eigenvalue lam of diag(exp(j phi), 1) S (|lam| = mu)."""
+    s = _s_array(s)
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    det = s11 * s22 - s12 * s21
+    fro = np.abs(s11) ** 2 + np.abs(s22) ** 2 + 2 * np.abs(s12 * s21)
+    mu = np.sqrt(0.5 * (fro + np.sqrt(np.maximum(fro ** 2 - 4 * np.abs(det) ** 2, 0.0))))
+
+    def radius(phi):
+        u = np.exp(1j * phi)
+        tr = u * s11 + s22
+        root = np.sqrt(tr * tr - 4 * u * det)
+        la, lb = 0.5 * (tr + root), 0.5 * (tr - root)
+        return np.where(np.abs(la) >= np.abs(lb), la, lb)
+
+    grid = np.linspace(0.0, 2 * np.pi, 721)
+    rad = np.array([np.abs(radius(np.full(s.shape[0], g))) for g in grid])
+    step = grid[1] - grid[0]
+    lo = grid[np.argmax(rad, axis=0)] - step
+    hi = lo + 2 * step
+    g = 0.5 * (np.sqrt(5.0) - 1)
+    for _ in range(40):                       # golden-section refinement, every frequency at once
+        a, b = hi - g * (hi - lo), lo + g * (hi - lo)
+        fa, fb = np.abs(radius(a)), np.abs(radius(b))
+        lo = np.where(fa > fb, lo, a)
+        hi = np.where(fa > fb, b, hi)
+    phi = np.mod(0.5 * (lo + hi), 2 * np.pi)
+    lam = radius(phi)
+    if np.any(np.abs(np.abs(lam) - mu) > 1e-4 * np.maximum(mu, 1e-12)):
+        raise MeasureError("structured gain undecided: the phase search does not meet the bound")
+    return mu, phi, lam
+
+
+def stable_gamma(freq_hz, s):
+    """The stable region of a two-port from its S-parameters over a sweep: the largest |Gamma|
+    that both ports may present at once, at any phase and any frequency of the sweep, with no
+    natural mode in the loop: 1 / max over f of structured_gain(S). The sweep must be rising.
+    Returns dict gamma, f_hz (where the bound binds), and g1, g2: the complex terminations at
+    that frequency, of magnitude gamma, that close the loop on a natural mode (the worst
+    phases)."""
+    f = np.asarray(freq_hz, dtype=float)
+    s = _s_array(s)
+    if f.ndim != 1 or f.size != s.shape[0] or f.size < 3:
+        raise MeasureError("need a sweep of at least 3 frequencies, one per S matrix")
+    if not np.all(np.isfinite(f)) or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency must rise")
+    mu, phi, lam = structured_gain(s)
+    i = int(np.argmax(mu))
+    if not mu[i] > 0:
+        raise MeasureError("S vanishes at every frequency")
+    return {"gamma": 1.0 / mu[i], "f_hz": float(f[i]),
+            "g1": complex(np.exp(1j * phi[i]) / lam[i]), "g2": complex(1.0 / lam[i])}
+
+
+def gamma_termination(gamma, f_hz, z0=50.0):
+    """A passive termination that presents the reflection gamma (complex, |gamma| < 1) at f_hz
+    and the same |gamma| at every frequency: a matched T attenuator (series r_ser, shunt r_sh,
+    series r_ser) whose one-way voltage ratio is sqrt(|gamma|), into a lossless z0 line of delay
+    td shorted at its end (reflection -exp(-j 4 pi f td)). Returns (r_ser, r_sh, td) with
+    0 <= td < 1 / (2 f_hz)."""
+    gamma = complex(gamma)
+    r = abs(gamma)
+    if not 0 < r < 1 or not f_hz > 0 or not z0 > 0:
+        raise MeasureError("need 0 < |gamma| < 1 and positive f and z0")
+    a = math.sqrt(r)
+    r_ser = z0 * (1 - a) / (1 + a)
+    r_sh = 2 * z0 * a / (1 - a * a)
+    td = math.fmod(math.pi - math.atan2(gamma.imag, gamma.real), 2 * math.pi)
+    if td < 0:
+        td += 2 * math.pi
+    return r_ser, r_sh, td / (4 * math.pi * f_hz)

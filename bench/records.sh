@@ -2,7 +2,7 @@
 # Record runs outside CI: runs `signoff sim` on signoff/records/records.toml for each bench and
 # corner of a record, in parallel (one run folder and one thread a run), and writes the figures
 # that each run printed, or its failure, to doc/records/RECORD.md (a generated file).
-#   bench/records.sh crossings | r4 | r6 | trim_own | model | datasheet | detector | step
+#   bench/records.sh crossings | r4 | r6 | loss_law | trim_own | model | datasheet | detector | step
 set -uo pipefail
 cd "$(dirname "$0")/.."
 rec=${1:?record name}
@@ -44,6 +44,13 @@ case $rec in
     runs="trimmed:slow_hot trimmed:fast_cold r6_tc0:slow_hot r6_tc0:fast_cold r6_tc353:slow_hot r6_tc353:fast_cold"
     target=review-r6
     what="Design review R6: the resonators' loss temperature coefficient at +0.18 %/K (the design, trimmed), 0 (r6_tc0) and +0.353 %/K (r6_tc353), trimmed at 27 C and measured at the corner." ;;
+  loss_law)  # design review H6: the trimmed die on three loss laws of the line, and the lines alone
+    runs="fixture_law_flat:tt fixture_law_sqrtf:tt fixture_law_constq:tt"
+    for c in tt slow_cold slow_hot fast_cold; do
+      for b in trimmed law_sqrtf law_constq; do runs+=" $b:$c"; done
+    done
+    target=loss-law
+    what="Design review H6: the resonators' loss law, each law with Q = 3.4 at 6.53 GHz and the same Z0 and f(lambda/2): series R' constant (the design's fixture, Q proportional to f; trimmed, fixture_law_flat), R' growing as sqrt(f) (skin effect; law_sqrtf, fixture_law_sqrtf) and as f (constant Q; law_constq, fixture_law_constq); a loss that grows with frequency moves the line's inductance with it (+1.2 and +1.6 % at 6 GHz, -2.9 and -4.0 % at 8 GHz against 6.53 GHz; fixture/resonator_sqrtf.spice and _constq.spice), which moves fc. The fixture_law rows give each line alone: Z0, Q at 6.53 GHz, f(lambda/2), its differential resonance and its differential conductance g_ms_F between the ends at F GHz. The trimmed rows give the die trimmed at 27 C and 1.2 V and measured at the corner (slow_cold has the least stable region): code, fc, bw, il, decay, nf and current, and the stability with other terminations: mu_min and where (mu_f_ghz), stable_gamma and where (gamma_f_ghz), the kick's decay with both ports at |Gamma| = 0.8 at the worst phases (gamma_decay_ns) and with both ports open (open_decay_ns, open_vpp_mv)." ;;
   trim_own)
     runs="whole_own:tt whole_own:slow_hot whole_own:slow_cold whole_own:fast_cold"
     target=trim-own

@@ -156,12 +156,19 @@ def header(temp_c=None):
 #   --trim-ports 50|open1|open  port terminations during the trim (design review R4): both 50 ohm,
 #                               port 1 open, both open; the measurement is always at 50 ohm
 #   --line-tc X                 the resonators' loss temperature coefficient, 1/K (review R6)
+#   --line-law flat|sqrtf|constq  the resonators' loss law (line-loss record, review H6): the
+#                               design's fixture (series R' constant, Q proportional to f), R'
+#                               growing as sqrt(f) (skin effect) or as f (constant Q), each with
+#                               Q = 3.4 at 6.53 GHz (fixture/resonator_LAW.spice in place of
+#                               fixture/resonator.spice)
 #   --wave                      the trim run also writes its waveform (trim_wave.txt: code,
 #                               detector outputs, comparator, strobe, a2) for the datasheet
 #   --trim-tmax PS              the trim run's step limit in ps in place of TRIM_TMAX_PS
 #   --meas-tmax PS              the measurement run's step limit in ps in place of the bench's
 #                               own (the step-limit record compares the former limits with these)
-RECORD = {"trim_ports": "50", "line_tc": None, "wave": False, "trim_tmax_ps": None, "meas_tmax_ps": None}
+RECORD = {"trim_ports": "50", "line_tc": None, "line_law": "flat", "wave": False, "trim_tmax_ps": None,
+          "meas_tmax_ps": None}
+LINE_LAWS = ("flat", "sqrtf", "constq")
 TMAX_OPTIONS = {"--trim-tmax": "trim_tmax_ps", "--meas-tmax": "meas_tmax_ps"}
 
 
@@ -173,7 +180,7 @@ def parse_record_args(argv):
         if key == "--wave":
             RECORD["wave"] = True
             continue
-        if key not in ("--trim-ports", "--line-tc", *TMAX_OPTIONS) or not args:
+        if key not in ("--trim-ports", "--line-tc", "--line-law", *TMAX_OPTIONS) or not args:
             raise BenchError(f"unknown or incomplete option {key!r}")
         val = args.pop(0)
         if key in TMAX_OPTIONS:
@@ -188,6 +195,10 @@ def parse_record_args(argv):
             if val not in ("50", "open1", "open"):
                 raise BenchError(f"--trim-ports takes 50, open1 or open, not {val!r}")
             RECORD["trim_ports"] = val
+        elif key == "--line-law":
+            if val not in LINE_LAWS:
+                raise BenchError(f"--line-law takes {', '.join(LINE_LAWS)}, not {val!r}")
+            RECORD["line_law"] = val
         else:
             try:
                 RECORD["line_tc"] = float(val)
@@ -201,12 +212,26 @@ def core_text():
     with open(env("SIGNOFF_NETLIST")) as fh:
         net = fh.read()
     fixture = inline(os.path.join(ROOT, "design", "sikar.spice"), cells)
+    if RECORD["line_law"] != "flat":
+        fixture = swap_line_law(fixture, RECORD["line_law"], cells)
     if RECORD["line_tc"] is not None:
         fixture, n = re.subn(r"(\.subckt resonator .*?)tc=[0-9.eE+-]+", rf"\g<1>tc={RECORD['line_tc']:g}",
                              fixture, flags=re.I)
         if n != 1:
             raise BenchError("the resonator's tc parameter was not found")
     return net + "\n" + fixture + inline(os.path.join(ROOT, "fixture", "port50.spice"), cells)
+
+
+def swap_line_law(text, law, cells):
+    """The composition's text with the design's line (fixture/resonator.spice, inlined once)
+    replaced by the line of another loss law (fixture/resonator_LAW.spice)."""
+    flat = inline(os.path.join(ROOT, "fixture", "resonator.spice"), cells)
+    other = inline(os.path.join(ROOT, "fixture", f"resonator_{law}.spice"), cells)
+    if text.count(flat) != 1:
+        raise BenchError(f"fixture/resonator.spice is not inlined once: the {law} line cannot replace it")
+    if not re.search(r"^\.subckt resonator a b vdd vss ", other, flags=re.I | re.M):
+        raise BenchError(f"fixture/resonator_{law}.spice defines no resonator with the fixture's ports")
+    return text.replace(flat, other)
 
 
 def probe_lines():

@@ -30,17 +30,32 @@ corner's supply and temperature:
                          time the port-2 signal crosses 1 % of its peak; the run length (250 ns)
                          if it never settles;
   idd_ma                 supply current in normal mode, from a transient (a failed operating point
-                         would leave latches undecided).
+                         would leave latches undecided);
+  mu_min, mu_f_ghz       stability with other terminations (design review H6): two-port S from
+  stable_gamma,          1 to 14 GHz (.ac driven from each port in turn, the other at 50 ohm);
+  gamma_f_ghz            mu_min, the smallest Edwards-Sinsky mu (>= 1: stable with any passive
+                         terminations); stable_gamma, the largest |Gamma| that both ports may
+                         present at once at any phase and frequency with no natural mode in the
+                         loop (bench/meas.py stable_gamma), and where it binds;
+  gamma_decay_ns         the same kick with both ports terminated at |Gamma| = GAMMA_KICK at the
+                         worst phases of that frequency (a matched pad into a shorted line, the
+                         same |Gamma| at every frequency): the last crossing of 1 % of the peak
+                         by either resonator's differential voltage; the run length after the
+                         kick (GAMMA_KICK_NS) if it never settles;
+  open_decay_ns,         the same kick with both ports open (a port left unterminated):
+  open_vpp_mv            decay as above (run length OPEN_KICK_NS), and the peak-to-peak
+                         differential voltage of resonator 1 over the last 10 ns of the run.
 Also printed: each trial's code, held level and decision (trialN_code, trialN_mv, trialN_cmp).
 Exits non-zero when a run or a measurement fails.
-Options for record runs (bench/trimlib.py): --trim-ports 50|open1|open, --line-tc X, --wave,
---trim-tmax PS, --meas-tmax PS.
+Options for record runs (bench/trimlib.py): --trim-ports 50|open1|open, --line-tc X,
+--line-law flat|sqrtf|constq, --wave, --trim-tmax PS, --meas-tmax PS.
 """
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import meas  # noqa: E402
+import numpy as np  # noqa: E402
 import trimlib as T  # noqa: E402
 
 T_KICK_NS = 50.0
@@ -50,6 +65,16 @@ T_END_NS = 300.0
 # damping shortens it: at 20 ps decay_ns read 1.41 against 2.00 at 10 ps (design notes W9), so the
 # limit stays at 10 ps.
 MEAS_TMAX_PS = 10
+# Stability with other terminations (design review H6): the two-port sweep, the |Gamma| of the
+# worst-phase kick (the stable_gamma row's bound: VSWR 9:1 at both ports at once) and the length
+# of the kick runs with other terminations after the kick, each longer than its row's limit so
+# that an unsettled run (read as its length) fails the row: 60 ns with |Gamma| = 0.8 (row 40 ns;
+# the trimmed dice ring down in 6 to 13 ns), 30 ns with both ports open (row 20 ns; a ringing or
+# growing die costs ~500 time points a ns, so the run shows growth or decay, not a long decay).
+SP_SWEEP = "ac lin 1301 1e9 14e9"
+GAMMA_KICK = 0.8
+GAMMA_KICK_NS = 60.0
+OPEN_KICK_NS = 30.0
 
 
 def main():
@@ -73,12 +98,60 @@ tran 10p {T_END_NS}n 0 {T.meas_tmax_ps(MEAS_TMAX_PS):g}p
 meas tran idd avg i(vsup) from=40n to=49n
 let idd_ma = -idd * 1e3
 echo "idd_ma = $&idd_ma"
-wrdata kick.txt v(p2)"""
-    extra = f"ikick 0 p1 pulse(0 1m {T_KICK_NS}n 50p 50p 100p 1)"
+wrdata kick.txt v(p2)
+* two-port S: port 1 driven (vp1, EMF 1 V through rp1), then port 2 (ip2: 20 mA across its
+* 50 ohm, the Norton form of an EMF of 1 V through 50 ohm)
+{SP_SWEEP}
+wrdata sp_fwd.txt v(p1) v(p2)
+alter vp1 ac = 0
+alter ip2 ac = 0.02
+{SP_SWEEP}
+wrdata sp_rev.txt v(p1) v(p2)
+* both ports open, the same kick
+alter rp1 = 1e9
+alter r.xport2.r1 = 1e9
+tran 10p {T_KICK_NS + OPEN_KICK_NS:g}n 0 {T.meas_tmax_ps(MEAS_TMAX_PS):g}p
+wrdata kick_open.txt v(a1)-v(b1) v(a2)-v(b2)
+echo "open_run = 1"
+"""
+    kick = f"ikick 0 p1 pulse(0 1m {T_KICK_NS}n 50p 50p 100p 1)"
+    extra = kick + "\nip2 0 p2 dc 0 ac 0"
     b, log = T.run_ngspice(folder, "measure", T.held_deck(code, 1, vdd, control, extra))
     T.same_die(a, b)
-    if "idd_ma" not in b:
-        raise T.BenchError("measurement run printed no idd_ma")
+    for k in ("idd_ma", "open_run"):
+        if k not in b:
+            raise T.BenchError(f"measurement run printed no {k}")
+    fwd = meas.read_wrdata(os.path.join(folder, "sp_fwd.txt"))
+    rev = meas.read_wrdata(os.path.join(folder, "sp_rev.txt"))
+    if fwd.shape[1] != 6 or rev.shape != fwd.shape or np.any(fwd[:, 0] != rev[:, 0]):
+        raise T.BenchError("the two-port sweeps are not two runs of three complex columns on one grid")
+    f_sp = fwd[:, 0]
+    sp = meas.two_port_s(fwd[:, 1] + 1j * fwd[:, 2], fwd[:, 4] + 1j * fwd[:, 5],
+                         rev[:, 1] + 1j * rev[:, 2], rev[:, 4] + 1j * rev[:, 5])
+    mu = meas.mu_edwards_sinsky(sp)
+    sg = meas.stable_gamma(f_sp, sp)
+    o = meas.read_wrdata(os.path.join(folder, "kick_open.txt"))
+    open_decay, open_settled, _ = meas.worst_decay(o[:, 0], [o[:, 1], o[:, 3]], T_KICK_NS * 1e-9)
+    last = o[:, 0] >= (T_KICK_NS + OPEN_KICK_NS - 10.0) * 1e-9
+    open_vpp = float(np.ptp(o[last, 1])) * 1e3
+    t_end = T_KICK_NS + GAMMA_KICK_NS
+
+    # the kick with both ports at |Gamma| = GAMMA_KICK, at the worst phases where the bound binds
+    g1, g2 = (GAMMA_KICK * g / abs(g) for g in (sg["g1"], sg["g2"]))
+    control = f"""option method=gear reltol=1e-4
+alter rp1 = 1e9
+alter r.xport2.r1 = 1e9
+tran 10p {t_end:g}n 0 {T.meas_tmax_ps(MEAS_TMAX_PS):g}p
+wrdata kick_gamma.txt v(a1)-v(b1) v(a2)-v(b2)
+echo "gamma_run = 1"
+"""
+    terms = "\n".join(gamma_port(n, node, g, sg["f_hz"]) for n, node, g in ((1, "p1", g1), (2, "p2", g2)))
+    gr, _ = T.run_ngspice(folder, "gamma", T.held_deck(code, 1, vdd, control, kick + "\n" + terms))
+    T.same_die(a, gr)
+    if "gamma_run" not in gr:
+        raise T.BenchError("the |Gamma| kick run did not finish")
+    w = meas.read_wrdata(os.path.join(folder, "kick_gamma.txt"))
+    g_decay, g_settled, _ = meas.worst_decay(w[:, 0], [w[:, 1], w[:, 3]], T_KICK_NS * 1e-9)
     s = meas.read_wrdata(os.path.join(folder, "s21.txt"))
     pb = meas.s21_passband(s[:, 0], s[:, 1])
     nf = T.noise_figure(folder, log, pb["fc_ghz"] * 1e9, temp_c)
@@ -118,6 +191,33 @@ wrdata kick.txt v(p2)"""
     if not settled:
         print("kick: the port-2 signal never settled; decay_ns is the run length", file=sys.stderr)
     print(f"idd_ma = {b['idd_ma']:.3f}")
+    i_mu = int(np.argmin(mu))
+    print(f"mu_min = {mu[i_mu]:.4f}")
+    print(f"mu_f_ghz = {f_sp[i_mu] / 1e9:.3f}")
+    print(f"stable_gamma = {sg['gamma']:.4f}")
+    print(f"gamma_f_ghz = {sg['f_hz'] / 1e9:.3f}")
+    print(f"worst phases at {sg['f_hz'] / 1e9:.3f} GHz: Gamma1 {abs(g1):.2f} at {np.angle(g1, deg=True):+.1f} deg, "
+          f"Gamma2 {abs(g2):.2f} at {np.angle(g2, deg=True):+.1f} deg", file=sys.stderr)
+    print(f"gamma_decay_ns = {g_decay * 1e9:.2f}")
+    if not g_settled:
+        print(f"kick at |Gamma| = {GAMMA_KICK}: never settled; gamma_decay_ns is the run length", file=sys.stderr)
+    print(f"open_decay_ns = {open_decay * 1e9:.2f}")
+    print(f"open_vpp_mv = {open_vpp:.1f}")
+    if not open_settled:
+        print("kick with both ports open: never settled; open_decay_ns is the run length", file=sys.stderr)
+
+
+def gamma_port(n, node, gamma, f_hz):
+    """Bench termination of port n presenting gamma at f_hz (and |gamma| at every frequency):
+    a matched T attenuator into a shorted lossless 50 ohm line (bench/meas.py gamma_termination);
+    no part of the die."""
+    r_ser, r_sh, td = meas.gamma_termination(gamma, f_hz)
+    lines = [f"rg{n}a {node} g{n}m {r_ser:.6g}", f"rg{n}b g{n}m g{n}n {r_ser:.6g}", f"rg{n}s g{n}m 0 {r_sh:.6g}"]
+    if td < 0.1e-12:   # the short itself
+        lines.append(f"rg{n}t g{n}n 0 1m")
+    else:
+        lines += [f"tg{n} g{n}n 0 g{n}e 0 z0=50 td={td:.6g}", f"rg{n}t g{n}e 0 1m"]
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":

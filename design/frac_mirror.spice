@@ -1,7 +1,10 @@
-* frac_mirror: DAC current to the two pair tails, 3/5 of it in normal mode (k = 0.6).
+* frac_mirror: DAC current to the two pair tails, 3/6 of it in normal mode (k = 0.5).
 * Ports: iin (DAC sink node, ~VDD-0.7 V)  tail1 tail2 (pair sources, >= 0.25 V)
 *        normal (0 test, VDD normal)  vdd  vss
-* I_tail = (30/N)*I_dac, N = 3 diode units (test) or 5 (normal); unit = MT 60u/0.5u + MC 60u/0.5u x2.
+* I_tail = (30/N)*I_dac, N = 3 diode units (test) or 6 (normal); unit = MT 60u/0.5u + MC 60u/0.5u x2.
+* k = 3/6, not 3/5: at 0.6 the trimmed filter over-cancels the line loss just above the passband
+* and can oscillate with port terminations other than 50 ohm; 0.5 keeps the stable-|Gamma| bound
+* >= 0.8 at slow_cold for ~3.8 dB IL at slow_hot (limit 5). Test mode (3 units, x10) unchanged.
 .subckt frac_mirror iin tail1 tail2 normal vdd vss
 * pMOS 1:1 mirror (lower sets the current, upper on the same gate holds its drain)
 XMPIA pi0  iin vdd  vdd sg13_lv_pmos w=400u l=1u  ng=8   ; input, lower: 8 units of 50u; W/L 400 keeps VSG ~0.8 V at ss/105 C for the DAC's headroom
@@ -16,9 +19,9 @@ XMX   y    tcas vss vss sg13_lv_nmos w=20u l=1u ng=2     ; triode: y ~ 0.1 V, th
 * diode units, test mode: 3 always on
 XMD0  x0   tgate vss vss sg13_lv_nmos w=180u l=0.5u ng=3 ; 3 units MT: L 0.5 um, Vdsat ~0.1 V
 XMCD0 tgate tcas  x0  vss sg13_lv_nmos w=360u l=0.5u ng=6 ; their cascodes (= tail MC)
-* normal mode: 2 more units, cascode gates on tcs (k = 3/5)
-XMD1  x1   tgate vss vss sg13_lv_nmos w=120u l=0.5u ng=2 ; 2 units MT
-XMCD1 tgate tcs   x1  vss sg13_lv_nmos w=240u l=0.5u ng=4 ; their cascodes, switched: no DC in the switch
+* normal mode: 3 more units, cascode gates on tcs (k = 3/6)
+XMD1  x1   tgate vss vss sg13_lv_nmos w=180u l=0.5u ng=3 ; 3 units MT
+XMCD1 tgate tcs   x1  vss sg13_lv_nmos w=360u l=0.5u ng=6 ; their cascodes, switched: no DC in the switch
 * tails: 30 units each, interdigitated with the diode units when drawn
 XMT1  xt1   tgate vss vss sg13_lv_nmos w=1800u l=0.5u ng=30 ; tail 1: 30 units (~50-150 uA each)
 XMC1  tail1 tcas  xt1 vss sg13_lv_nmos w=3600u l=0.5u ng=60 ; cascode: current no longer follows the tail node

@@ -1,12 +1,18 @@
 # frac_mirror layout (IHP SG13G2, Magic Tcl on the kit's device generators).
-# Draws design/frac_mirror.spice: the DAC current turned into the two pair tails, k = 3/5.
+# Draws design/frac_mirror.spice: the DAC current turned into the two pair tails, k = 3/6.
 #
-# nMOS array, one row of 67 columns at 2.9 um: a column is one unit, MT (60u/0.5u, one finger)
+# nMOS array, one row of 69 columns at 2.9 um: a column is one unit, MT (60u/0.5u, one finger)
 # with its MC (2 x 60u/0.5u) above it; every column is the same way round, and a p-tap strip
-# between columns ties the substrate (LU.b) and takes MT's source. Order by position p from the
-# centre column (p = 0): D0 at 0 and +-2, D1 at +-1 (the 5 diode units, centroid at the centre);
-# tails at |p| = 3..32 mirrored about the centre, k = |p| - 2 = 1, 2, 3, 4, ... as T1 T2 T2 T1 (ABBA):
-# 30 T1 and 30 T2, both centred on the diode units. A shorted dummy column closes each end.
+# between columns ties the substrate (LU.b) and takes MT's source. Order by signed position s
+# from the centre column (s = 0), which is a shorted dummy: D0 (test, 3 units) at s = -3, +1, +2
+# and D1 (normal, 3 units) at s = -2, -1, +3, i.e. D0 D1 D1 dummy D0 D0 D1. Six units next to
+# each other cannot centre two groups of three (their offsets are half pitches, and three odd
+# halves never add up to zero: the best, e.g. D1 D0 D1 D0 D0 D1, leaves each group 1/6 pitch =
+# 0.48 um off the centre, 0.97 um apart); with the dummy at s = 0 both groups sum to zero, so
+# D0, D1 and both tails share one centroid (offset 0 um), and D0 and D1 also have equal second
+# moments (9 + 1 + 4 = 14 pitch^2 each), at the cost of one column (2.9 um).
+# Tails at |s| = 4..33 mirrored about the centre, k = |s| - 3 = 1, 2, 3, 4, ... as T1 T2 T2 T1
+# (ABBA): 30 T1 and 30 T2, both centred on the diode units. A shorted dummy column closes each end.
 # Tail drains leave upwards to 8 um M3 + M4 buses (1 to 5 mA each); MT sources go down to a
 # 9.5 um M2 + M3 vss bus over a p-tap row. Each group's inner drains (xt1, xt2, x0, x1) are joined
 # by an M2 line in the 3 um gap between MT and MC, as in the schematic.
@@ -107,19 +113,20 @@ set Ltg {138.2 139.4}   ; set Lt1 {140.0 148.0} ; set Lt2 {150.0 158.0}
 proc mid {l} { return [expr {([lindex $l 0] + [lindex $l 1]) / 2.0}] }
 # everything right of the pMOS row (channel straps, MB and MX, nMOS array) sits DX to the right
 set DX 19.6
-set xR [expr {256.0 + $DX}]          ;# right edge (tail and vss ports)
 set xLe 2.5                          ;# left edge (iin, vdd, normal ports)
 
 # nMOS columns
-set PN 2.9 ; set xc0 [expr {60.8 + $DX}] ; set NC 67
+set PN 2.9 ; set xc0 [expr {60.8 + $DX}] ; set NC 69
 proc xc {c} { return [expr {$::xc0 + $::PN * $c}] }
+set xR [expr {[xc [expr {$NC - 1}]] + 3.8}]   ;# right edge (tail and vss ports)
 # role of column c: dummy, D0, D1, T1, T2
 proc nrole {c} {
     if {$c == 0 || $c == $::NC - 1} { return dum }
-    set p [expr {abs($c - ($::NC - 1) / 2)}]
-    if {$p == 0 || $p == 2} { return D0 }
-    if {$p == 1} { return D1 }
-    set k [expr {$p - 2}]
+    set s [expr {$c - ($::NC - 1) / 2}]
+    if {$s == 0} { return dum }
+    if {$s == -3 || $s == 1 || $s == 2} { return D0 }
+    if {$s == -2 || $s == -1 || $s == 3} { return D1 }
+    set k [expr {abs($s) - 3}]
     if {(($k - 1) % 4) == 0 || (($k - 1) % 4) == 3} { return T1 }
     return T2
 }
@@ -183,7 +190,7 @@ foreach r {T1 T2 D0 D1} {
     R m2 [expr {[lindex $s 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $s 1] + 0.3}] [expr {$y + 0.15}]
 }
 for {set c 1} {$c < $NC - 1} {incr c} {
-    V1 [xc $c] [dict get $gy [nrole $c]]
+    if {[nrole $c] ne "dum"} { V1 [xc $c] [dict get $gy [nrole $c]] }
 }
 # MT gate row (tgate, M1), from the channel strap to the right strap
 set xTgL [expr {55.6 + $DX}] ; set xTgR [expr {[xc [expr {$NC - 1}]] + 2.4}]
@@ -337,7 +344,7 @@ V2 $xTgR [mid $Ltg]
 # ---------------------------------------------------------------- M3 lines and buses
 set xe [xc [expr {$NC - 1}]]
 R m3 [expr {[xp $kB] - 1.2}] [lindex $Ltcas 0] [expr {$xe}] [lindex $Ltcas 1]
-R m3 [expr {54.75 + $DX}] [lindex $Ltcs 0] [expr {[xc 34] + 0.3}] [lindex $Ltcs 1]
+R m3 [expr {54.75 + $DX}] [lindex $Ltcs 0] [expr {[lindex [dict get $span D1] 1] + 0.3}] [lindex $Ltcs 1]
 R m3 $xLe [lindex $Liin 0] [expr {[xp $kI] - 0.5}] [lindex $Liin 1]
 R m3 [expr {[xp $kO] - 1.2}] [lindex $Ltg 0] [expr {$xTgR + 0.3}] [lindex $Ltg 1]
 foreach L [list $Lt1 $Lt2] {

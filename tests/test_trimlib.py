@@ -134,14 +134,56 @@ def test_record_args_set_ports_and_tc():
     saved = dict(T.RECORD)
     try:
         T.parse_record_args(["--trim-ports", "open1", "--line-tc", "0.00353"])
-        assert T.RECORD == {"trim_ports": "open1", "line_tc": 0.00353, "wave": False, "trim_tmax_ps": None,
-                            "meas_tmax_ps": None}
+        assert T.RECORD == {"trim_ports": "open1", "line_tc": 0.00353, "line_law": "flat", "wave": False,
+                            "trim_tmax_ps": None, "meas_tmax_ps": None}
         assert T.trim_tmax_ps() == T.TRIM_TMAX_PS and T.meas_tmax_ps(10) == 10
         T.parse_record_args(["--wave", "--trim-tmax", "20", "--meas-tmax", "5"])
         assert T.RECORD["wave"] is True
         assert T.trim_tmax_ps() == 20.0 and T.meas_tmax_ps(10) == 5.0
     finally:
         T.RECORD.update(saved)
+
+
+# --- the line-loss record's option (design review H6): --line-law flat|sqrtf|constq
+@pytest.mark.parametrize("law", ["flat", "sqrtf", "constq"])
+def test_record_args_set_line_law(law):
+    saved = dict(T.RECORD)
+    try:
+        assert T.RECORD["line_law"] == "flat"          # the design's fixture unless asked
+        T.parse_record_args(["--line-law", law, "--line-tc", "0"])
+        assert T.RECORD["line_law"] == law and T.RECORD["line_tc"] == 0.0
+    finally:
+        T.RECORD.update(saved)
+
+
+@pytest.mark.parametrize("argv", [["--line-law", "sqrt"], ["--line-law", "FLAT"], ["--line-law", "0.5"],
+                                  ["--line-law"], ["--line-tc", "0", "--line-law"]])
+def test_record_args_refuse_bad_or_missing_line_law(argv):
+    saved = dict(T.RECORD)
+    try:
+        with pytest.raises(T.BenchError):
+            T.parse_record_args(argv)
+    finally:
+        T.RECORD.update(saved)
+
+
+@pytest.mark.parametrize("law", ["sqrtf", "constq"])
+def test_line_law_replaces_the_design_line_once(law):
+    flat = T.inline(os.path.join(T.ROOT, "fixture", "resonator.spice"), set())
+    text = T.inline(os.path.join(T.ROOT, "design", "sikar.spice"), set())
+    out = T.swap_line_law(text, law, set())
+    assert flat not in out
+    assert out.count(".subckt resonator a b vdd vss tc=0.0018 td=62.5p z0=34.2 q0=3.4") == 1
+    assert f"resonator ({law})" in out
+    assert out.replace(T.inline(os.path.join(T.ROOT, "fixture", f"resonator_{law}.spice"), set()), flat) == text
+
+
+def test_line_law_fails_without_the_design_line():
+    text = T.inline(os.path.join(T.ROOT, "design", "sikar.spice"), set())
+    flat = T.inline(os.path.join(T.ROOT, "fixture", "resonator.spice"), set())
+    for bad in (text.replace(flat, ""), text + flat):     # not inlined, inlined twice
+        with pytest.raises(T.BenchError):
+            T.swap_line_law(bad, "sqrtf", set())
 
 
 # --- the trim run's step guard (trimlib.step_guard, guarded)

@@ -2,7 +2,7 @@
 # Record runs outside CI: runs `signoff sim` on signoff/records/records.toml for each bench and
 # corner of a record, in parallel (one run folder and one thread a run), and writes the figures
 # that each run printed, or its failure, to doc/records/RECORD.md (a generated file).
-#   bench/records.sh crossings | r4 | r6 | loss_law | trim_own | model | datasheet | detector | step
+#   bench/records.sh crossings | r4 | r6 | loss_law | ktable | trim_own | model | datasheet | detector | step
 set -uo pipefail
 cd "$(dirname "$0")/.."
 rec=${1:?record name}
@@ -51,6 +51,10 @@ case $rec in
     done
     target=loss-law
     what="Design review H6: the resonators' loss law, each law with Q = 3.4 at 6.53 GHz and the same Z0 and f(lambda/2): series R' constant (the design's fixture, Q proportional to f; trimmed, fixture_law_flat), R' growing as sqrt(f) (skin effect; law_sqrtf, fixture_law_sqrtf) and as f (constant Q; law_constq, fixture_law_constq); a loss that grows with frequency moves the line's inductance with it (+1.2 and +1.6 % at 6 GHz, -2.9 and -4.0 % at 8 GHz against 6.53 GHz; fixture/resonator_sqrtf.spice and _constq.spice), which moves fc. The fixture_law rows give each line alone: Z0, Q at 6.53 GHz, f(lambda/2), its differential resonance and its differential conductance g_ms_F between the ends at F GHz. The trimmed rows give the die trimmed at 27 C and 1.2 V and measured at the corner (slow_cold has the least stable region): code, fc, bw, il, decay, nf and current, and the stability with other terminations: mu_min and where (mu_f_ghz), stable_gamma and where (gamma_f_ghz), the kick's decay with both ports at |Gamma| = 0.8 at the worst phases (gamma_decay_ns) and with both ports open (open_decay_ns, open_vpp_mv)." ;;
+  ktable)  # design review H6: k against loss and the stable region
+    runs="k_tradeoff:tt k_tradeoff:slow_hot k_tradeoff:slow_cold k_tradeoff:fast_cold"
+    target=k-tradeoff
+    what="Design review H6: the normal-mode fraction k against the passband and the stable region (bench/k_tradeoff.py): the die trimmed at 27 C and 1.2 V, then held in normal mode at the corner at the codes that give k = 0.40 ... 0.60 of the test-mode current at the trim code (kNN_eff: the fraction that code gives; the drawn k is 0.5): fc, bw, il, mu_min (1 to 14 GHz) and stable_gamma." ;;
   trim_own)
     runs="whole_own:tt whole_own:slow_hot whole_own:slow_cold whole_own:fast_cold"
     target=trim-own

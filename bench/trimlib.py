@@ -352,12 +352,13 @@ echo "normal = $&normn"
 """
 
 
-def held_text(code, normal, det_en=0, driven=()):
+def held_text(code, normal, det_en=0, driven=(), quench=0):
     """The die with a held code: sg13g2_tiehi/tielo cells drive its input buffers (test mode
-    with normal = 0, normal mode with normal = 1); detector, kick and strobe held off. Inputs
-    named in `driven` are left for the deck to drive (through the logic's 300 ohm)."""
+    with normal = 0, normal mode with normal = 1); detector, kick and strobe held off, the pairs
+    quenched with quench = 1 (the idle state). Inputs named in `driven` are left for the deck to
+    drive (through the logic's 300 ohm)."""
     bits = {f"code{i}": (code >> i) & 1 for i in range(5)}
-    bits.update(normal=normal, quench=0, kick=0, det_en=det_en, sample=0, strobe=0)
+    bits.update(normal=normal, quench=quench, kick=0, det_en=det_en, sample=0, strobe=0)
     lines = [DIE]
     for n, v in bits.items():
         if n in driven:
@@ -373,13 +374,13 @@ def tie_line(net, value):
     return f"xtie_{net} {net} vdd 0 sg13g2_tielo"
 
 
-def held_deck(code, normal, vdd, control, extra="", det_en=0, driven=(), temp_c=None):
+def held_deck(code, normal, vdd, control, extra="", det_en=0, driven=(), temp_c=None, quench=0):
     """The die at the corner (or at temp_c) with a held code, supplied through 0.1 ohm, port 1 a
     50 ohm source (EMF ac 1), port 2 the 50 ohm LNA input."""
-    return f"""* Sikar held at code {code}, normal = {normal}
+    return f"""* Sikar held at code {code}, normal = {normal}, quench = {quench}
 {header(temp_c)}
 {core_text()}
-{held_text(code, normal, det_en, driven)}
+{held_text(code, normal, det_en, driven, quench)}
 vsup vsupi 0 dc {vdd}
 rsup vsupi vdd 0.1
 vp1 p1s 0 dc 0 ac 1
@@ -501,6 +502,36 @@ def bracket_onset(probe, start, width=2, step=4):
         lo = new[0]
         sweep(new)
     return meas.onset_code(res)
+
+
+# Two-port S of the held die (design review H6), 1 to 14 GHz: port 1 driven (vp1, EMF 1 V through
+# rp1), then port 2 (PORT2_SOURCE, 20 mA across its 50 ohm: the Norton form of an EMF of 1 V through
+# 50 ohm, silent in .noise); the sources are left as they were.
+SP_SWEEP = "ac lin 1301 1e9 14e9"
+PORT2_SOURCE = "ip2 0 p2 dc 0 ac 0"
+
+
+def two_port_control(prefix):
+    """Control lines of a held deck (with PORT2_SOURCE among its extra lines) that write
+    PREFIX_fwd.txt and PREFIX_rev.txt: the port voltages v(p1) v(p2) driven from each port."""
+    return f"""{SP_SWEEP}
+wrdata {prefix}_fwd.txt v(p1) v(p2)
+alter vp1 ac = 0
+alter ip2 ac = 0.02
+{SP_SWEEP}
+wrdata {prefix}_rev.txt v(p1) v(p2)
+alter ip2 ac = 0
+alter vp1 ac = 1"""
+
+
+def two_port_read(folder, prefix):
+    """The sweep's frequencies and S (n, 2, 2) from the files of two_port_control."""
+    fwd = meas.read_wrdata(os.path.join(folder, f"{prefix}_fwd.txt"))
+    rev = meas.read_wrdata(os.path.join(folder, f"{prefix}_rev.txt"))
+    if fwd.shape[1] != 6 or rev.shape != fwd.shape or np.any(fwd[:, 0] != rev[:, 0]):
+        raise BenchError(f"{prefix}: the two-port sweeps are not two runs of two complex columns on one grid")
+    return fwd[:, 0], meas.two_port_s(fwd[:, 1] + 1j * fwd[:, 2], fwd[:, 4] + 1j * fwd[:, 5],
+                                      rev[:, 1] + 1j * rev[:, 2], rev[:, 4] + 1j * rev[:, 5])
 
 
 # The noise figure at the passband centre, estimated from .noise of the die held at its code in

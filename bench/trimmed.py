@@ -71,7 +71,6 @@ MEAS_TMAX_PS = 10
 # that an unsettled run (read as its length) fails the row: 60 ns with |Gamma| = 0.8 (row 40 ns;
 # the trimmed dice ring down in 6 to 13 ns), 30 ns with both ports open (row 20 ns; a ringing or
 # growing die costs ~500 time points a ns, so the run shows growth or decay, not a long decay).
-SP_SWEEP = "ac lin 1301 1e9 14e9"
 GAMMA_KICK = 0.8
 GAMMA_KICK_NS = 60.0
 OPEN_KICK_NS = 30.0
@@ -99,14 +98,7 @@ meas tran idd avg i(vsup) from=40n to=49n
 let idd_ma = -idd * 1e3
 echo "idd_ma = $&idd_ma"
 wrdata kick.txt v(p2)
-* two-port S: port 1 driven (vp1, EMF 1 V through rp1), then port 2 (ip2: 20 mA across its
-* 50 ohm, the Norton form of an EMF of 1 V through 50 ohm)
-{SP_SWEEP}
-wrdata sp_fwd.txt v(p1) v(p2)
-alter vp1 ac = 0
-alter ip2 ac = 0.02
-{SP_SWEEP}
-wrdata sp_rev.txt v(p1) v(p2)
+{T.two_port_control("sp")}
 * both ports open, the same kick
 alter rp1 = 1e9
 alter r.xport2.r1 = 1e9
@@ -115,19 +107,13 @@ wrdata kick_open.txt v(a1)-v(b1) v(a2)-v(b2)
 echo "open_run = 1"
 """
     kick = f"ikick 0 p1 pulse(0 1m {T_KICK_NS}n 50p 50p 100p 1)"
-    extra = kick + "\nip2 0 p2 dc 0 ac 0"
+    extra = kick + "\n" + T.PORT2_SOURCE
     b, log = T.run_ngspice(folder, "measure", T.held_deck(code, 1, vdd, control, extra))
     T.same_die(a, b)
     for k in ("idd_ma", "open_run"):
         if k not in b:
             raise T.BenchError(f"measurement run printed no {k}")
-    fwd = meas.read_wrdata(os.path.join(folder, "sp_fwd.txt"))
-    rev = meas.read_wrdata(os.path.join(folder, "sp_rev.txt"))
-    if fwd.shape[1] != 6 or rev.shape != fwd.shape or np.any(fwd[:, 0] != rev[:, 0]):
-        raise T.BenchError("the two-port sweeps are not two runs of three complex columns on one grid")
-    f_sp = fwd[:, 0]
-    sp = meas.two_port_s(fwd[:, 1] + 1j * fwd[:, 2], fwd[:, 4] + 1j * fwd[:, 5],
-                         rev[:, 1] + 1j * rev[:, 2], rev[:, 4] + 1j * rev[:, 5])
+    f_sp, sp = T.two_port_read(folder, "sp")
     mu = meas.mu_edwards_sinsky(sp)
     sg = meas.stable_gamma(f_sp, sp)
     o = meas.read_wrdata(os.path.join(folder, "kick_open.txt"))

@@ -205,3 +205,31 @@ def test_strobes_follow_the_sequencers_schedule():
         assert T.guarded(te)
     for te in (905e-9, 912.5e-9, 1000e-9):
         assert not T.guarded(te)
+
+
+def write_sp(path, rows):
+    with open(path, "w") as fh:
+        for r in rows:
+            fh.write(" ".join(f"{v:.6e}" for v in r) + "\n")
+
+
+def test_two_port_read_known_answer_and_bad_files(tmp_path):
+    # a series 100 ohm resistor between the ports (tests/test_stability.py series_r): V near 0.75,
+    # V far 0.25 from either side; S11 = S22 = 0.5, S21 = S12 = 0.5
+    f = [1e9, 2e9, 3e9]
+    write_sp(tmp_path / "x_fwd.txt", [[fi, 0.75, 0.0, fi, 0.25, 0.0] for fi in f])
+    write_sp(tmp_path / "x_rev.txt", [[fi, 0.25, 0.0, fi, 0.75, 0.0] for fi in f])
+    freq, s = T.two_port_read(str(tmp_path), "x")
+    assert list(freq) == f
+    assert s[:, 0, 0] == pytest.approx([0.5] * 3) and s[:, 1, 0] == pytest.approx([0.5] * 3)
+    assert s[:, 0, 1] == pytest.approx([0.5] * 3) and s[:, 1, 1] == pytest.approx([0.5] * 3)
+    # the reverse run on another grid, a file of the wrong width, a missing file: all fail
+    write_sp(tmp_path / "y_fwd.txt", [[fi, 0.75, 0.0, fi, 0.25, 0.0] for fi in f])
+    write_sp(tmp_path / "y_rev.txt", [[fi * 1.01, 0.25, 0.0, fi, 0.75, 0.0] for fi in f])
+    write_sp(tmp_path / "z_fwd.txt", [[fi, 0.75, 0.0, 0.25] for fi in f])
+    write_sp(tmp_path / "z_rev.txt", [[fi, 0.25, 0.0, 0.75] for fi in f])
+    for prefix in ("y", "z"):
+        with pytest.raises(T.BenchError):
+            T.two_port_read(str(tmp_path), prefix)
+    with pytest.raises(OSError):
+        T.two_port_read(str(tmp_path), "missing")

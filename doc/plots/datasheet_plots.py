@@ -6,6 +6,8 @@ Usage: python3 doc/plots/datasheet_plots.py [--root build] [--out doc/img]
   s21_trimmed_corners.png   the transistors' S21 after the trim at four corners (make datasheet)
   trim_waveform_tt.png      one trim at tt: code, detector outputs, comparator (make datasheet)
   model_temperature.png     the model's loss and bandwidth over temperature after the 27 °C trim
+  stability_corners.png     mu and the stable |Gamma| against frequency after the trim, four corners
+                            (the same runs as s21_trimmed_corners)
 A plot whose data file is missing or garbled is not drawn; the script names it and exits 1.
 """
 import argparse
@@ -22,7 +24,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
-import meas  # noqa: E402  (the benches' wrdata reader)
+import meas  # noqa: E402  (the benches' wrdata reader and the stability measurements)
+import trimlib  # noqa: E402  (the two-port files' reader)
 TRANSISTORS = "transistors, extracted pair/DAC/mirror"
 TEMPS = (-40, -20, 0, 27, 50, 75, 105)
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
@@ -178,6 +181,32 @@ def model_temperature(root, png):
            source("model", "model", "model_temps.*", log), png)
 
 
+def stability(root, png):
+    curves = []
+    for c in CORNERS:
+        d = run_dir(root, "datasheet", "trimmed_wave" if c == "tt" else "trimmed", c)
+        try:
+            f, s = trimlib.two_port_read(d, "sp")
+            mu = meas.mu_edwards_sinsky(s)
+            g, _, _ = meas.structured_gain(s)
+        except (OSError, trimlib.BenchError, meas.MeasureError) as e:
+            raise DataError(f"missing or garbled two-port files in {d}: {e}") from None
+        curves.append((c, f / 1e9, mu, 1 / g))
+    fig, axs = plt.subplots(2, 1, sharex=True, figsize=(8, 5.5))
+    axs[0].axhline(1, color="0.5", ls="--", lw=0.8, label="mu = 1: stable with any passive terminations")
+    axs[1].axhline(0.8, color="0.5", ls="--", lw=0.8, label="|Gamma| 0.8 (VSWR 9:1) at both ports")
+    for c, f, mu, r in curves:
+        axs[0].plot(f, mu, lw=1.2, label=c)
+        axs[1].plot(f, np.minimum(r, 1.5), lw=1.2, label=f"{c}: {r.min():.3f} at {f[np.argmin(r)]:.2f} GHz")
+    axs[0].set(ylabel="Edwards-Sinsky mu", ylim=(-1, 3))
+    axs[1].set(ylabel="stable |Gamma| at both ports", xlabel="frequency (GHz)", xlim=(1, 14), ylim=(0.5, 1.5))
+    axs[0].legend(loc="upper left", fontsize=7, ncol=3)
+    axs[1].legend(loc="upper left", fontsize=7, ncol=2)
+    finish(fig, axs, "Stability with other terminations after the trim (27 °C, 1.2 V), at each corner",
+           source(TRANSISTORS, "datasheet", "trimmed_wave.tt, trimmed.*",
+                  os.path.join(run_dir(root, "datasheet", "trimmed_wave", "tt"), "sp_fwd.txt")), png)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--root", default=os.path.join(ROOT, "build"), help="build folder (build)")
@@ -186,13 +215,14 @@ def main():
     os.makedirs(args.out, exist_ok=True)
     failed = 0
     for name, plot in (("s21_vs_code_tt", s21_vs_code), ("s21_trimmed_corners", s21_trimmed),
-                       ("trim_waveform_tt", trim_waveform), ("model_temperature", model_temperature)):
+                       ("trim_waveform_tt", trim_waveform), ("model_temperature", model_temperature),
+                       ("stability_corners", stability)):
         try:
             plot(args.root, os.path.join(args.out, name + ".png"))
         except DataError as e:
             print(f"{name}.png not drawn: {e}", file=sys.stderr)
             failed += 1
-    print(f"datasheet_plots: {4 - failed} of 4 plots drawn", file=sys.stderr if failed else sys.stdout)
+    print(f"datasheet_plots: {5 - failed} of 5 plots drawn", file=sys.stderr if failed else sys.stdout)
     return 1 if failed else 0
 
 

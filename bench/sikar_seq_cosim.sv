@@ -1,19 +1,19 @@
 // Bench-side wrapper of the sequencer for ngspice's d_cosim (Icarus): one input vector and
 // one output vector, so that the bit order in the deck is fixed by this file alone.
-//   din  = {code_in[4:0], load, cmp, test_en, rst_n, clk}          (din[0] = clk)
+//   din  = {idle, code_in[4:0], load, cmp, test_en, rst_n, clk}    (din[0] = clk)
 //   dout = {flag, strobe, sample, det_en, kick, quench, normal, code[4:0]}  (dout[0] = code[0])
 // An adc_bridge gives an unknown (X) while its input is between its thresholds, so a rising
 // clock arrives as 0 -> X -> 1: two posedges in Verilog. Each input is therefore taken as 1 only
 // when it is a clean 1 (X counts as 0), which leaves one edge per transition.
 `timescale 1ns / 1ps
 module sikar_seq_cosim (
-    input  wire [9:0]  din,
+    input  wire [10:0] din,
     output wire [11:0] dout
 );
-  wire [9:0] din_c;
+  wire [10:0] din_c;
   genvar i;
   generate
-    for (i = 0; i < 10; i++) begin : g_clean
+    for (i = 0; i < 11; i++) begin : g_clean
       assign din_c[i] = (din[i] === 1'b1);
     end
   endgenerate
@@ -25,6 +25,7 @@ module sikar_seq_cosim (
       .cmp    (din_c[3]),
       .load   (din_c[4]),
       .code_in(din_c[9:5]),
+      .idle   (din_c[10]),
       .code   (dout[4:0]),
       .normal (dout[5]),
       .quench (dout[6]),

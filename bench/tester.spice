@@ -5,6 +5,7 @@
 *   tone_amp  port-1 source EMF, peak (V)         t_tone  tone start (s)
 *   ld        load level (0 or 1)                 ci0..ci4  code_in bits (0 or 1)
 *   clk_on    1: tester clock runs; 0: stopped (a fused code loaded at power-up)
+* The sequencer's idle input (1: pairs quenched in normal mode) is held at 0 throughout.
 * Supply: ramp from 0 in 20 ns through 0.1 ohm. Port 1: a 50 ohm source (EMF 2x the matched
 * level), port 2: the 50 ohm LNA input. Tester clock 50 MHz with 0.2 ns edges; rst_n released at
 * 60 ns. The sequencer is the RTL under d_cosim (Icarus), bench side; the logic's outputs reach
@@ -23,13 +24,14 @@ vci1 ci1_a 0 {ci1*vt}
 vci2 ci2_a 0 {ci2*vt}
 vci3 ci3_a 0 {ci3*vt}
 vci4 ci4_a 0 {ci4*vt}
+vidle idle_a 0 0
 .model sk_adc adc_bridge(in_low={0.3*vt} in_high={0.7*vt} rise_delay=20p fall_delay=20p)
 .model sk_dac dac_bridge(out_low=0 out_high={vt} t_rise=50p t_fall=50p)
 .model sk_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sikar_seq_cosim.vvp"]
-ain [clk_a rst_a test_a cmp load_a ci0_a ci1_a ci2_a ci3_a ci4_a]
-+ [dclk drst dtest dcmp dload dci0 dci1 dci2 dci3 dci4] sk_adc
+ain [clk_a rst_a test_a cmp load_a ci0_a ci1_a ci2_a ci3_a ci4_a idle_a]
++ [dclk drst dtest dcmp dload dci0 dci1 dci2 dci3 dci4 didle] sk_adc
 * d_cosim maps the first node of a vector to its most significant bit (bench/sikar_seq_cosim.sv)
-aseq [dci4 dci3 dci2 dci1 dci0 dload dcmp dtest drst dclk]
+aseq [didle dci4 dci3 dci2 dci1 dci0 dload dcmp dtest drst dclk]
 + [dflag dstrobe dsample ddet dkick dquench dnormal dc4 dc3 dc2 dc1 dc0] sk_seq
 aout [dc0 dc1 dc2 dc3 dc4 dnormal dquench dkick ddet dsample dstrobe dflag]
 + [code0_l code1_l code2_l code3_l code4_l normal_l quench_l kick_l det_en_l sample_l strobe_l

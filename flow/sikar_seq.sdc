@@ -30,6 +30,11 @@ set_input_delay -clock clk -min [expr {0.05 * $clk_period}] $tester_in
 set_input_delay -clock clk -max [expr {0.50 * $clk_period}] [get_ports cmp]
 set_input_delay -clock clk -min [expr {0.05 * $clk_period}] [get_ports cmp]
 
+# idle: a static level from the chip's control, like load; it reaches only the quench output,
+# through one gate. Timed as a tester input, so that its path to quench is held to the period.
+set_input_delay -clock clk -max [expr {0.30 * $clk_period}] [get_ports idle]
+set_input_delay -clock clk -min [expr {0.05 * $clk_period}] [get_ports idle]
+
 # Outputs drive sg13g2_buf_1 / buf_2 / buf_4 inputs at transistor level, which steer the DAC,
 # the quench, kick and sample switches and the detector: those settle within 30 % of the period
 # after the buffer. No downstream register samples them, so no hold time is owed (-min 0).

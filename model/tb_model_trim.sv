@@ -12,7 +12,7 @@
 // stable_cNN (1: no growing mode in normal mode at code NN).
 `timescale 1ns / 1ps
 module tb_model_trim;
-  logic clk = 1'b0, rst_n = 1'b0, test_en = 1'b0, load = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b0, test_en = 1'b0, load = 1'b0, idle = 1'b0;
   logic [4:0] code_in = '0;
   logic [4:0] code;
   logic normal, quench, kick, det_en, sample, strobe, flag, cmp;

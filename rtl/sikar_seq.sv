@@ -3,6 +3,10 @@
 // of 8 cycles a trial (quench and sample, kick, 5 cycles of wait, strobe); the result is the
 // largest quiet code + 1, with flag = 0 when no code or code 0 oscillates (no wrap). Then normal.
 // load = 1 puts code_in on code in normal mode with no clock edge (fused code at power-up).
+// idle = 1 in normal mode (normal = 1, a loaded code too) quenches the pairs, quench = 1, with no
+// clock edge and nothing else changed: the code is held, flag kept, the test outputs stay 0. The
+// tails are then steered off both pairs, which leaves two passive resonators (for a port that
+// may be left unterminated). idle is ignored during a search, so a trim is never disturbed.
 // Reset: code 0, normal mode.
 `timescale 1ns / 1ps
 module sikar_seq (
@@ -12,6 +16,7 @@ module sikar_seq (
     input  logic       cmp,
     input  logic       load,
     input  logic [4:0] code_in,
+    input  logic       idle,
     output logic [4:0] code,
     output logic       normal,
     output logic       quench,
@@ -42,6 +47,10 @@ module sikar_seq (
   // Step outputs are registered (decoded from the next state), so that no decoding
   // glitch reaches the analog blocks.
   logic       quench_q, kick_q, det_en_q, sample_q, strobe_q;
+  // idle may quench: normal mode, widened by one cycle at each end of a search (the first PREP
+  // cycle, and FINAL), where quench_q is 1 anyway, so that it never changes on the same edge
+  // as quench_q in the other direction.
+  logic       idle_ok_q;
 
   wire  [4:0] trial = r | (5'd1 << bit_idx);
   wire        last_cycle = (cyc == 3'(STEP_CYCLES - 1));
@@ -139,6 +148,7 @@ module sikar_seq (
       det_en_q <= 1'b0;
       sample_q <= 1'b0;
       strobe_q <= 1'b0;
+      idle_ok_q <= 1'b1;
     end else begin
       state    <= state_n;
       cyc      <= cyc_n;
@@ -152,16 +162,21 @@ module sikar_seq (
       sample_q <= (state_n == S_PREP) || (in_step_n && cyc_n == 3'd0);
       kick_q   <= in_step_n && (cyc_n == 3'd1);
       strobe_q <= in_step_n && (cyc_n == 3'(STEP_CYCLES - 1));
+      idle_ok_q <= (state == S_IDLE) || (state_n == S_IDLE) || (state_n == S_FINAL)
+                   || (state_n == S_DONE);
     end
   end
 
-  // Outputs: load overrides at once, with no clock edge.
+  // Outputs: load overrides at once, with no clock edge. load and idle are static levels (a
+  // fuse, the chip's control) and pass through one AND-OR gate each; every other term is a
+  // register, so no decoding glitch reaches the die. idle = 1 holds quench at 1 wherever
+  // idle_ok_q or load is 1 (a reset in mid-search may glitch it once: that search is void).
   always_comb begin
     code   = load ? code_in : code_q;
     normal = load ? 1'b1 : normal_q;
     flag   = load ? 1'b0 : flag_q;
     det_en = !load && det_en_q;
-    quench = !load && quench_q;
+    quench = (!load && quench_q) || (idle && (load || idle_ok_q));
     sample = !load && sample_q;
     kick   = !load && kick_q;
     strobe = !load && strobe_q;

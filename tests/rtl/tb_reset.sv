@@ -2,9 +2,11 @@
 // and the inputs driven. Two instances start from power-up with every input x, the clock too:
 //   u_run    rst_n falls first, then the other inputs are driven, the clock starts at 50 MHz
 //            during reset, reset is released between edges; then the input combinations a user
-//            meets: test_en 0 and 1, load 0 and 1 with code_in driven, cmp held at 0, held at 1
-//            and from a behavioural plant, load during a search, and a reset in mid-search.
-//   u_fused  the fused-code part: load 1 with code_in driven, the clock never driven (x).
+//            meets: test_en 0 and 1, load 0 and 1 with code_in driven, idle 0 and 1 (normal
+//            mode, under load, through a search), cmp held at 0, held at 1 and from a
+//            behavioural plant, load during a search, and a reset in mid-search.
+//   u_fused  the fused-code part: load 1 with code_in driven, idle 0 then 1 and back, the clock
+//            never driven (x).
 // Every output bit of both is checked a quarter period after each clock edge, and 1 ns after
 // each reset edge and input change: an x or z bit at a check point counts one unknown and is
 // named (instance.signal[bit], time). The power-up state before the inputs are driven is shown
@@ -14,9 +16,9 @@ module tb_reset;
   localparam realtime HALF = 10.0;  // 50 MHz clock
 
   // every input starts unknown (logic initialises to x)
-  logic clk, rst_n, test_en, cmp, load;
+  logic clk, rst_n, test_en, cmp, load, idle;
   logic [4:0] code_in;
-  logic clk_f, test_en_f, cmp_f, load_f;
+  logic clk_f, test_en_f, cmp_f, load_f, idle_f;
   logic [4:0] code_in_f;
 
   logic [4:0] code, code_f;
@@ -25,12 +27,12 @@ module tb_reset;
 
   sikar_seq u_run (
       .clk(clk), .rst_n(rst_n), .test_en(test_en), .cmp(cmp), .load(load), .code_in(code_in),
-      .code(code), .normal(normal), .quench(quench), .kick(kick), .det_en(det_en),
+      .idle(idle), .code(code), .normal(normal), .quench(quench), .kick(kick), .det_en(det_en),
       .sample(sample), .strobe(strobe), .flag(flag)
   );
   sikar_seq u_fused (
       .clk(clk_f), .rst_n(rst_n), .test_en(test_en_f), .cmp(cmp_f), .load(load_f),
-      .code_in(code_in_f), .code(code_f), .normal(normal_f), .quench(quench_f), .kick(kick_f),
+      .code_in(code_in_f), .idle(idle_f), .code(code_f), .normal(normal_f), .quench(quench_f), .kick(kick_f),
       .det_en(det_en_f), .sample(sample_f), .strobe(strobe_f), .flag(flag_f)
   );
 
@@ -123,8 +125,8 @@ module tb_reset;
     phase = "reset, other inputs unknown";
     #1 check_all();
     // the other inputs driven, reset held, clocks still unknown
-    #9 test_en = 1'b0; cmp = 1'b0; load = 1'b0; code_in = 5'b10110;
-    test_en_f = 1'b0; cmp_f = 1'b0; load_f = 1'b1; code_in_f = 5'b01101;
+    #9 test_en = 1'b0; cmp = 1'b0; load = 1'b0; code_in = 5'b10110; idle = 1'b0;
+    test_en_f = 1'b0; cmp_f = 1'b0; load_f = 1'b1; code_in_f = 5'b01101; idle_f = 1'b0;
     counting = 1'b1;
     phase = "at reset, inputs driven, clock unknown";
     #1 check_all();
@@ -150,11 +152,32 @@ module tb_reset;
     settle("load back to 0");
     cycles(5);
 
+    // idle in normal mode, under load (both parts), then back to 0
+    idle = 1'b1;
+    idle_f = 1'b1;
+    settle("idle 1 in normal mode");
+    cycles(5);
+    load = 1'b1;
+    settle("idle 1, load 1");
+    cycles(5);
+    load = 1'b0;
+    settle("idle 1, load back to 0");
+    cycles(5);
+    idle = 1'b0;
+    idle_f = 1'b0;
+    settle("idle back to 0");
+    cycles(5);
+
     search("search, cmp held at 0", 70);
     cmp = 1'b1;
     search("search, cmp held at 1", 80);
     plant_on = 1'b1;
     search("search, cmp from the plant (onset 13)", 70);
+    idle = 1'b1;
+    search("search under idle 1, cmp from the plant (onset 13)", 70);
+    idle = 1'b0;
+    settle("idle back to 0 after the search");
+    cycles(5);
 
     // test mode requested under load, then load released: the search starts
     load = 1'b1;

@@ -35,7 +35,7 @@ module tb_seq_model;
   localparam real X_MIN = 0.72, X_MAX = 1.30;  // design review R7 window on x in normal mode
   localparam int ONSET_NONE = 32;
 
-  logic clk = 1'b0, rst_n = 1'b1, test_en = 1'b0, load = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b1, test_en = 1'b0, load = 1'b0, idle = 1'b0;
   logic [4:0] code_in = '0;
   logic [4:0] code;
   logic normal, quench, kick, det_en, sample, strobe, flag;
@@ -45,7 +45,7 @@ module tb_seq_model;
 
   sikar_seq seq (
       .clk(clk), .rst_n(rst_n), .test_en(test_en), .cmp(cmp), .load(load), .code_in(code_in),
-      .code(code), .normal(normal), .quench(quench), .kick(kick), .det_en(det_en),
+      .idle(idle), .code(code), .normal(normal), .quench(quench), .kick(kick), .det_en(det_en),
       .sample(sample), .strobe(strobe), .flag(flag)
   );
   sikar_model die (

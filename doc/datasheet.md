@@ -41,7 +41,7 @@ schematics (the specification draws only the first three). "CI" is the CI run na
                         quench: tail current steered off the pairs
 
  tester: clk rst_n test_en load code_in[4:0]  -->  sikar_seq  -->  code[4:0] normal quench kick
-                                           flag <--            det_en sample strobe (kit buffers)
+ chip control: idle                          flag <--            det_en sample strobe (kit buffers)
 ```
 
 | block | file | function |
@@ -79,6 +79,7 @@ Sequencer (`sikar_seq`):
 | rst_n | in | asynchronous reset, active low: code 0, normal mode (the lowest Q, never oscillates) |
 | test_en | in | 1: run the trim search once; 0: return to normal mode |
 | load, code_in[4:0] | in | load = 1 puts code_in on code at once, with no clock edge (the fused code) |
+| idle | in | 1 in normal mode (a loaded code too): quench = 1 at once, with no clock edge, the code held and nothing else changed; ignored during a search |
 | cmp | in | from the die's comparator |
 | code[4:0], normal, quench, kick, det_en, sample, strobe | out | to the die |
 | flag | out | 1: the search ended with the onset inside the span; 0 otherwise (see 5.3) |
@@ -323,5 +324,6 @@ at fast_cold with the line-loss TC at the top of its bracket (0.76 GHz, R6 recor
 Not yet characterised (design review H6, listed as open): normal mode is stable with both ports
 at 50 ohm (the rows above), but it shows reflection gain above the band (about 6.6 to 8.5 GHz)
 and is only conditionally stable with other terminations: keep both ports terminated in normal
-mode. An idle state with the pairs quenched, for a port that is switched away, is planned with
-that work and is not offered by the sequencer today.
+mode. The sequencer's `idle` input (section 3) quenches the pairs in normal mode, for a port that
+is switched away; the sequencer's benches (edge cases, reset) check it, and the quenched die with
+both ports open is the row idle_open_kick (bench/idle.py).

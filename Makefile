@@ -10,7 +10,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 REDUCED := $(patsubst layout/%.tcl,build/extracted/reduced/%.spice,$(wildcard layout/*.tcl))
 
-.PHONY: crossings review-r4 review-r6 loss-law trim-own detector-sweep step-limit stability-attempts model-records model-params datasheet
+.PHONY: crossings review-r4 review-r6 loss-law k-tradeoff trim-own detector-sweep step-limit stability-attempts model-records model-params datasheet
 .PHONY: all rtl layout extracted whole test test-own test-meas test-rtl signoff runtimes pending clean
 
 all: whole
@@ -82,6 +82,10 @@ loss-law: rtl layout extracted
 	bench/records.sh loss_law
 trim-own: rtl layout extracted
 	bench/records.sh trim_own
+# the normal-mode fraction k against loss, bandwidth, mu and the stable region at the four corners
+# (design review H6; bench/k_tradeoff.py, doc/records/ktable.md)
+k-tradeoff: rtl layout extracted
+	bench/records.sh ktable
 
 # the full detector sweep on the whole die (design review R1: codes onset-2 ... onset+4, one trial
 # step each), and the step limits of the trim run against 20 ps throughout (design notes W9)

@@ -381,9 +381,11 @@ def stable_gamma(freq_hz, s):
 def gamma_termination(gamma, f_hz, z0=50.0):
     """A passive termination that presents the reflection gamma (complex, |gamma| < 1) at f_hz
     and the same |gamma| at every frequency: a matched T attenuator (series r_ser, shunt r_sh,
-    series r_ser) whose one-way voltage ratio is sqrt(|gamma|), into a lossless z0 line of delay
-    td shorted at its end (reflection -exp(-j 4 pi f td)). Returns (r_ser, r_sh, td) with
-    0 <= td < 1 / (2 f_hz)."""
+    series r_ser) whose one-way voltage ratio is sqrt(|gamma|), into a lossless reactance to
+    ground (|reflection| 1 at every frequency). The reactance x at f_hz gives the phase:
+    reflection (j x - z0) / (j x + z0). Returns (r_ser, r_sh, kind, value): kind "l" (an
+    inductance in H, x > 0), "c" (a capacitance in F, x < 0), "short" (x = 0) or "open" (|x|
+    beyond 1e6 z0), value 0 for the last two."""
     gamma = complex(gamma)
     r = abs(gamma)
     if not 0 < r < 1 or not f_hz > 0 or not z0 > 0:
@@ -391,7 +393,13 @@ def gamma_termination(gamma, f_hz, z0=50.0):
     a = math.sqrt(r)
     r_ser = z0 * (1 - a) / (1 + a)
     r_sh = 2 * z0 * a / (1 - a * a)
-    td = math.fmod(math.pi - math.atan2(gamma.imag, gamma.real), 2 * math.pi)
-    if td < 0:
-        td += 2 * math.pi
-    return r_ser, r_sh, td / (4 * math.pi * f_hz)
+    half = 0.5 * (math.pi - math.atan2(gamma.imag, gamma.real))   # in (0, pi]
+    w = 2 * math.pi * f_hz
+    if abs(math.cos(half)) < 1e-6:
+        return r_ser, r_sh, "open", 0.0
+    x = z0 * math.tan(half)
+    if abs(x) < 1e-9 * z0:
+        return r_ser, r_sh, "short", 0.0
+    if x > 0:
+        return r_ser, r_sh, "l", x / w
+    return r_ser, r_sh, "c", -1.0 / (w * x)

@@ -38,7 +38,7 @@ corner's supply and temperature:
                          present at once at any phase and frequency with no natural mode in the
                          loop (bench/meas.py stable_gamma), and where it binds;
   gamma_decay_ns         the same kick with both ports terminated at |Gamma| = GAMMA_KICK at the
-                         worst phases of that frequency (a matched pad into a shorted line, the
+                         worst phases of that frequency (a matched pad into a reactance, the
                          same |Gamma| at every frequency): the last crossing of 1 % of the peak
                          by either resonator's differential voltage; the run length after the
                          kick (GAMMA_KICK_NS) if it never settles;
@@ -195,16 +195,10 @@ echo "gamma_run = 1"
 
 def gamma_port(n, node, gamma, f_hz):
     """Bench termination of port n presenting gamma at f_hz (and |gamma| at every frequency):
-    a matched T attenuator into a shorted lossless 50 ohm line (bench/meas.py gamma_termination);
+    a matched T attenuator into a lossless reactance to ground (bench/meas.py gamma_termination);
     no part of the die."""
-    r_ser, r_sh, td = meas.gamma_termination(gamma, f_hz)
+    r_ser, r_sh, kind, value = meas.gamma_termination(gamma, f_hz)
     lines = [f"rg{n}a {node} g{n}m {r_ser:.6g}", f"rg{n}b g{n}m g{n}n {r_ser:.6g}", f"rg{n}s g{n}m 0 {r_sh:.6g}"]
-    if td < 0.1e-12:   # the short itself
-        lines.append(f"rg{n}t g{n}n 0 1m")
-    else:
-        lines += [f"tg{n} g{n}n 0 g{n}e 0 z0=50 td={td:.6g}", f"rg{n}t g{n}e 0 1m"]
+    lines.append({"l": f"lg{n} g{n}n 0 {value:.6g}", "c": f"cg{n} g{n}n 0 {value:.6g}",
+                  "short": f"rg{n}t g{n}n 0 1m", "open": f"rg{n}t g{n}n 0 1e9"}[kind])
     return "\n".join(lines)
-
-
-if __name__ == "__main__":
-    T.run_bench("trimmed", main)

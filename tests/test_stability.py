@@ -111,30 +111,39 @@ def test_two_port_s_rejects_bad_input():
         meas.two_port_s([float("nan")], [0.5], [0.5], [0.5])
 
 
-def pad_line_reflection(r_ser, r_sh, td, f, z0=50.0):
-    """Input reflection of the T attenuator into a shorted lossless line, from the circuit."""
-    z_line = 1j * z0 * math.tan(2 * math.pi * f * td)         # shorted stub
-    z_b = r_ser + z_line
-    z_in = r_ser + 1 / (1 / r_sh + 1 / z_b)
+def pad_reflection(r_ser, r_sh, kind, value, f, z0=50.0):
+    """Input reflection of the T attenuator into the reactance, from the circuit."""
+    w = 2 * math.pi * f
+    z_x = {"l": 1j * w * value, "c": 1 / (1j * w * value) if value else None, "short": 0.0}.get(kind)
+    if kind == "open":
+        z_b = None
+    else:
+        z_b = r_ser + z_x
+    y_b = 0.0 if z_b is None else 1 / z_b
+    z_in = r_ser + 1 / (1 / r_sh + y_b)
     return (z_in - z0) / (z_in + z0)
 
 
-@pytest.mark.parametrize("gamma", [0.8, -0.8, 0.8j, -0.5 - 0.5j, cmath.rect(0.63, 2.5), cmath.rect(0.63, -2.5)])
+@pytest.mark.parametrize("gamma", [0.8, -0.8, 0.8j, -0.8j, -0.5 - 0.5j, cmath.rect(0.63, 2.5),
+                                   cmath.rect(0.63, -2.5)])
 def test_gamma_termination_presents_gamma(gamma):
     f0 = 7.0e9
-    r_ser, r_sh, td = meas.gamma_termination(gamma, f0)
-    assert 0 <= td < 1 / (2 * f0)
-    assert pad_line_reflection(r_ser, r_sh, td, f0) == pytest.approx(gamma, abs=1e-9)
-    # the same magnitude at other frequencies (a phase that turns with the line's delay)
+    term = meas.gamma_termination(gamma, f0)
+    assert pad_reflection(*term, f0) == pytest.approx(gamma, abs=1e-9)
+    # the same magnitude at other frequencies (a phase that turns with the reactance)
     for f in (1e9, 5e9, 13e9):
-        assert abs(pad_line_reflection(r_ser, r_sh, td, f)) == pytest.approx(abs(gamma), abs=1e-9)
+        assert abs(pad_reflection(*term, f)) == pytest.approx(abs(gamma), abs=1e-9)
 
 
 def test_gamma_termination_known_values_and_bad_input():
-    r_ser, r_sh, td = meas.gamma_termination(-0.8, 7e9)      # a short behind the pad: no line
-    assert td == pytest.approx(0.0, abs=1e-18)
+    r_ser, r_sh, kind, value = meas.gamma_termination(-0.8, 7e9)     # a short behind the pad
+    assert kind == "short" and value == 0.0
     assert r_ser == pytest.approx(50 * (1 - math.sqrt(0.8)) / (1 + math.sqrt(0.8)))
     assert r_sh == pytest.approx(2 * 50 * math.sqrt(0.8) / 0.2)
+    assert meas.gamma_termination(0.8, 7e9)[2] == "open"
+    # +90 degrees: x = +50 ohm, an inductance of 50 / (2 pi 7 GHz); -90 degrees: a capacitance
+    assert meas.gamma_termination(0.8j, 7e9)[2:] == ("l", pytest.approx(50 / (2 * math.pi * 7e9)))
+    assert meas.gamma_termination(-0.8j, 7e9)[2:] == ("c", pytest.approx(1 / (2 * math.pi * 7e9 * 50)))
     for bad in ((1.0, 7e9), (0.0, 7e9), (0.5, 0.0), (1.2j, 7e9)):
         with pytest.raises(meas.MeasureError):
             meas.gamma_termination(*bad)

@@ -202,3 +202,7 @@ def gamma_port(n, node, gamma, f_hz):
     lines.append({"l": f"lg{n} g{n}n 0 {value:.6g}", "c": f"cg{n} g{n}n 0 {value:.6g}",
                   "short": f"rg{n}t g{n}n 0 1m", "open": f"rg{n}t g{n}n 0 1e9"}[kind])
     return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    T.run_bench("trimmed", main)

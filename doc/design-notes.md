@@ -397,6 +397,169 @@ an entry says otherwise.
   crossing) took 1.1 s; eliminating the lines' centre nodes (6 nodes, not 8) and solving on plain
   real arrays made it 0.09 s, which the sequencer bench's 26 cases need.
 
+## Stability with other terminations
+
+### T1. The trimmed filter was only conditionally stable (design review H6)
+- Seen (design review H6; k = 3/5): two-port S of the trimmed die held at its code, each port
+  50 ohm: Edwards-Sinsky mu from 1 to 14 GHz as low as -0.68 / -0.58 / -0.61 / -0.63 at tt /
+  slow_hot / slow_cold / fast_cold, near 7.9 GHz; reflection gain at both ports from about 6.6
+  to 8.5 GHz (|S11| up to 1.17); a kick with both ports open grew into a sustained 0.5 to 0.7 V
+  peak-to-peak oscillation. The stable region, the largest |Gamma| that both ports may present
+  at once (bench/meas.py stable_gamma), was 0.633 at tt, binding at 6.55 GHz, the upper band
+  edge (held-die scratch run of the k = 3/5 die at its trim code 16).
+- Cause: the fixture's line has a series R' constant over frequency, so its differential
+  conductance falls with frequency (3.83 mS at 6.0 GHz, 3.05 at 7, 2.63 at 8, 2.47 at 9; T6);
+  the pairs' negative conductance is nearly flat, so a trim that cancels the loss at the centre
+  (x = 1.03 to 1.16, model) over-cancels it from the upper band edge up, and the filter then
+  leans on its ports above the band.
+- Fix: the normal-mode fraction k from 3/5 to 3/6 (frac_mirror: 3 normal-mode diode units, not
+  2; layout redrawn with a dummy at the centre so that both diode groups and both tails share
+  one centroid). The test mode and the trim are unchanged. x falls by 1/6 (model fit: 0.92 to
+  0.98 at tt, ss and ff, `make model-params`), stable_gamma rises to 0.835 (slow_cold) to
+  0.896 (slow_hot), and the kick at |Gamma| = 0.8 with the worst phases settles in 6 to 13 ns.
+  The cost is loss: the insertion loss rises by 1.8 to 2.8 dB (2.68 / 3.97 / 1.98 / 2.96 dB at
+  tt / slow_hot / slow_cold / fast_cold against -0.10 / 1.77 / -0.25 / 1.21), and the noise
+  figure's stretch row (13 dB) is missed at slow_hot (13.08 dB). Figures: `signoff sim
+  signoff/sikar.toml trimmed --corner C` on the design of commit 78f8609 (extracted pair, DAC
+  array and fraction mirror); the CI run named in the README has the same codes.
+- mu >= 1 is not reached: mu_min -0.17 to -0.45 (T5), and with both ports open the kick still
+  rings at tt and slow_cold after 30 ns (open_ports_kick, pending). The idle state (T7) is the
+  product's answer for a port left unterminated.
+
+### T2. The fraction k against loss and the stable region
+- The trade-off at the four corners, `make k-tradeoff` (bench/k_tradeoff.py,
+  doc/records/ktable.md): the die of this design trimmed at 27 C and 1.2 V, then held in normal
+  mode at the codes that give k = 0.40 to 0.60 of the test-mode current at the trim code (the
+  fraction that whole code gives is within 0.01 of k, 0.59 for 0.60). Corners in the order tt /
+  slow_hot / slow_cold / fast_cold:
+
+  | k | insertion loss (dB) | bandwidth (GHz) | mu_min, 1 to 14 GHz | stable_gamma |
+  |---|---|---|---|---|
+  | 0.40 | 4.95 / 5.85 / 3.88 / 5.01 | 1.41 / 1.58 / 1.48 / 1.30 | 0.79 / 0.91 / 0.54 / 0.94 | 0.966 / 0.974 / 0.951 / 0.984 |
+  | 0.45 | 4.06 / 4.90 / 2.94 / 3.99 | 1.34 / 1.50 / 1.41 / 1.24 | 0.02 / 0.39 / -0.10 / 0.13 | 0.932 / 0.939 / 0.903 / 0.953 |
+  | 0.50 (drawn) | 2.68 / 3.97 / 1.98 / 2.96 | 1.24 / 1.42 / 1.34 / 1.18 | -0.45 / -0.17 / -0.38 / -0.37 | 0.858 / 0.896 / 0.835 / 0.907 |
+  | 0.55 | 1.23 / 3.07 / 0.99 / 1.91 | 1.12 / 1.34 / 1.25 / 1.11 | -0.61 / -0.41 / -0.52 / -0.56 | 0.746 / 0.846 / 0.747 / 0.835 |
+  | 0.60 | 0.16 / 2.20 / -0.07 / 0.79 | 1.02 / 1.26 / 1.15 / 1.02 | -0.67 / -0.53 / -0.60 / -0.66 | 0.655 / 0.787 / 0.647 / 0.733 |
+- k is chosen from the two binding corners: stable_gamma at slow_cold (the highest x after the
+  27 C trim: the reference's current falls less than the pairs' need at -40 C) and the insertion
+  loss at slow_hot (the lowest x). Only whole diode units give k (k = 3/N): 3/5 misses
+  stable_gamma (0.65 to 0.79 above), 3/6 meets it with 0.035 to spare at slow_cold and leaves
+  1.0 dB of loss margin at slow_hot, and 3/7 (0.43) would put slow_hot's loss near 5.3 dB, past
+  the limit. No k between 0.40 and 0.60 reaches mu >= 1 at every corner within 5 dB.
+
+### T3. Other changes tried for the same stable region (not taken)
+- Stronger port coupling (C01 = C23 x 1.1 and x 1.2 in area; scratch held-die runs at the onset
+  code, k = 3/6): the trim finds its onset with the same ports, so the onset code rises (21 to 23
+  and 25 at ss) and x after the trim is the same fraction of a larger onset: the loss falls
+  (slow_hot 3.97 to 3.50 and 3.09 dB) and stable_gamma falls with it (slow_cold 0.835 to 0.785
+  and 0.737). A weaker C12 (x 0.9) narrowed the band and left stable_gamma unchanged.
+- A temperature term in the reference (10 % of R in rhigh, -2150 ppm/K, so that I_u rises
+  faster with temperature and the normal-mode x spreads less between slow_cold and slow_hot;
+  scratch held-die runs): slow_cold stable_gamma 0.835 to 0.867, but slow_hot's loss only 3.97 to
+  3.88 dB, and rhigh's process spread moved fast_cold's onset to code 9, where the held die
+  loses 4.03 dB. Not taken.
+
+### T4. The stable region's figure
+- stable_gamma is the largest |Gamma| that both ports may present at once, at any phase and
+  frequency from 1 to 14 GHz, with no natural mode in the loop: 1 / max over f of the structured
+  singular value of S for a diagonal termination. For two scalar blocks this equals its
+  D-scaled bound, which has a closed form (bench/meas.py structured_gain); the worst phases come
+  from a phase search that must meet it (a disagreement is an error, not a figure). The die is
+  reciprocal, so the figure equals the small-gain bound 1 / max sigma_max(S) (the scratch runs of
+  T1 to T3 printed both, equal to the third decimal); it is exact, not only sufficient.
+- The check by a kick: both ports terminated at |Gamma| = 0.8 (the row's bound) with the phases
+  that close the loop where the bound binds, each as a matched T attenuator into a lossless
+  reactance to ground (the same |Gamma| at every frequency, bench/meas.py gamma_termination),
+  and the 1 mA kick of the stability row. At k = 3/5 that kick never settled (tt, 150 ns); at
+  k = 3/6 it settles in 6 to 13 ns.
+- The first termination put the phase in a shorted lossless 50 ohm line (ngspice's T element)
+  behind the pad. At the crossing ff / 1.08 V / 105 C its run had not finished after 8 minutes
+  (the same deck with the equivalent inductance: 25 s, 11,227 points; the other corners took
+  about a minute with the line). A lumped L or C behind the pad gives the same |Gamma| at every
+  frequency, so the line was dropped.
+- Cost: the kick with both ports open oscillates at some corners and is then stepped at about
+  2 ps (71,622 points for 150 ns at tt, k = 3/5), so its run is 30 ns after the kick, and the
+  |Gamma| kick's 60 ns; a first version with 150 ns runs took 10 minutes of measurement a die.
+
+### T5. Three attempts at mu >= 1 (design review H6)
+Each attempt was first run on ideal elements (`make stability-attempts`, bench/stability_ideal.py,
+doc/records/stability_attempts.md: the fixture's lines, plain C inverters, an ideal -x G_L with
+31 fF across each line, the pairs' common-mode shunt left out), then on the die's transistors
+(scratch held-die runs: the onset found at the trim point with the elements added, then onset and
+onset + 1 held in normal mode at the corner). Goal: mu >= 1 from 1 to 14 GHz at every corner with
+the insertion loss at most 5 dB (3 dB as the goal), centre and bandwidth in their windows.
+- Baseline (ideal, flat -x G_L): a flat negative conductance is stable with any termination only
+  below the lines' lowest conductance (2.47 mS at 9 GHz, 0.73 G_L); mu reaches 1 at x = 0.82,
+  where the loss is 5.75 dB. Lowering k alone does not reach it within 5 dB (tt: mu 0.79 at
+  k = 0.41, 4.95 dB; doc/records/ktable.md).
+- Attempt 1, a resonant damper across each line. A series R-L-C tuned to 8 or 9 GHz (3 nH, Q 12)
+  has no selectivity there (a 3 nH spiral has 150 to 170 ohm of reactance against R ~ 400 ohm):
+  5.5 to 5.9 dB at mu = 1; a low R shorts the line and cannot be re-centred. A lambda/2 stub:
+  5.1 to 6.1 dB. The dual form, a resistor behind a parallel L-C trap at the band centre (open at
+  6 GHz, loading the line on both sides), reaches mu >= 1 at 0.9 to 2.7 dB on ideal elements but
+  narrows the band (0.58 to 0.80 GHz unless the inverters are widened). On transistors (rppd
+  404 ohm, 3 nH with Q 12 as an ideal L and series R, since the kit has no inductor model;
+  cap_cmim 227 fF): mu >= 1 only at k = 0.5, with 3.1 to 5.3 dB (slow_hot 5.03 to 5.30 dB), and
+  its loss raises the onset at the slow corners to code 31, past dac_span's 27. Not taken.
+- Attempt 2, a narrowband negative conductance -G0 H(f), H a band-pass at 6.0 GHz of quality Qn
+  (ideal): Qn = 1 reaches mu >= 1 at 2.90 dB with a 1.01 GHz band; Qn = 2 at 1.12 dB but a
+  0.72 GHz band (1.18 dB and 0.85 GHz with wider inverters); Qn of 4 and more narrows the band to
+  0.27 to 0.47 GHz. Qn of 1 to 2 needs a pair whose gates are fed from the opposite drains
+  through a tuned network (an L-C tank of 2 to 3 nH resonated with the gate capacitance, or a
+  transformer): two spirals a pair, more tail current for H(f0) < 1, and a re-scaled DAC; an
+  R-C band-pass reaches only Qn 0.5 (4.6 dB). Not run on transistors: it is a new pair topology,
+  not an added element. Not taken.
+- Attempt 3, port coupling that loads the resonators more above the band. A series C into
+  50 ohm to ground at each port bounds the impedance that any termination can present above the
+  band, where a termination would pull a resonance up towards the lines' conductance minimum:
+  200 fF (-j130 ohm at 6 GHz) reaches mu >= 1 at 2.37 dB on ideal elements. On transistors
+  (cap_cmim 11.5 um square, rppd 49.9 ohm, at p1 and p2), k = 3/5: mu 1.025 to 1.041 at every
+  corner (the onset falls by 3 to 4 codes: the inverters then load the resonators less), band
+  0.91 to 1.14 GHz, but the loss at slow_hot is 4.74 dB at onset + 1 and 5.20 dB at the onset
+  code, where the trim may land (decision_at_onset allows 0 or 1): the insertion_loss row would
+  fail. At k = 3/6: 5.3 to 6.9 dB. Its noise cost (a 50 ohm resistor at the input) was not run.
+  Not taken: the design meets stable_gamma with less loss (T1), and mu >= 1 stays a stretch row,
+  unmet (-0.17 to -0.45).
+- What limits every attempt is the spread of x over the corners after one trim at 27 C (about
+  1.12 between slow_cold and slow_hot): a window of x that is stable with any termination and
+  within 5 dB of loss at both ends is narrower than that spread.
+
+### T6. The loss law of the lines (design review H6)
+- A top-metal line's conductor loss follows the skin effect: the kit's parasitics file
+  ($PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf) gives TopMetal2 3.0 um thick at
+  0.011 ohm/sq (TopMetal1 2.0 um at 0.018 ohm/sq) over 4.8 um of oxide, a resistivity of
+  3.3 uohm cm: the skin depth is 2.9 um at 1 GHz, 1.2 um at 6 GHz and 0.77 um at 14 GHz, below
+  half the thickness above about 3.7 GHz, so R' grows like sqrt(f) from about 4 GHz (and more
+  with edge crowding). Substrate loss is a shunt conductance through the oxide into the lossy
+  silicon, growing as (w C_ox)^2 R_sub while w C_ox R_sub << 1, unless a metal plane screens it;
+  no substrate resistivity was found in the kit's text files. Either mechanism makes the loss
+  grow with frequency.
+- Lines alone (bench/fixture_law_*.sp through `make loss-law`, each law with Q = 3.4 at
+  6.53 GHz and the same Z0 and f(lambda/2)): the differential conductance between the ends at 6,
+  8 and 9 GHz is 3.83, 2.63, 2.47 mS with R' constant (the design's fixture); 3.61, 3.01, 3.02 mS
+  with R' as sqrt(f); 3.46, 3.35, 3.57 mS with constant Q. The constant-R' fixture is the least
+  damped above the band, and it stays the design's model: no gate moves to a kinder law.
+- The trimmed die on each law (`make loss-law`, doc/records/loss_law.md; extracted pair, DAC
+  array and fraction mirror, k = 3/6; each law trims its own die at 27 C and 1.2 V). Corners in
+  the order tt / slow_hot / slow_cold / fast_cold:
+
+  | line law | stable_gamma | mu_min | both ports open: decay (ns; 30 = never) | insertion loss (dB) | fc (GHz) |
+  |---|---|---|---|---|---|
+  | R' constant (the design) | 0.858 / 0.896 / 0.835 / 0.907 | -0.45 / -0.17 / -0.38 / -0.37 | 30 / 8.5 / 30 / 10.1 | 2.68 / 3.97 / 1.98 / 2.96 | 6.11 / 6.07 / 6.10 / 6.15 |
+  | R' as sqrt(f) | 0.945 / 0.976 / 0.912 / 0.983 | 0.48 / 0.92 / 0.24 / 0.94 | 7.2 / 4.2 / 11.5 / 5.0 | 2.48 / 3.37 / 1.81 / 2.93 | 5.94 / 5.85 / 5.94 / 6.02 |
+  | constant Q | 1.019 / 1.025 / 0.958 / 1.014 | 1.02 / 1.03 / 0.81 / 1.02 | 5.5 / 4.5 / 8.1 / 5.0 | 2.12 / 2.38 / 1.20 / 2.28 | 5.84 / 5.72 / 5.84 / 5.94 |
+
+  With a loss that grows with frequency the stable region widens and the die is stable with both
+  ports open at every corner; with constant Q it is unconditionally stable but at slow_cold. The
+  lower fc on those laws is the line's inductance, which a causal loss law moves with it (+1.2 and
+  +1.6 % at 6 GHz against 6.53 GHz, fixture/line_law.py), not the loss: a die on such a line would
+  be re-centred by its length. The gates stay on the constant-R' fixture.
+
+### T7. The idle state with both ports open
+- `idle` = 1 holds quench in normal mode (rtl/sikar_seq.sv): the quench switches lift both tail
+  nodes, the pairs are cut off and the lines keep their own loss. `bench/idle.py` (row
+  idle_open_kick) holds the die quenched at code 31 with both ports open and kicks it: IDLEFIG
+
 ## Logic checks and records
 
 ### S1. CI's Icarus check stopped CI on a good Icarus

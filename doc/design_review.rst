@@ -63,11 +63,12 @@ The figures are those of the runs named in the README's results table.
        low Q, never to oscillation.
      - ``make review-r4`` (record, doc/records/r4.md): trim with port 1 open, both open, both
        at 50 ohm; held and measured at 50 ohm at tt and slow_hot
-     - Both ports at 50 ohm: codes 16 / 21, IL -0.10 / 1.77 dB at tt / slow_hot. Port 1 open
-       during the trim: codes 5 / 7, IL 6.2 / 7.3 dB; both open: codes 2 / 3, IL 7.8 / 9.0 dB and
-       bandwidth up to 1.88 GHz. The filter never oscillates (decay 1.1 to 1.2 ns), but the IL,
-       and with both open the bandwidth, miss their limits: the trim is valid only with the
-       ports at 50 ohm, an interface condition of the datasheet (record, doc/records/r4.md)
+     - Both ports at 50 ohm: codes 16 / 21, IL 2.68 / 3.97 dB at tt / slow_hot (k = 3/6).
+       Port 1 open during the trim: codes 5 / 7, IL 7.6 / 8.5 dB; both open: codes 2 / 3, IL
+       8.9 / 10.0 dB and bandwidth up to 2.00 GHz. The filter never oscillates (decay 1.1 to
+       1.2 ns; mu >= 1.02 at those low codes), but the IL, and with both open the bandwidth,
+       miss their limits: the trim is valid only with the ports at 50 ohm, an interface
+       condition of the datasheet (record, doc/records/r4.md, rerun with k = 3/6)
    * - R5
      - The search ends wrong at the span's edges (no code 0 trial, wrap at 31).
      - high
@@ -82,13 +83,16 @@ The figures are those of the runs named in the README's results table.
      - Line loss rises with temperature and the pairs' gm does not.
      - high
      - Fixture loss +0.18 %/K; a constant-gm reference on rppd, whose current rises with
-       temperature through the mobility (B7); k = 3/5 chosen with the hot drift in view (B8).
+       temperature through the mobility (B7); k = 3/5 chosen with the hot drift in view (B8),
+       3/6 since design review H6 (design notes T1, T2).
      - ``trimmed`` at slow_hot and fast_cold (rows insertion_loss, bandwidth, stability);
        ``make review-r6`` (record, doc/records/r6.md): TC 0 and +0.353 %/K
-     - IL 1.77 dB at slow_hot, 1.21 dB at fast_cold (TC +0.18 %/K). Bracket (record): TC 0 gives
-       IL -1.44 / 3.80 dB at slow_hot / fast_cold; TC +0.353 %/K gives IL 4.30 dB at slow_hot
-       but a bandwidth of 0.76 GHz at fast_cold (limit 0.8): the line then loses less at
-       -40 C and x rises; listed in signoff/pending
+     - With k = 3/6: IL 3.97 dB at slow_hot, 2.96 dB at fast_cold (TC +0.18 %/K). Bracket
+       (record, rerun with k = 3/6): TC 0 gives IL 1.35 / 5.37 dB at slow_hot / fast_cold and
+       stable_gamma 0.753 at slow_hot; TC +0.353 %/K gives IL 6.25 dB at slow_hot and
+       stable_gamma 0.717 at fast_cold (at k = 3/5 the only miss was a bandwidth of 0.76 GHz at
+       fast_cold, now 1.05 GHz): the line's TC moves x after the 27 C trim as the corners' own
+       drift does; listed (signoff/pending review_r6_bracket)
    * - R7
      - The operating-point budget left out the pair's own loss and the MIM corner.
      - medium
@@ -226,10 +230,15 @@ The figures are those of the runs named in the README's results table.
      - A fixed k = 0.5 and the hot drift of an rppd reference meet at ff/105 C/1.08 V.
      - medium
      - k = 3/5 (B8), no temperature term: the measured drift (1.29 x at ss, 1.37 x at ff from
-       27 to 105 C) left the loss inside the limit with margin.
+       27 to 105 C) left the loss inside the limit with margin. Since design review H6, k = 3/6;
+       a temperature term (10 % rhigh) was tried and not taken (design notes T3).
      - ``trimmed`` at slow_hot (row insertion_loss); ``make crossings`` (fast_hot_low)
-     - IL 1.77 dB at slow_hot; 1.36 dB at the crossing ff/105 C/1.08 V (fast_hot_low,
-       doc/records/crossings.md); at ss/-40 C/1.32 V the kick decays in 1.91 ns
+     - With k = 3/6: IL 3.97 dB at slow_hot; 3.43 dB at the crossing ff/105 C/1.08 V
+       (fast_hot_low; 1.36 dB at k = 3/5), whose noise figure is 13.50 dB (stretch 13); at
+       ss/-40 C/1.32 V (slow_cold_high) the kick decays in 1.73 ns and stable_gamma is 0.7997
+       against 0.8, listed (signoff/pending review_h6_crossing). Runs: ``signoff sim
+       signoff/records/records.toml trimmed --corner fast_hot_low`` (and slow_cold_high) and
+       ``make crossings`` (doc/records/crossings.md)
    * - G4
      - The decision's budget did not hold under mismatch.
      - high
@@ -243,8 +252,8 @@ The figures are those of the runs named in the README's results table.
    * - G5
      - One LSB is larger at the low-code end; the mean decision offset was not in k.
      - low
-     - The trim lands at the onset or one code above (mean about +0.5 code at tt); k = 3/5 was
-       chosen with it. At the ff onset (code 10) one LSB is 1/21 = 4.8 % of the current.
+     - The trim lands at the onset or one code above (mean about +0.5 code at tt); k (3/5, then
+       3/6 since design review H6) was chosen with it. At the ff onset (code 10) one LSB is 1/21 = 4.8 % of the current.
      - ``trimmed`` at fast_cold (row trim_accuracy: the onset at the trim point)
      - Trim code 10 against onset 10 at ff
    * - H1
@@ -298,9 +307,13 @@ The figures are those of the runs named in the README's results table.
      - The filter is only conditionally stable in normal mode: reflection gain above the band,
        oscillation with both ports open or behind a bond-wire source.
      - high
-     - The loss law examined and bracketed; up to three attempts at mu >= 1; a stable region of
-       at least 0.8 at both ports at once, and quench as the idle state in the datasheet.
-     - Rows stable_gamma and mu_min on the trimmed die; the both-ports-open kick; the loss-law
-       record
-     - Open: taken up next, once the cheaper sign-off (H5) stands (not built; signoff/pending
-       review_h6)
+     - The normal-mode fraction k from 3/5 to 3/6, chosen from the k trade-off at the four
+       corners (design notes T1, T2; ``make k-tradeoff``); three attempts at mu >= 1 recorded,
+       none taken (T5: a resonant damper or trap, a narrowband -G, a port absorber); the loss law
+       examined and bracketed with the constant-R' fixture kept as the design's model (T6); an
+       ``idle`` input on the sequencer that holds quench in normal mode, the idle state for a
+       port left unterminated, and the interface condition in the datasheet (6.5).
+     - Rows stable_gamma (corners and 8 samples), gamma_kick, idle_open_kick, open_ports_kick
+       and the stretch row mu_min, all from ``trimmed``'s held die and ``idle``;
+       ``make stability-attempts``, ``make k-tradeoff``, ``make loss-law`` (records)
+     - H6RESULT

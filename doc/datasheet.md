@@ -7,7 +7,7 @@ SG13G2 (sg13_lv devices, 1.2 V). Two lossy half-wavelength lines (Q 3.4 at 6.53 
 coupled to each other and to 50 ohm ports by cap_cmim J-inverters, form the filter; an nMOS
 cross-coupled pair across each line cancels most of its loss. A production test mode trims each
 die without RF equipment: a successive-approximation sequencer finds the tail current at which the
-filter starts to oscillate, and in normal mode the tails carry 3/5 of the current of that code,
+filter starts to oscillate, and in normal mode the tails carry 3/6 of the current of that code,
 a fixed margin below the onset. The tester reads a flag and a 5-bit code, and the code is stored
 (fuses) and loaded at every power-up.
 
@@ -37,7 +37,7 @@ schematics (the specification draws only the first three). "CI" is the CI run na
             |             |     |             |
             +--[pair1]----+     +--[pair2]----+--- peak_det --- strongarm --> cmp
                  | tail1             | tail2
- kick switch on a1      tails <- frac_mirror (x10 test, x6 normal) <- dac I_u(11+code) <- cgm_ref (rppd)
+ kick switch on a1      tails <- frac_mirror (x10 test, x5 normal) <- dac I_u(11+code) <- cgm_ref (rppd)
                         quench: tail current steered off the pairs
 
  tester: clk rst_n test_en load code_in[4:0]  -->  sikar_seq  -->  code[4:0] normal quench kick
@@ -49,7 +49,7 @@ schematics (the specification draws only the first three). "CI" is the CI run na
 | pair (x2) | design/pair.spice | 2 x sg13_lv_nmos 32 um / 0.13 um, cross-coupled: the negative conductance (drawn) |
 | cgm_ref | design/cgm_ref.spice | constant-gm beta multiplier on rppd (6.5 kohm), with start-up: I_u = 9.8 / 11.2 / 13.1 uA at ss / tt / ff, 27 C (model fit, CI) |
 | dac | design/dac.spice | 5-bit binary nMOS current DAC, pedestal of 11 units: I_u (11 + code) (drawn, 42-unit common-centroid array) |
-| frac_mirror | design/frac_mirror.spice | pMOS 1:1 mirror, nMOS diode array of 3 units (test) or 5 (normal), two tails of 30 cascoded units: I_tail = (30/N) I_dac (drawn) |
+| frac_mirror | design/frac_mirror.spice | pMOS 1:1 mirror, nMOS diode array of 3 units (test) or 6 (normal), two tails of 30 cascoded units: I_tail = (30/N) I_dac (drawn) |
 | kick | design/kick.spice | nMOS switch and rppd: a ~0.3 mA step into a1 to start a trial |
 | peak_det | design/peak_det.spice | AC-coupled source followers on a2/b2, hold node, baseline sampled each quench, threshold I_b R_d ~ 6 mV |
 | strongarm | design/strongarm.spice | latched comparator with SR latch, clocked by strobe |
@@ -66,7 +66,7 @@ Analog die (`sikar_core` in design/sikar.spice; `sikar` adds the two lines):
 | p2 | RF out | port 2, into a 50 ohm load (the LNA input on chip), AC-coupled through C23 |
 | a1, b1, a2, b2 | analog | the two lambda/2 lines' ends (line 1: a1-b1, line 2: a2-b2); each line's centre is fed from vdd through its RF choke |
 | code0..code4 | in | DAC bits (b0 LSB), from the sequencer through sg13g2_buf_1 |
-| normal | in | 1: normal-mode fraction (5 diode units), 0: test mode (3 units) |
+| normal | in | 1: normal-mode fraction (6 diode units), 0: test mode (3 units) |
 | quench, kick, det_en, sample, strobe | in | test-mode controls: tails off, kick, detector bias, baseline sample, comparator clock |
 | cmp | out | comparator, 1 = the filter oscillates; to the sequencer through sg13g2_buf_1 |
 | vdd, vss | supply | 1.08 to 1.32 V; vss the ground plane of the lines |
@@ -90,7 +90,8 @@ Sequencer (`sikar_seq`):
 |---|---|---|---|---|---|
 | VDD | 1.08 | 1.2 | 1.32 | V | one supply for the die and the logic |
 | temperature | -40 | 27 | 105 | C | |
-| port terminations | | 50 | | ohm | in normal mode and during the trim (5.2) |
+| port terminations, normal mode | | 50 | | ohm | any passive termination within \|Gamma\| <= 0.8 (VSWR 9:1) at both ports at once, 1 to 14 GHz, any phase; `idle` = 1 otherwise (6.5) |
+| port terminations, trim | | 50 | | ohm | 50 ohm at both ports during the trim (5.2) |
 | trim supply and temperature | | 1.2 / 27 | | V / C | the trim point; the code is then held over the whole range |
 | tester clock | | 50 | 100 | MHz | the logic closes timing at 100 MHz at both corners (section 7) |
 | process corners checked | ss, tt, ff MOS; res, cap wcs, typ, bcs | | | | corners of the specification (section 6) |
@@ -228,6 +229,41 @@ drawn blocks' reduced extracted netlists wherever a bench instantiates them.
 | tail node margin, test mode at 27 C / 1.2 V (mV; >= 0) | 157 | 141 | | 175 | ext | CI (tail_margin) |
 | tail current against the design ratio (%; 2 % asked, open) | 3.26 | | 2.90 | 2.99 | ext | CI (bias_dc) |
 | tail current over VDD 1.08 to 1.32 V (%; 3 % asked, open) | 2.70 | 6.45 | 3.45 | 2.57 | ext | CI (bias_vdd) |
+
+### 6.5 Stability with other terminations (design review H6)
+
+The filter is stable with both ports at 50 ohm at every corner (the kick rows above). A port of a
+receive path may present other impedances: the LNA's input, a switch, a bond wire. The figures
+below are from the two-port S of the trimmed die held at its code in normal mode, 1 to 14 GHz
+(each port driven in turn through 50 ohm), and from kicks with other terminations.
+
+| parameter | limit | tt | slow_hot | slow_cold | fast_cold | source | run |
+|---|---|---|---|---|---|---|---|
+| stable region: largest \|Gamma\| that both ports may present at once, any phase, 1 to 14 GHz (where it binds) | >= 0.8 | SGTT | SGSH | SGSC | SGFC | ext | CI (trimmed) |
+| 1 mA kick, both ports at \|Gamma\| = 0.8 with the worst phases: decay to 1 % (ns) | <= 40 | GDTT | GDSH | GDSC | GDFC | ext | CI (trimmed) |
+| Edwards-Sinsky mu, smallest from 1 to 14 GHz (where) | >= 1 (stretch) | MUTT | MUSH | MUSC | MUFC | ext | CI (trimmed) |
+| 1 mA kick, both ports open: decay to 1 % (ns), peak-to-peak on line 1 after 30 ns (mV) | <= 20 (open) | OPTT | OPSH | OPSC | OPFC | ext | CI (trimmed) |
+| idle (`idle` = 1, pairs quenched, code 31), both ports open: kick decay (ns) | <= 20 | IDTT | IDSH | IDSC | IDFC | ext | CI (idle) |
+| supply current in idle, code 31 (mA) | | IITT | IISH | IISC | IIFC | ext | CI (idle) |
+
+With 8 fixed-seed mismatch samples at tt (CI, ext): stable region SGMM.
+
+![Stability after the trim](img/stability_corners.png)
+
+**Interface conditions in normal mode.**
+- Each port may be terminated by any passive network whose reflection, referred to 50 ohm, stays
+  within |Gamma| <= 0.8 (VSWR 9:1) at every frequency from 1 to 14 GHz, at both ports at once and
+  at any phase: the stable-region row above, a bound that is exact for the small-signal die
+  (design notes T4) and checked by a kick at its worst phases.
+- The filter is not unconditionally stable (mu < 1 at 6.6 to 8.5 GHz, the region above the
+  band where the lines' loss falls and the pairs over-cancel it; design notes T1, T5): a port left
+  open or driven from a near-short (a low-impedance source behind a bond wire) may make it
+  oscillate. Whenever a port may leave its termination (the LNA switched off, the antenna path
+  switched away), hold `idle` = 1 first and release it after the port is terminated again. In
+  idle the sequencer holds `quench`: the pairs are cut off, the lines keep their own loss (Q 3.4),
+  the code is kept, and the die rings down in about 2 ns with both ports open (row above). The
+  tails keep sinking their current through the quench switches.
+- During the trim both ports must be at 50 ohm (5.2).
 
 ## 7. Model and logic
 

@@ -316,4 +316,10 @@ The figures are those of the runs named in the README's results table.
      - Rows stable_gamma (corners and 8 samples), gamma_kick, idle_open_kick, open_ports_kick
        and the stretch row mu_min, all from ``trimmed``'s held die and ``idle``;
        ``make stability-attempts``, ``make k-tradeoff``, ``make loss-law`` (records)
-     - H6RESULT
+     - Partly met (CI run of 21686fc, extracted): stable_gamma 0.858 / 0.896 / 0.835 / 0.907 at
+       tt / slow_hot / slow_cold / fast_cold and 0.856 to 0.882 over 8 samples (0.633 before);
+       the kick at |Gamma| = 0.8 with the worst phases settles in 4.2 to 5.1 ns; idle with both
+       ports open 1.6 to 1.9 ns. Cost: insertion loss 1.98 to 3.97 dB (was -0.25 to 1.77),
+       noise figure 13.08 dB at slow_hot (stretch 13). Not met: mu_min -0.17 to -0.45 (stretch),
+       the both-ports-open kick rings on at tt and slow_cold, and the crossing ss / 1.32 V /
+       -40 C reads stable_gamma 0.7997 (record); all listed in signoff/pending

@@ -37,67 +37,86 @@ schematic; `signoff` names such a mixed run "schematic" in its table, since some
 layout. **Schematic** means every block as its schematic. **Model** is the real-number model
 (`model/sikar_model.sv`) fitted from block runs at the corner.
 
-Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 7f38ba3,
-2026-12-23: `signoff run signoff/sikar.toml`, extracted), except the schematic column of the
+Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 21686fc,
+2026-12-24: `signoff run signoff/sikar.toml`, extracted), except the schematic column of the
 passband rows (`signoff sim signoff/sikar.toml trimmed --corner C --schematic`, run on the
-circuits of commit 8772399, which are unchanged since). One trim a die serves every figure of
-that die: `trimmed` prints the passband, decay, current, noise figure, the onset at the trim
-point and the decision's margins from its own trial steps. Against the former benches (one trim
-each, commit 72a367f) every code, onset, fc, IL, BW, NF, decay and current is equal; only the
-quiet margin moved (+0.0 to +0.3 mV, doc/records/one_trim.md, design notes W10). The datasheet
-(doc/datasheet.md) has the full tables and plots.
+circuits of the same commit; every block schematic, trim codes 16 / 22 / 22 / 11, stable_gamma
+0.874 / 0.891 / 0.826 / 0.921). One trim a die serves every figure of that die: `trimmed` prints
+the passband, decay, current, noise figure, the onset at the trim point, the decision's margins
+from its own trial steps and, since design review H6, the stability with other terminations
+(two-port S from 1 to 14 GHz, the stable |Gamma| region, mu, kicks at |Gamma| = 0.8 and with
+both ports open). The normal-mode fraction is k = 3/6 (3/5 before design review H6): the loss
+rose by 1.8 to 2.8 dB and buys a stable region of at least 0.83 (design notes T1, T2). The
+datasheet (doc/datasheet.md) has the full tables and plots.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
-| function_tt: whole.gain_db | >= -8 dB | -0.21 (code 16, flag 1) | | | | extracted | met |
-| function: whole.gain_db (trim at 27 C, code loaded at the corner) | >= -8 dB | -0.21 | -1.93 (code 21) | -0.38 (code 21) | -1.65 (code 10) | extracted | met |
-| centre: trimmed.fc_ghz | 5.7 to 6.3 GHz | 6.139 | 6.068 | 6.133 | 6.156 | extracted | met |
-| | | 6.072 | 6.011 | 6.083 | 6.097 | schematic | |
-| insertion_loss: trimmed.il_db | <= 5 dB | -0.10 | 1.77 | -0.25 | 1.21 | extracted | met |
-| | | 0.29 | 1.71 | -0.41 | 0.91 | schematic | |
-| bandwidth: trimmed.bw_ghz | 0.8 to 1.6 GHz | 0.995 | 1.223 | 1.125 | 1.058 | extracted | met |
-| | | 1.004 | 1.186 | 1.074 | 0.999 | schematic | |
-| stability: trimmed.decay_ns (1 mA kick) | <= 200 ns | 2.00 | 1.68 | 1.83 | 2.05 | extracted | met |
-| | | 2.01 | 1.69 | 1.91 | 2.15 | schematic | |
-| stability_mismatch: 8 samples at tt | <= 200 ns | 1.92 to 2.00 | | | | extracted | met |
-| insertion_loss_mismatch: 8 samples at tt | <= 5 dB | -0.15 to 0.38 (codes 14 to 17) | | | | extracted | met |
-| trim_accuracy: trimmed.code_error (onset at 27 C, 1.2 V) | <= 1 code | 1 (16 against 15) | 0 (21 against 21) | 0 (= slow_hot) | 0 (10 against 10) | extracted | met |
+| function_tt: whole.gain_db | >= -8 dB | -2.76 (code 16, flag 1) | | | | extracted | met |
+| function: whole.gain_db (trim at 27 C, code loaded at the corner) | >= -8 dB | -2.76 | -4.16 (code 21) | -2.36 (code 21) | -3.26 (code 11) | extracted | met |
+| centre: trimmed.fc_ghz | 5.7 to 6.3 GHz | 6.111 | 6.074 | 6.105 | 6.152 | extracted | met |
+| | | 6.054 | 6.017 | 6.050 | 6.091 | schematic | |
+| insertion_loss: trimmed.il_db | <= 5 dB | 2.68 | 3.97 | 1.98 | 2.96 | extracted | met |
+| | | 3.00 | 3.95 | 1.92 | 3.31 | schematic | |
+| bandwidth: trimmed.bw_ghz | 0.8 to 1.6 GHz | 1.242 | 1.420 | 1.339 | 1.177 | extracted | met |
+| | | 1.232 | 1.384 | 1.299 | 1.162 | schematic | |
+| stability: trimmed.decay_ns (1 mA kick) | <= 200 ns | 1.72 | 1.13 | 1.64 | 1.78 | extracted | met |
+| | | 1.58 | 1.33 | 1.73 | 1.80 | schematic | |
+| stability_mismatch: 8 samples at tt | <= 200 ns | 1.55 to 1.72 | | | | extracted | met |
+| insertion_loss_mismatch: 8 samples at tt | <= 5 dB | 2.66 to 3.08 (codes 14 to 17) | | | | extracted | met |
+| trim_accuracy: trimmed.code_error (onset at 27 C, 1.2 V) | <= 1 code | 1 (16 against 15) | 0 (21 against 21) | 0 (= slow_hot) | 1 (11 against 10) | extracted | met |
 | dac_span: trimmed.onset_code (27 C, 1.2 V) | 4 to 27 | 15 | 21 | 21 | 10 | extracted | met |
-| supply_current: trimmed.idd_ma | <= 13 mA | 4.57 | | | | extracted | met |
+| supply_current: trimmed.idd_ma | <= 13 mA | 3.95 | | | | extracted | met |
 | startup: startup.iref_ratio | >= 0.98 | 1.000 | 1.000 | 1.000 | 1.000 | schematic reference, extracted DAC | met |
-| model_agreement: model.s21_error_db (model against transistors at the model's code) | <= 1 dB | 0.175 | 0.403 | 0.126 | 0.013 | model; extracted | met |
+| model_agreement: model.s21_error_db (model against transistors at the model's code) | <= 1 dB | 0.100 | 0.323 | 0.097 | 0.034 | model; extracted | met |
 | sequencer_bench: sequencer.failures (26 cases around the model) | 0 | 0 | | | | model, RTL | met |
 | sequencer_reset: reset.unknowns (Icarus) | 0 | 0 | | | | RTL | met |
 | flow_violations: flow.violations (stock OpenROAD flow) | 0 | 0 | | | | routed | met |
-| flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate, 100 MHz) | >= 0 ns | setup 2.806, hold 0.133 | | | | routed | met |
-| noise_figure (stretch): trimmed.nf_db, estimated from .noise at the held code | <= 13 dB | 10.73 | 12.55 | 8.72 | 9.49 | extracted | met |
-| compression (stretch): compression.ip1db_dbm | >= -18 dBm | -16.4 | | | | extracted | met |
+| flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate, 100 MHz) | >= 0 ns | setup 2.651, hold 0.129 | | | | routed | met |
+| noise_figure (stretch): trimmed.nf_db, estimated from .noise at the held code | <= 13 dB | 11.27 | 13.08 | 9.11 | 9.92 | extracted | missed at slow_hot (stretch; listed) |
+| compression (stretch): compression.ip1db_dbm | >= -18 dBm | -14.3 | | | | extracted | met |
 
 The project's own rows (design review; the same CI run):
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | status |
 |---|---|---|---|---|---|---|
 | trim_accuracy_mismatch: trimmed.code_error, 8 samples (F4) | <= 1 code | 0 to 1 | | | | met |
-| quiet_margin_mismatch: trimmed.quiet_margin_mv, the trim's trials below the onset, 8 samples (G4) | >= 4 mV | 6.23 to 7.34 | | | | met |
-| decision_at_onset: trimmed.flip_error (R1, whole die) | 0 to 1 code | 1 | 0 | 0 | 0 | met |
+| quiet_margin_mismatch: trimmed.quiet_margin_mv, the trim's trials below the onset, 8 samples (G4) | >= 4 mV | 6.24 to 7.35 | | | | met |
+| decision_at_onset: trimmed.flip_error (R1, whole die) | 0 to 1 code | 1 | 0 | 0 | 1 | met |
 | comparator_offset: cmp_offset.os_mv (R1 offset budget) | -3 to 3 mV | 0.23 | 0.23 | 0.23 | -0.02 | met |
-| tail_margin_normal: tail_margin.margin_normal_mv (G2) | >= 0 mV | 216 | 71 | 171 | 287 | met |
+| stable_gamma: trimmed.stable_gamma, the largest \|Gamma\| both ports may present at once, 1 to 14 GHz (H6) | >= 0.8 | 0.858 | 0.896 | 0.835 | 0.907 | met |
+| stable_gamma_mismatch: the same, 8 samples (H6) | >= 0.8 | 0.856 to 0.882 | | | | met |
+| gamma_kick: trimmed.gamma_decay_ns, both ports at \|Gamma\| = 0.8, worst phases (H6) | <= 40 ns | 5.08 | 4.16 | 4.29 | 4.30 | met |
+| mu_min (stretch): trimmed.mu_min, Edwards-Sinsky, 1 to 14 GHz (H6) | >= 1 | -0.45 | -0.17 | -0.38 | -0.37 | missed (stretch; listed) |
+| open_ports_kick: trimmed.open_decay_ns, both ports open (H6) | <= 20 ns | never settles | 8.52 | never settles | 10.14 | open (pending) |
+| idle_open_kick: idle.idle_decay_ns, `idle` = 1, both ports open, code 31 (H6) | <= 20 ns | 1.63 | 1.63 | 1.89 | 1.86 | met |
+| tail_margin_normal: tail_margin.margin_normal_mv (G2) | >= 0 mV | 226 | 87 | 185 | 298 | met |
 | tail_margin_test: tail_margin.margin_test_mv, 27 C 1.2 V (G2) | >= 0 mV | 157 | 141 | | 175 | met |
-| model_x_window: model.x_norm, loss cancelled in normal mode (R7, model) | 0.72 to 1.30 | 1.114 | 1.030 | 1.157 | 1.091 | met |
+| model_x_window: model.x_norm, loss cancelled in normal mode (R7, model) | 0.72 to 1.30 | 0.984 | 0.921 | 1.024 | 0.961 | met |
 | bias_monotonic (R3) | 1 | 1 | | 1 | 1 | met |
-| bias_ratio: bias_dc.ratio_err_pct (R3) | <= 2 % | 3.26 | | 2.90 | 2.99 | open (pending) |
-| bias_supply: bias_vdd.itail_vdd_pct (R8) | <= 3 % | 2.70 | 6.45 | 3.45 | 2.57 | open (pending) |
+| bias_ratio: bias_dc.ratio_err_pct (R3) | <= 2 % | 3.19 | | 2.89 | 2.98 | open (pending) |
+| bias_supply: bias_vdd.itail_vdd_pct (R8) | <= 3 % | 2.70 | 6.46 | 3.45 | 2.57 | open (pending) |
 | detector_trip: det_transfer.trip_mv (R1, block level) | 20 to 35 mV | 45.4 | 41.2 | 27.4 | 51.6 | open (pending) |
 | detector_dc_step, hold_forgets (R1, R2) | 0 | 0 | 0 | 0 | 0 | met |
 | fixture_z0, fixture_q, fixture_f_half (f(lambda/2) = 1/(2 td)) | 33.9 to 34.6 ohm; 3.33 to 3.47; 7.9 to 8.1 GHz | 34.32; 3.379; 7.995 | | | | met |
 
-The sequencer costs 263 standard cells (29 flip-flops) and 3607 um2 of sg13g2_stdcell area, in a
-core of 10729 um2 at 30 % utilisation (stock OpenROAD flow, the same CI run).
+The sequencer, with its `idle` input (design review H6: the idle state for a port left
+unterminated), costs 289 standard cells and 3856 um2 of sg13g2_stdcell area, in a core of
+11532 um2 (stock OpenROAD flow, the same CI run).
+
+With other terminations (design review H6): the trimmed die is stable with any passive
+terminations whose |Gamma| stays within 0.8 (VSWR 9:1) at both ports at once, at every corner
+and mismatch sample, and a kick at that |Gamma| with the worst phases settles in about 5 ns; it
+is not unconditionally stable (mu_min -0.17 to -0.45 near 7.7 to 7.8 GHz), and with both ports
+open it rings on at tt and slow_cold. Three attempts at mu >= 1 are recorded (design notes T5;
+`make stability-attempts`): a port absorber reaches it on transistors but costs 5.2 dB of loss at
+slow_hot. The product's answer for a port that may be left open is the `idle` input (the pairs
+quenched: 1.6 to 1.9 ns ring-down with both ports open). At the crossing ss / 1.32 V / -40 C the
+stable region is 0.7997, listed (record).
 
 Four planted faults are [[fault]] entries that the sign-off catches, each on a short bench: two
 in circuits (the comparator's inputs swapped, caught by comparator_offset on the comparator's own
 bench in seconds; the fraction mirror's mode pin on the
-quench net, which moves the model's fitted N_norm from 5 to 3 and x to 1.56, caught by
+quench net, which moves the model's fitted N_norm from 6 to 3 and x to about 1.56, caught by
 model_x_window), one in the layout (a cross-over strap of the pair on the wrong track, caught by
 LVS in `signoff/pair.toml`) and one in the logic (the search keeps the wrong bit, caught by
 sequencer_bench).
@@ -105,17 +124,17 @@ sequencer_bench).
 The drawn blocks' own configurations (kind analog, KLayout DRC, netgen LVS, C extraction and one
 block row each at tt, ss/1.08 V/105 C and ff/1.32 V/-40 C) end **SIGNOFF PASS** in the same run:
 `pair` (-Re Y at 6 GHz with 2.5 mA: 4.73 / 4.23 / 5.08 mS against 3.38 mS), `dac` (DNL at most
-0.11 LSB over 30 mismatch samples a corner, monotonic), `frac_mirror` (k = 0.601 / 0.607 / 0.600
-against 0.57 to 0.66). Records outside CI (crossings, open ports during the trim, the line-loss TC
+0.11 LSB over 30 mismatch samples a corner, monotonic), `frac_mirror` (k = 0.502 / 0.510 / 0.500
+against 0.475 to 0.52, drawn 3/6). Records outside CI (crossings, open ports during the trim, the line-loss TC
 bracket, the trim at each corner's own conditions, the model's sweeps, the datasheet's curves) are
-in doc/records/, and their findings in doc/design_review.rst. In the CI run of 7f38ba3, with the
-machine to itself, CI took 16 min 3 s on 8 cores and 85.1 core-minutes of simulation (82.4 of
-them for `sikar`), with 17 trim-class runs (`whole` 4, `trimmed` 12, `compression` 1; 43 before
-one trim a die) of 2.8 to 5.5 minutes each (`make runtimes`, which prints each run's time and
-time points). A trim run writes 38,655 to 91,187 time points (47,429 at tt): the budget of
-60,000 (design review H5) is met at tt and in seven of eight samples, not at slow_hot, slow_cold,
-fast_cold and sample 1, whose oscillating trials are stepped at 5 to 6 ps (pending, design notes
-W9). Open items (unmet rows) are listed in
+in doc/records/, and their findings in doc/design_review.rst. In the CI run of 21686fc, with the
+machine to itself, CI took 17 min 13 s on 8 cores and 96.7 core-minutes of simulation (94.0 of
+them for `sikar`; 85.1 in the CI run of 7f38ba3, before the stability measurements), with 17
+trim-class runs (`whole` 4, `trimmed` 12, `compression` 1) of 3.3 to 6.4 minutes each (`make
+runtimes`, which prints each run's time and time points). A trim run writes 35,029 to 90,573
+time points (47,209 at tt): the budget of 60,000 (design review H5) is met at tt and in seven of
+eight samples, not at slow_hot, slow_cold, fast_cold and sample 1, whose oscillating trials are
+stepped at 5 to 6 ps (pending, design notes W9). Open items (unmet rows) are listed in
 `signoff/pending`, which CI prints.
 
 ## Use

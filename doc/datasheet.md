@@ -13,16 +13,17 @@ a fixed margin below the onset. The tester reads a flag and a 5-bit code, and th
 
 | feature | value (tt unless named) | source |
 |---|---|---|
-| passband centre after the trim | 6.07 to 6.16 GHz over the four corners | extracted, CI |
-| insertion loss at the centre | -0.25 to 1.77 dB over the four corners (max 5 dB) | extracted, CI |
-| 3 dB bandwidth | 0.99 to 1.22 GHz (0.8 to 1.6 GHz) | extracted, CI |
-| kick decay to 1 % | 1.7 to 2.1 ns (max 200 ns) | extracted, CI |
-| supply current, normal mode | 4.57 mA at tt (max 13 mA) | extracted, CI |
-| noise figure at the centre (estimate, .noise) | 8.7 to 12.6 dB | extracted, CI |
-| input 1 dB compression | -16.4 dBm at tt | extracted, CI |
+| passband centre after the trim | 6.07 to 6.15 GHz over the four corners | extracted, CI |
+| insertion loss at the centre | 1.98 to 3.97 dB over the four corners (max 5 dB) | extracted, CI |
+| 3 dB bandwidth | 1.18 to 1.42 GHz (0.8 to 1.6 GHz) | extracted, CI |
+| kick decay to 1 % | 1.1 to 1.8 ns (max 200 ns) | extracted, CI |
+| stable with other terminations | any passive termination within \|Gamma\| <= 0.8 at both ports at once (0.835 to 0.907 over the four corners); not unconditionally stable; `idle` for an open port | extracted, CI |
+| supply current, normal mode | 3.95 mA at tt (max 13 mA) | extracted, CI |
+| noise figure at the centre (estimate, .noise) | 9.1 to 13.1 dB | extracted, CI |
+| input 1 dB compression | -14.3 dBm at tt | extracted, CI |
 | supply, temperature | 1.08 to 1.32 V, -40 to 105 C | specification |
 | trim | 5 bits, at 27 C and 1.2 V; 0.98 us (1.14 us with the code-0 trial) at 50 MHz | RTL |
-| sequencer | 263 cells, 3607 um2 of standard cells (sg13g2_stdcell) | stock OpenROAD flow |
+| sequencer | 289 cells, 3856 um2 of standard cells (sg13g2_stdcell) | stock OpenROAD flow |
 
 "Extracted" figures come from runs in which the pair, the DAC array and the fraction mirror with
 the tails are their drawn layouts (Magic C-only extraction after an LVS match, reduced by
@@ -134,8 +135,8 @@ mirror; record `make datasheet`, trimmed_wave at tt, doc/records/datasheet.md): 
 - **Ports at 50 ohm during the trim** (design review R4): port 2 sees the LNA input on chip, and
   port 1 must be terminated on the probe card. An open port lowers the onset: the trim then
   lands low, never at oscillation. Record `make review-r4` (doc/records/r4.md, transistors with the
-  extracted blocks): with port 1 open or both ports open, the held code gives 6.2 to 9.0 dB of
-  insertion loss at tt and slow_hot, against -0.10 and 1.77 dB after a trim at 50 ohm.
+  extracted blocks, k = 3/6): with port 1 open or both ports open, the held code gives 7.6 to
+  10.0 dB of insertion loss at tt and slow_hot, against 2.68 and 3.97 dB after a trim at 50 ohm.
 - **Trim at 27 C and 1.2 V** (design review G1). A trim at a corner's own supply and
   temperature also worked in the record `make trim-own` (doc/records/trim_own.md), but only the
   trim point is specified.
@@ -161,29 +162,29 @@ res/cap bcs, 1.32 V, -40 C).
 
 Source column: **ext** = transistors with the pair, DAC array and fraction mirror extracted (the
 other blocks schematic); **sch** = every block its schematic; **model** = the real-number model.
-Runs: **CI** = `signoff run signoff/sikar.toml` in the CI run of 7f38ba3 (section 8); **sch run** =
+Runs: **CI** = `signoff run signoff/sikar.toml` in the CI run of 21686fc (section 8); **sch run** =
 `signoff sim signoff/sikar.toml trimmed --corner C --schematic`, run on the circuits of commit
-8772399, which are unchanged since; **rec** = the record named.
+21686fc; **rec** = the record named.
 
 ### 6.1 Passband after the trim (specification rows)
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| trim code, flag | | 16, 1 | 21, 1 | 21, 1 | 10, 1 | ext | CI (trimmed) |
-| centre frequency (GHz) | 5.7 to 6.3 | 6.139 | 6.068 | 6.133 | 6.156 | ext | CI (trimmed) |
-| | | 6.072 | 6.011 | 6.083 | 6.097 | sch | sch run |
-| insertion loss at the centre (dB) | <= 5 | -0.10 | 1.77 | -0.25 | 1.21 | ext | CI (trimmed) |
-| | | 0.29 | 1.71 | -0.41 | 0.91 | sch | sch run |
-| 3 dB bandwidth (GHz) | 0.8 to 1.6 | 0.995 | 1.223 | 1.125 | 1.058 | ext | CI (trimmed) |
-| | | 1.004 | 1.186 | 1.074 | 0.999 | sch | sch run |
-| kick decay to 1 % of peak, 1 mA kick (ns) | <= 200 | 2.00 | 1.68 | 1.83 | 2.05 | ext | CI (trimmed) |
-| whole circuit: 6.0 GHz tone gain, fused code loaded, clock stopped (dB) | >= -8 | -0.21 | -1.93 | -0.38 | -1.65 | ext | CI (whole) |
+| trim code, flag | | 16, 1 | 21, 1 | 21, 1 | 11, 1 | ext | CI (trimmed) |
+| centre frequency (GHz) | 5.7 to 6.3 | 6.111 | 6.074 | 6.105 | 6.152 | ext | CI (trimmed) |
+| | | 6.054 | 6.017 | 6.050 | 6.091 | sch | sch run |
+| insertion loss at the centre (dB) | <= 5 | 2.68 | 3.97 | 1.98 | 2.96 | ext | CI (trimmed) |
+| | | 3.00 | 3.95 | 1.92 | 3.31 | sch | sch run |
+| 3 dB bandwidth (GHz) | 0.8 to 1.6 | 1.242 | 1.420 | 1.339 | 1.177 | ext | CI (trimmed) |
+| | | 1.232 | 1.384 | 1.299 | 1.162 | sch | sch run |
+| kick decay to 1 % of peak, 1 mA kick (ns) | <= 200 | 1.72 | 1.13 | 1.64 | 1.78 | ext | CI (trimmed) |
+| whole circuit: 6.0 GHz tone gain, fused code loaded, clock stopped (dB) | >= -8 | -2.76 | -4.16 | -2.36 | -3.26 | ext | CI (whole) |
 | small-signal onset code at the trim point | 4 to 27 | 15 | 21 | 21 (= slow_hot) | 10 | ext | CI (trimmed) |
-| trim code minus onset code | <= 1 | 1 | 0 | 0 | 0 | ext | CI (trimmed) |
+| trim code minus onset code | <= 1 | 1 | 0 | 0 | 1 | ext | CI (trimmed) |
 
-With 8 fixed-seed mismatch samples at tt (CI, ext): insertion loss -0.15 to 0.38 dB (codes 14 to
-17), kick decay 1.92 to 2.00 ns, trim code minus onset 0 to 1, the trim's trials below the onset at
-least 6.23 to 7.34 mV below the decision threshold (at least 4 mV; read from each die's own trim,
+With 8 fixed-seed mismatch samples at tt (CI, ext): insertion loss 2.66 to 3.08 dB (codes 14 to
+17), kick decay 1.55 to 1.72 ns, trim code minus onset 0 to 1, the trim's trials below the onset at
+least 6.24 to 7.35 mV below the decision threshold (at least 4 mV; read from each die's own trim,
 design notes W10).
 
 S21 after the trim at each corner (record `make datasheet`, doc/records/datasheet.md, ext; the
@@ -195,7 +196,7 @@ same figures as the CI run):
 
 | mode | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|
-| normal, at the trimmed code (mA; limit 13 at tt) | 4.57 | 5.82 | 3.40 | 3.20 | ext | CI (trimmed) |
+| normal, at the trimmed code (mA; limit 13 at tt) | 3.95 | 5.05 | 2.94 | 2.89 | ext | CI (trimmed) |
 | bias chain alone, code 14 (mA) | 0.76 | | 0.49 | 0.67 | ext | CI (bias_dc, ichain) |
 | test mode, one tail at code 14 (mA) | 2.90 | | 1.83 | 2.59 | ext | CI (bias_dc, itail_test_c14) |
 | test mode during a trial at the onset code, estimate (mA) | 6.8 | | | | | 2 x 3.00 mA (model bench, itail_test_ma at code 15) + 0.76 mA (bias_dc) |
@@ -209,10 +210,12 @@ the quench switches.
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| noise figure at the centre (dB), estimated from .noise at the held code | <= 13 | 10.73 | 12.55 | 8.72 | 9.49 | ext | CI (trimmed) |
-| input 1 dB compression (dBm), tone at 6.0 GHz | >= -18 | -16.4 | | | | ext | CI (compression) |
+| noise figure at the centre (dB), estimated from .noise at the held code | <= 13 (stretch) | 11.27 | 13.08 | 9.11 | 9.92 | ext | CI (trimmed) |
+| input 1 dB compression (dBm), tone at 6.0 GHz | >= -18 (stretch) | -14.3 | | | | ext | CI (compression) |
 
-ngspice has no periodic noise analysis and its devices are silent in transient: the noise figure is
+The noise figure's stretch limit is missed at slow_hot (13.08 dB, listed in signoff/pending): the
+normal-mode fraction k = 3/6 leaves more of the lines' loss than 3/5 did (12.55 dB), the price of
+the stable region (6.5). ngspice has no periodic noise analysis and its devices are silent in transient: the noise figure is
 the small-signal noise of the die with the code held in normal mode (a linear estimate), not a
 measurement of the clocked circuit.
 
@@ -225,10 +228,10 @@ drawn blocks' reduced extracted netlists wherever a bench instantiates them.
 |---|---|---|---|---|---|---|
 | reference settling after a 10 ns supply ramp (ns) | 586 | 747 | 769 | 474 | sch reference, ext DAC | CI (startup) |
 | reference current, ramp against forced start (ratio; >= 0.98) | 1.000 | 1.000 | 1.000 | 1.000 | sch reference, ext DAC | CI (startup) |
-| tail node margin, normal mode, code 24 (mV; >= 0) | 216 | 71 | 171 | 287 | ext | CI (tail_margin) |
+| tail node margin, normal mode, code 24 (mV; >= 0) | 226 | 87 | 185 | 298 | ext | CI (tail_margin) |
 | tail node margin, test mode at 27 C / 1.2 V (mV; >= 0) | 157 | 141 | | 175 | ext | CI (tail_margin) |
-| tail current against the design ratio (%; 2 % asked, open) | 3.26 | | 2.90 | 2.99 | ext | CI (bias_dc) |
-| tail current over VDD 1.08 to 1.32 V (%; 3 % asked, open) | 2.70 | 6.45 | 3.45 | 2.57 | ext | CI (bias_vdd) |
+| tail current against the design ratio (%; 2 % asked, open) | 3.19 | | 2.89 | 2.98 | ext | CI (bias_dc) |
+| tail current over VDD 1.08 to 1.32 V (%; 3 % asked, open) | 2.70 | 6.46 | 3.45 | 2.57 | ext | CI (bias_vdd) |
 
 ### 6.5 Stability with other terminations (design review H6)
 
@@ -239,14 +242,14 @@ below are from the two-port S of the trimmed die held at its code in normal mode
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| stable region: largest \|Gamma\| that both ports may present at once, any phase, 1 to 14 GHz (where it binds) | >= 0.8 | SGTT | SGSH | SGSC | SGFC | ext | CI (trimmed) |
-| 1 mA kick, both ports at \|Gamma\| = 0.8 with the worst phases: decay to 1 % (ns) | <= 40 | GDTT | GDSH | GDSC | GDFC | ext | CI (trimmed) |
-| Edwards-Sinsky mu, smallest from 1 to 14 GHz (where) | >= 1 (stretch) | MUTT | MUSH | MUSC | MUFC | ext | CI (trimmed) |
-| 1 mA kick, both ports open: decay to 1 % (ns), peak-to-peak on line 1 after 30 ns (mV) | <= 20 (open) | OPTT | OPSH | OPSC | OPFC | ext | CI (trimmed) |
-| idle (`idle` = 1, pairs quenched, code 31), both ports open: kick decay (ns) | <= 20 | IDTT | IDSH | IDSC | IDFC | ext | CI (idle) |
-| supply current in idle, code 31 (mA) | | IITT | IISH | IISC | IIFC | ext | CI (idle) |
+| stable region: largest \|Gamma\| that both ports may present at once, any phase, 1 to 14 GHz (where it binds) | >= 0.8 | 0.858 (7.01 GHz) | 0.896 (7.27) | 0.835 (6.95) | 0.907 (7.17) | ext | CI (trimmed) |
+| 1 mA kick, both ports at \|Gamma\| = 0.8 with the worst phases: decay to 1 % (ns) | <= 40 | 5.08 | 4.16 | 4.29 | 4.30 | ext | CI (trimmed) |
+| Edwards-Sinsky mu, smallest from 1 to 14 GHz (where) | >= 1 (stretch) | -0.45 (7.82 GHz) | -0.17 (7.69) | -0.38 (7.82) | -0.37 (7.83) | ext | CI (trimmed) |
+| 1 mA kick, both ports open: decay to 1 % (ns), peak-to-peak on line 1 after 30 ns (mV) | <= 20 (open) | never settles, 2.4 mV | 8.5, 0 mV | never settles, 23.3 mV | 10.1, 0 mV | ext | CI (trimmed) |
+| idle (`idle` = 1, pairs quenched, code 31), both ports open: kick decay (ns) | <= 20 | 1.63 | 1.63 | 1.89 | 1.86 | ext | CI (idle) |
+| supply current in idle, code 31 (mA) | | 6.11 | 6.41 | 3.88 | 5.42 | ext | CI (idle) |
 
-With 8 fixed-seed mismatch samples at tt (CI, ext): stable region SGMM.
+With 8 fixed-seed mismatch samples at tt (CI, ext): stable region 0.856 to 0.882 (trim codes 14 to 17).
 
 ![Stability after the trim](img/stability_corners.png)
 
@@ -282,16 +285,16 @@ S21 in normal mode at the corner with the transistors' (ext) held at the same co
 |---|---|---|---|---|---|---|
 | model's trim code, flag | 15, 1 | 20, 1 | 20, 1 | 10, 1 | model | CI (model) |
 | model's onset code at the trim point | 15 | 20 | 20 | 10 | model | CI (model) |
-| S21 at the transistors' centre, model against transistors (dB; <= 1) | 0.175 | 0.403 | 0.126 | 0.013 | model, ext | CI (model) |
-| insertion loss at the held code: model / transistors (dB) | 0.64 / 0.57 | 2.49 / 2.15 | 0.25 / 0.20 | 1.11 / 1.21 | model, ext | CI (model) |
-| bandwidth: model / transistors (GHz) | 1.057 / 1.062 | 1.284 / 1.258 | 1.175 / 1.174 | 1.039 / 1.058 | model, ext | CI (model) |
-| loss cancelled in normal mode, x (design review R7: 0.72 to 1.30) | 1.114 | 1.030 | 1.157 | 1.091 | model | CI (model) |
-| x at the onset, test mode | 1.560 | 1.597 | 1.597 | 1.513 | model | CI (model) |
-| filter's loaded Q, f_c / BW | 5.82 | 4.75 | 5.23 | 5.95 | model | CI (model) |
+| S21 at the transistors' centre, model against transistors (dB; <= 1) | 0.100 | 0.323 | 0.097 | 0.034 | model, ext | CI (model) |
+| insertion loss at the held code: model / transistors (dB) | 3.19 / 3.14 | 4.57 / 4.28 | 2.35 / 2.30 | 3.39 / 3.48 | model, ext | CI (model) |
+| bandwidth: model / transistors (GHz) | 1.275 / 1.277 | 1.470 / 1.446 | 1.368 / 1.364 | 1.198 / 1.208 | model, ext | CI (model) |
+| loss cancelled in normal mode, x (design review R7: 0.72 to 1.30) | 0.984 | 0.921 | 1.024 | 0.961 | model | CI (model) |
+| x at the onset, test mode | 1.559 | 1.598 | 1.598 | 1.509 | model | CI (model) |
+| filter's loaded Q, f_c / BW | 4.81 | 4.15 | 4.48 | 5.15 | model | CI (model) |
 | fitted I_u at the trim point (uA) | 11.25 | 9.78 | 9.78 | 13.08 | model fit | CI (model) |
 | fitted pedestal P | 11.66 | 11.66 | 11.66 | 11.62 | model fit | CI (model) |
-| fitted N_norm at the corner (diode units, normal mode; design 5) | 4.97 | 4.85 | 4.97 | 4.99 | model fit | CI (model) |
-| pair g_1 at 1 mA (mS), exponent n_g (trim point) | 5.28, 0.634 | 5.38, 0.620 | 5.38, 0.620 | 5.37, 0.624 | model fit | CI (model) |
+| fitted N_norm at the corner (diode units, normal mode; design 6) | 5.95 | 5.76 | 5.95 | 5.99 | model fit | CI (model) |
+| pair g_1 at 1 mA (mS), exponent n_g (trim point) | 5.25, 0.640 | 5.35, 0.627 | 5.35, 0.627 | 5.33, 0.631 | model fit | CI (model) |
 
 The model's code is the onset code itself (it decides at the small-signal onset); the die's
 detector trips at the onset or one code above (design review R1: 16 against 15 at tt), so the
@@ -299,7 +302,7 @@ transistors in this comparison hold the model's code. The model's onset is the t
 small-signal onset at tt and ff (15, 10) and one code below it at ss (20 against 21, CI onset).
 At slow_hot the bias fit's worst point is
 9 % off the straight line (the DAC's headroom at 1.08 V and 105 C, design notes B10); the
-agreement there is still 0.40 dB.
+agreement there is still 0.32 dB.
 
 Records from the model (`make model-records`, doc/records/model.md):
 
@@ -307,9 +310,10 @@ Records from the model (`make model-records`, doc/records/model.md):
 
 ![The trimmed die over temperature, model](img/model_temperature.png)
 
-Trimmed at 27 C and 1.2 V, then used from -40 to 105 C at the corner's supply (model): insertion
-loss 0.58 to 1.30 dB at tt, 0.18 to 2.49 dB at slow_hot's process and supply, 0.94 to 1.11 dB at
-fast_cold's; bandwidth 0.92 to 1.28 GHz; stable at every temperature.
+Trimmed at 27 C and 1.2 V, then used from -40 to 105 C at the corner's supply (model, k = 3/6):
+insertion loss 2.91 to 3.85 dB at tt, 2.35 to 4.57 dB at slow_hot's process and supply, 3.39 to
+3.83 dB at fast_cold's; bandwidth 1.15 to 1.47 GHz; stable with both ports at 50 ohm at every
+temperature (the model's own check; it does not compute the stable region).
 
 ### 7.2 Sequencer
 
@@ -318,10 +322,10 @@ fast_cold's; bandwidth 0.92 to 1.28 GHz; stable at every temperature.
 | sequencer bench around the model: failures | 0 of 26 cases (onsets 0, 1, 2, 16, 29, 30, 31, none at ss, tt and ff parameters; cmp stuck at 1 and 0; load with the clock stopped) | 0 | CI (sequencer) |
 | Icarus reset test: unknown output bits after reset | 0 | 0 | CI (reset) |
 | stock OpenROAD flow: routing DRC, antenna and unrouted nets | 0 | 0 | CI (flow) |
-| worst setup slack at 100 MHz, 5 % derate (ns): slow / fast | 2.806 / 3.369 | >= 0 | CI (flow) |
-| worst hold slack, 5 % derate (ns): slow / fast | 0.386 / 0.133 | >= 0 | CI (flow) |
-| standard cells (without fillers), of which flip-flops | 263, 29 | | CI (flow) |
-| standard-cell area / core area (um2) | 3607 / 10729 (30 % utilisation) | | CI (flow) |
+| worst setup slack at 100 MHz, 5 % derate (ns): slow / fast | 2.651 / 3.302 | >= 0 | CI (flow) |
+| worst hold slack, 5 % derate (ns): slow / fast | 0.371 / 0.129 | >= 0 | CI (flow) |
+| standard cells (without fillers) | 289 (252 after synthesis, 30 flip-flops) | | CI (flow) |
+| standard-cell area / core area (um2) | 3856 / 11532 | | CI (flow) |
 
 Flow: ORFS on `rtl/sikar_seq.sv` with sg13g2_stdcell, CORNERS = slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C), each corner's slack read by OpenSTA with that corner's Liberty alone on the
@@ -331,12 +335,14 @@ routed database and its parasitics (`flow/flow.py`).
 
 | run | what | netlists |
 |---|---|---|
-| CI of 7f38ba3 | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on pair, dac, frac_mirror (SIGNOFF PASS), in 16 min 3 s (85.1 core-minutes of simulation); one trim a die serves every figure of `trimmed` | pair, DAC array, fraction mirror extracted; the rest schematic |
-| CI of 2c811eb, cf5a07d | the same before one trim a die (separate `onset`, `det_onset` and `noise` benches): the same figures but the quiet margin (doc/records/one_trim.md) | as above |
-| sch run | `signoff sim signoff/sikar.toml trimmed --corner C --schematic` on the circuits of 8772399, unchanged since (README) | every block schematic |
+| CI of 21686fc | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on pair, dac, frac_mirror (SIGNOFF PASS), in 17 min 13 s (96.7 core-minutes of simulation); one trim a die serves every figure of `trimmed`, including the stability with other terminations; k = 3/6 | pair, DAC array, fraction mirror extracted; the rest schematic |
+| CI of 7f38ba3 | the same with k = 3/5, before design review H6's rows (README history) | as above |
+| sch run | `signoff sim signoff/sikar.toml trimmed --corner C --schematic` on the circuits of 21686fc | every block schematic |
 | rec datasheet | `make datasheet` (doc/records/datasheet.md): trimmed at the four corners, the trim waveform at tt | extracted as CI |
 | rec model | `make model-records` (doc/records/model.md): the model's S21 against the code, and over temperature | model fitted from extracted-as-CI block runs |
-| rec r4, trim_own, detector, step | `make review-r4`, `make trim-own`, `make detector-sweep`, `make step-limit` (doc/records/) | extracted as CI |
+| rec r4, r6, trim_own, crossings | `make review-r4`, `make review-r6`, `make trim-own`, `make crossings` (doc/records/), rerun with k = 3/6 | extracted as CI |
+| rec detector, step | `make detector-sweep`, `make step-limit` (doc/records/): the trim in test mode, unchanged by k; their normal-mode figures are those of k = 3/5 (not rerun) | extracted as before |
+| rec ktable, loss_law, stability_attempts | `make k-tradeoff`, `make loss-law` (extracted as CI), `make stability-attempts` (ideal elements) (doc/records/) | as named |
 
 ## 9. Layout
 
@@ -344,7 +350,7 @@ routed database and its parasitics (`flow/flow.py`).
 |---|---|---|
 | pair | 19.92 x 4.66 | ![pair](img/layout_pair.png) |
 | dac | 87.66 x 50.10 | ![dac](img/layout_dac.png) |
-| frac_mirror | 273.10 x 156.50 | ![frac_mirror](img/layout_frac_mirror.png) |
+| frac_mirror | 278.90 x 156.50 | ![frac_mirror](img/layout_frac_mirror.png) |
 
 Magic Tcl scripts on the kit's device generators (layout/); KLayout DRC clean and netgen LVS
 matched in the blocks' own configurations (`signoff run signoff/pair.toml` etc., SIGNOFF PASS in
@@ -353,13 +359,11 @@ the CI run).
 ## 10. Open items
 
 The rows that the design does not meet, each listed in `signoff/pending` with its attempts:
-tail current against the design ratio (3.3 % against 2 %, design review R3); tail current over
-the supply at slow_hot (6.45 % against 3 %, R8); the detector's block-level trip amplitude
-(R1; the whole-die decision rows are met); the CI and trimmed-run times (R9) and the trim run's time points (H5); and the bandwidth
-at fast_cold with the line-loss TC at the top of its bracket (0.76 GHz, R6 record).
-Not yet characterised (design review H6, listed as open): normal mode is stable with both ports
-at 50 ohm (the rows above), but it shows reflection gain above the band (about 6.6 to 8.5 GHz)
-and is only conditionally stable with other terminations: keep both ports terminated in normal
-mode. The sequencer's `idle` input (section 3) quenches the pairs in normal mode, for a port that
-is switched away; the sequencer's benches (edge cases, reset) check it, and the quenched die with
-both ports open is the row idle_open_kick (bench/idle.py).
+tail current against the design ratio (3.2 % against 2 %, design review R3); tail current over
+the supply at slow_hot (6.46 % against 3 %, R8); the detector's block-level trip amplitude
+(R1; the whole-die decision rows are met); the CI and trimmed-run times (R9) and the trim run's
+time points (H5); the kick with both ports open (it rings on at tt and slow_cold: the filter is
+not unconditionally stable, 6.5); the stretch rows mu_min (-0.17 to -0.45 against 1) and the
+noise figure at slow_hot (13.08 dB against 13); the stable region at the crossing ss / 1.32 V /
+-40 C (0.7997 against 0.8, record); and the line-loss TC bracket (R6 record: at TC 0 the loss at
+fast_cold is 5.37 dB, at +0.353 %/K the loss at slow_hot is 6.25 dB).

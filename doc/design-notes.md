@@ -421,7 +421,9 @@ an entry says otherwise.
   tt / slow_hot / slow_cold / fast_cold against -0.10 / 1.77 / -0.25 / 1.21), and the noise
   figure's stretch row (13 dB) is missed at slow_hot (13.08 dB). Figures: `signoff sim
   signoff/sikar.toml trimmed --corner C` on the design of commit 78f8609 (extracted pair, DAC
-  array and fraction mirror); the CI run named in the README has the same codes.
+  array and fraction mirror), equal to the CI run of 21686fc. The redrawn fraction mirror moved
+  fast_cold's trim from code 10 to 11 (onset 10; its trial at code 10 read +0.23 mV, below the
+  threshold: a decision at the onset code goes either way, within decision_at_onset).
 - mu >= 1 is not reached: mu_min -0.17 to -0.45 (T5), and with both ports open the kick still
   rings at tt and slow_cold after 30 ns (open_ports_kick, pending). The idle state (T7) is the
   product's answer for a port left unterminated.
@@ -558,7 +560,11 @@ the insertion loss at most 5 dB (3 dB as the goal), centre and bandwidth in thei
 ### T7. The idle state with both ports open
 - `idle` = 1 holds quench in normal mode (rtl/sikar_seq.sv): the quench switches lift both tail
   nodes, the pairs are cut off and the lines keep their own loss. `bench/idle.py` (row
-  idle_open_kick) holds the die quenched at code 31 with both ports open and kicks it: IDLEFIG
+  idle_open_kick) holds the die quenched at code 31 with both ports open and kicks it: the ring
+  settles to 1 % in 1.63 / 1.63 / 1.89 / 1.86 ns at tt / slow_hot / slow_cold / fast_cold (row
+  at most 20 ns), with 6.1 / 6.4 / 3.9 / 5.4 mA of supply current (the tails still sink their
+  code's current, through the quench switches). Runs: `signoff sim signoff/sikar.toml idle
+  --corner C` on the design of commit 21686fc.
 
 ## Logic checks and records
 

@@ -14,12 +14,12 @@ class MeasureError(ValueError):
     """The input does not allow the measurement."""
 
 
-def _arrays(*cols):
+def _arrays(*cols, dtype=float, min_size=3):
     out = []
     for c in cols:
-        a = np.asarray(c, dtype=float)
-        if a.ndim != 1 or a.size < 3:
-            raise MeasureError("need a 1-D signal of at least 3 points")
+        a = np.asarray(c, dtype=dtype)
+        if a.ndim != 1 or a.size < min_size:
+            raise MeasureError(f"need a 1-D signal of at least {min_size} points")
         if not np.all(np.isfinite(a)):
             raise MeasureError("signal holds NaN or infinity")
         out.append(a)
@@ -259,27 +259,13 @@ def decision_margins(trials, found, onset):
 
 # --- two-port stability (design review H6) -----------------------------------------------------
 
-def _complex_arrays(*cols):
-    out = []
-    for c in cols:
-        a = np.asarray(c, dtype=complex)
-        if a.ndim != 1 or a.size < 1:
-            raise MeasureError("need 1-D complex arrays")
-        if not np.all(np.isfinite(a)):
-            raise MeasureError("signal holds NaN or infinity")
-        out.append(a)
-    if len({a.size for a in out}) != 1:
-        raise MeasureError("signals of unequal length")
-    return out
-
-
 def two_port_s(v1_fwd, v2_fwd, v1_rev, v2_rev):
     """S-parameters (reference 50 ohm) from two .ac runs of a two-port whose ports are each a
     50 ohm termination: first port 1 driven from an EMF of 1 V through its 50 ohm (v1_fwd, v2_fwd
     the port voltages), then port 2 likewise (v1_rev, v2_rev). A matched port reads half the EMF,
     so S11 = 2 V1 - 1 and S21 = 2 V2 in the first run, S12 = 2 V1 and S22 = 2 V2 - 1 in the
     second. Returns an array of shape (n, 2, 2), S[:, i, j] = S_(i+1)(j+1)."""
-    v1f, v2f, v1r, v2r = _complex_arrays(v1_fwd, v2_fwd, v1_rev, v2_rev)
+    v1f, v2f, v1r, v2r = _arrays(v1_fwd, v2_fwd, v1_rev, v2_rev, dtype=complex, min_size=1)
     s = np.empty((v1f.size, 2, 2), dtype=complex)
     s[:, 0, 0] = 2 * v1f - 1
     s[:, 1, 0] = 2 * v2f

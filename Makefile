@@ -8,9 +8,10 @@ CONFIGS := $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(CONFIGS))
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-REDUCED := $(patsubst layout/%.tcl,build/extracted/reduced/%.spice,$(wildcard layout/*.tcl))
+JINV    := build/extracted/jinv411.spice build/extracted/jinv204.spice
+REDUCED := $(patsubst layout/%.tcl,build/extracted/reduced/%.spice,$(filter-out layout/jinv%,$(wildcard layout/*.tcl)))
 
-.PHONY: crossings review-r4 review-r6 loss-law k-tradeoff trim-own detector-sweep step-limit stability-attempts model-records model-params datasheet
+.PHONY: drawn-record crossings review-r4 review-r6 loss-law k-tradeoff trim-own detector-sweep step-limit stability-attempts model-records model-params datasheet
 .PHONY: all rtl layout extracted whole test test-own test-meas test-rtl signoff runtimes pending clean
 
 all: whole
@@ -35,12 +36,17 @@ build/layout/%.gds: layout/%.tcl
 
 # extracted netlists for the whole-circuit runs: each block's own LVS match and C extraction
 # (signoff extract), then parallel fingers merged and dummies dropped (layout/reduce.py)
-extracted: $(REDUCED)
+extracted: $(REDUCED) $(JINV)
 
 build/extracted/reduced/%.spice: build/layout/%.gds layout/reduce.py signoff/%.toml design/%.spice
 	@mkdir -p build/extracted/reduced
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/reduce.py build/extracted/$*.spice $@
+
+# the two J-inverter cells share one configuration (signoff/jinv.toml); with no transistor in
+# them there is nothing to reduce, and the whole-die runs take the extraction as it is
+$(JINV): build/extracted/jinv%.spice: build/layout/jinv%.gds signoff/jinv.toml design/jinv%.spice
+	signoff extract signoff/jinv.toml jinv$*
 
 # the main job: the whole circuit, trimmed by its own sequencer, at the typical corner
 whole: rtl layout extracted
@@ -59,40 +65,44 @@ test-rtl: build/rtl/tb_seq_edges.vvp
 signoff: rtl layout extracted
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-# simulation cost of the last sign-off (bench/runcost.py): each run's wall time (its command file
+# simulation cost of the last sign-off (tools/runcost.py): each run's wall time (its command file
 # is written at the start of a run, its log at the end) and ngspice data rows, fault reruns apart,
 # and core-minutes a configuration; fails over design review H5's budgets (trim-class runs of
 # sikar, rows of a trim run). Design review R9 asks at most 5 minutes a trimmed run
 runtimes:
-	@$(PYTHON) bench/runcost.py --root build/signoff
+	@$(PYTHON) tools/runcost.py --root build/signoff
 
 # record runs outside CI (results in doc/records/): crossings of the specification's ranges,
 # design review R4 (trim with open ports) and R6 (line-loss TC bracket), and the trim at each
 # corner's own conditions (design review G1)
 crossings: rtl layout extracted
-	bench/records.sh crossings
+	tools/records.sh crossings
+# the die on its drawn leaves against its schematics, trimmed at four corners and 8 samples, and
+# each drawn block's own row (design review J1; doc/records/drawn.md)
+drawn-record: rtl layout extracted
+	tools/records.sh drawn
 review-r4: rtl layout extracted
-	bench/records.sh r4
+	tools/records.sh r4
 review-r6: rtl layout extracted
-	bench/records.sh r6
+	tools/records.sh r6
 # the line-loss law (design review H6): the trimmed die and the lines alone with the design's law
 # (series R' constant), R' as sqrt(f) and R' as f (fixture/resonator_sqrtf.spice and
 # _constq.spice, written by fixture/line_law.py), at tt, slow_cold, slow_hot and fast_cold
 loss-law: rtl layout extracted
-	bench/records.sh loss_law
+	tools/records.sh loss_law
 trim-own: rtl layout extracted
-	bench/records.sh trim_own
+	tools/records.sh trim_own
 # the normal-mode fraction k against loss, bandwidth, mu and the stable region at the four corners
 # (design review H6; bench/k_tradeoff.py, doc/records/ktable.md)
 k-tradeoff: rtl layout extracted
-	bench/records.sh ktable
+	tools/records.sh ktable
 
 # the full detector sweep on the whole die (design review R1: codes onset-2 ... onset+4, one trial
 # step each), and the step limits of the trim run against 20 ps throughout (design notes W9)
 detector-sweep: rtl layout extracted
-	bench/records.sh detector
+	tools/records.sh detector
 step-limit: rtl layout extracted
-	bench/records.sh step
+	tools/records.sh step
 
 # design review H6's attempts at unconditional stability on ideal decks (doc/records/stability_attempts.md)
 stability-attempts:
@@ -100,7 +110,7 @@ stability-attempts:
 
 # the model's records (doc/records/model.md): S21 against the code, the trimmed die over temperature
 model-records: rtl layout extracted
-	bench/records.sh model
+	tools/records.sh model
 
 # the sequencer bench's plant parameters (tests/cases/model_params_*.txt, generated files): the
 # model bench's trim-point fit at each process corner (tt, ss through slow_hot, ff through fast_cold)
@@ -115,9 +125,12 @@ model-params: rtl layout extracted
 # the datasheet's plots (doc/img/*.png): the trimmed S21 at each corner and a trim waveform
 # (doc/records/datasheet.md), the model's S21 against the code (make model-records), the layouts
 datasheet: rtl layout extracted
-	bench/records.sh datasheet
+	tools/records.sh datasheet
 	$(PYTHON) doc/plots/datasheet_plots.py
 	@for c in pair dac frac_mirror; do $$PYTHON_EXE doc/plots/layout_png.py build/layout/$$c.gds doc/img/layout_$$c.png; done
+	@for c in cgm_ref peak_det strongarm jinv411 jinv204; do \
+	  $$PYTHON_EXE doc/plots/layout_png.py build/layout/$$c.gds doc/img/layout_$$c.png --width 500; done
+	$$PYTHON_EXE doc/plots/layout_png.py build/layout/kick.gds doc/img/layout_kick.png --width 300
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending

@@ -8,7 +8,7 @@ EMF's amplitude steps in time (a PWL envelope with 0.5 ns ramps, the phase conti
 a small-signal level, -40 dBm, then -30 to -10 dBm available power in 2 dB steps, 8 ns a level;
 port 2 is the 50 ohm LNA input. In each level's last 5 ns (30 periods, after 2.5 ns of
 settling; the loaded resonators settle in about 0.5 ns) the 6.0 GHz component of the port-2
-voltage and of the EMF give the gain 2 V2 / EMF (bench/meas_extra.py):
+voltage and of the EMF give the gain 2 V2 / EMF (bench/meas_nf_tone.py):
   gain_ss_db  the gain at -40 dBm, the small-signal gain; it must agree with the .ac S21 at
               6.0 GHz within 0.3 dB, a check on the transient's accuracy (trapezoidal, 2 ps);
   ip1db_dbm   the available input power at which the gain first falls 1 dB below gain_ss_db,
@@ -25,7 +25,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import meas  # noqa: E402
-import meas_extra as MX  # noqa: E402
+import meas_nf_tone as MX  # noqa: E402
 import trimlib as T  # noqa: E402
 
 F_TONE = 6.0e9

@@ -7,7 +7,10 @@ det_hold: the hold node forgets the previous trial (quench reset and baseline sa
 * with ~3.6 ns); steps 1 and 3 keep theirs until the next quench begins, so each quench must
 * clear a pumped hold node; step 5's stops 4 ns after its strobe; step 4's starts at release.
 * Prints per step: hold_mv_stepN (hold node minus sampled baseline at the strobe, mV),
-* marg_mv_stepN (outp - outn at the strobe, mV), cmp_stepN (0/1).
+* marg_mv_stepN (outp - outn at the strobe, mV), cmp_stepN (0/1); cmp_idle0_na and cmp_idle1_na,
+* the comparator's supply current with its clock low and no tone, averaged over 105 to 115 ns
+* (after the reset phase from a defined latch state, design review J2) and over 290 to 300 ns
+* (after the first decision).
 * Steps: trapezoidal, trtol = 1, at most 100 ps; a step pilot holds them at 6 to 7 ps over the
 * last 18 ns before each oscillating strobe and, in steps 1 and 3, on to the quench (with a
 * pilot that stopped at the strobe, step 2 read 2.7 uV low at fast_cold); step 4's decaying tone
@@ -48,9 +51,14 @@ Ren en0 en 100
 Rsm sm0 sm 100
 Rst st0 st 100
 Xdet a2 b2 en sm outp outn vdd 0 peak_det
-Xcmp outp outn st q vdd 0 strongarm
+Vddc vddc 0 {vdd}                ; the comparator's own supply: its idle current
+Xcmp outp outn st q vddc 0 strongarm
+* defined start (design review J2): the SR latch from q = 0 (from the operating point alone it sat
+* metastable, qi = qb, until the first strobe), and the StrongARM held in reset (clk low) for
+* the 160 ns before the first decision
+.ic v(xcmp.qi)=0 v(xcmp.qb)={vdd}
 Cq q 0 5f                      ; sequencer flip-flop input
-.save v(outp) v(outn) v(q) v(xdet.h)
+.save i(vddc) v(outp) v(outn) v(q) v(xdet.h)
 .options method=trap reltol=1e-4 trtol=1
 .control
 tran 4p 822n 0 100p
@@ -70,5 +78,14 @@ while k <= 5
   echo "cmp_step$&k = $&cq"
   let k = k + 1
 end
+* the comparator's idle current, clock low and no tone: its mean over 105 to 115 ns (after the
+* reset phase, before the first decision and before step 1's tone) and over 290 to 300 ns (after
+* the first decision and its reset, in quiet step 2)
+meas tran icq0 avg i(vddc) from=105n to=115n
+meas tran icq1 avg i(vddc) from=290n to=300n
+let cmp_idle0_na = -icq0*1e9
+let cmp_idle1_na = -icq1*1e9
+echo "cmp_idle0_na = $&cmp_idle0_na"
+echo "cmp_idle1_na = $&cmp_idle1_na"
 .endc
 .end

@@ -8,7 +8,9 @@ det_transfer: peak detector and comparator decision against the tone amplitude a
 * Prints per amplitude (mV at a2): det_mv_A (hold node minus sampled baseline, mV),
 * marg_mv_A (comparator input outp - outn at the strobe, mV), cmp_A (0/1); trip_mv (amplitude
 * where marg crosses 0, interpolated); cmp_dcstep (-40 mV, no tone: the amplitude-0 trial),
-* cmp_dcstep_pos (+40 mV).
+* cmp_dcstep_pos (+40 mV); cmp_idle_na: the comparator's supply current in the amplitude-0 trial,
+* averaged over 105 to 115 ns: clock low, after 105 ns of reset from a defined latch state
+* (design review J2).
 * Steps: trapezoidal, trtol = 1, at most 100 ps (the baseline sample at slow_cold needs them);
 * from 142 to 160.5 ns a step pilot holds them at 6 to 7 ps. Gear on steps of its own choosing
 * read the 45 mV level 0.2 to 0.6 mV low; fixed 4 ps gear steps cost 410,000 points a run,
@@ -49,9 +51,14 @@ Ren en0 en 100
 Rsm sm0 sm 100
 Rst st0 st 100
 Xdet a2 b2 en sm outp outn vdd 0 peak_det
-Xcmp outp outn st q vdd 0 strongarm
+Vddc vddc 0 {vdd}                ; the comparator's own supply: its idle current
+Xcmp outp outn st q vddc 0 strongarm
+* defined start (design review J2): the SR latch from q = 0 (from the operating point alone it sat
+* metastable, qi = qb, until the first strobe), and the StrongARM held in reset (clk low) for
+* the 160 ns before the first decision
+.ic v(xcmp.qi)=0 v(xcmp.qb)={vdd}
 Cq q 0 5f                      ; sequencer flip-flop input
-.save v(a2) v(b2) v(outp) v(outn) v(q) v(xdet.h) v(st) v(sm)
+.save i(vddc) v(a2) v(b2) v(outp) v(outn) v(q) v(xdet.h) v(st) v(sm)
 .options method=trap reltol=1e-4 trtol=1
 .control
 let amps = vector(7)
@@ -77,6 +84,11 @@ while k < 7
   meas tran bs find v(outn) at=159.9n
   meas tran ps find v(outp) at=159.9n
   meas tran qs find v(q) at=179n
+  if k eq 0
+    meas tran icq avg i(vddc) from=105n to=115n
+    let cmp_idle_na = -icq*1e9
+    echo "cmp_idle_na = $&cmp_idle_na"
+  end
   let det = (hs - bs)*1000
   let mg = (ps - bs)*1000
   let margs[k] = mg

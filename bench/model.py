@@ -8,8 +8,8 @@ trimmed by the sequencer, and compared with the transistors after the same trim.
      through the fixture's DC resistance: tail current at every code in both modes (DC sweep);
    - pair 1 at codes over the span in both modes: Y11 and Y21 at 5.5 to 6.5 GHz (1 A AC into a,
      b held at AC ground through 1 F);
-   - the kick switch (off) at a1, the detector's inputs at a2/b2, and the J-inverters (cap_cmim
-     and their bottom-plate loads, as design/sikar.spice has them): their Y at 5.5 to 6.5 GHz.
+   - the kick switch (off) at a1, the detector's inputs at a2/b2, and the J-inverter cells (with
+     their plates' capacitance to vss, as listed or extracted): their Y at 5.5 to 6.5 GHz.
    The resonators are the fixture's line: their parameters are read from fixture/resonator.spice.
 2. Fit (bench/modelfit.py): I_u, P, N_norm; g_1, n_g, a_g, C_d, y_c; shunt and series C.
 3. Icarus: the sequencer trims the model with the trim-point parameters; the code is loaded at the
@@ -17,7 +17,7 @@ trimmed by the sequencer, and compared with the transistors after the same trim.
 4. The transistors: the die held at that code in normal mode at the corner, S21 from .ac.
 Prints s21_error_db = |S21_model - S21_transistors| at the transistors' centre, the model's code,
 flag, onset_code, x_norm, q_enh and the fitted parameters. Exits non-zero when a run or a fit fails.
-Record options (make targets, bench/records.sh; no transistor run with either):
+Record options (make targets, tools/records.sh; no transistor run with either):
   --codes      the model's S21 in normal mode at the corner for every code 0..31 (s21_codes.txt in
                the run folder), printing il_cNN_db and fc_cNN_ghz for each code;
   --temps LIST the die trimmed at the trim point, then used at each temperature of LIST (C, comma
@@ -39,21 +39,21 @@ import trimlib as T  # noqa: E402
 N_TAIL, N_TEST = 30, 3              # tail units a pair, diode units in test mode (design/frac_mirror.spice)
 FREQS = (5.5e9, 6.0e9, 6.5e9)       # pair and load admittances: the band around the centre
 PAIR_CODES = range(0, 32, 3)        # codes at which the pair's Y is taken, in each mode
-J_CAPS = (("XC01", "Cb01", "c01"), ("XC12", "Cb12", "c12"), ("XC23", "Cb23", "c23"))
+J_CAPS = (("XC01", "c01"), ("XC12", "c12"), ("XC23", "c23"))
 
 
 def j_inverter_lines():
-    """The J-inverters and their bottom-plate loads as the die has them (design/sikar.spice):
-    (name, cap line, load line), each with its two nodes named by the die."""
+    """The J-inverter cells as the die has them (design/sikar.spice): (name, top-plate node,
+    bottom-plate node, cell), the nodes named by the die. The cell's bottom plate (its second
+    port) carries the plate's substrate capacitance."""
     with open(os.path.join(T.ROOT, "design", "sikar.spice")) as fh:
         text = fh.read()
     out = []
-    for cap, load, name in J_CAPS:
-        mc = re.search(rf"^{cap}\s+(\S+)\s+(\S+)\s+(cap_cmim.*?)\s*(;.*)?$", text, re.M)
-        ml = re.search(rf"^{load}\s+(\S+)\s+vss\s+(\S+)", text, re.M)
-        if not (mc and ml):
-            raise T.BenchError(f"{cap} or {load} not found in design/sikar.spice")
-        out.append((name, mc.group(1), mc.group(2), mc.group(3), ml.group(1), ml.group(2)))
+    for inst, name in J_CAPS:
+        m = re.search(rf"^{inst}\s+(\S+)\s+(\S+)\s+vss\s+(jinv\d+)\s*(;.*)?$", text, re.M)
+        if not m:
+            raise T.BenchError(f"{inst} (a J-inverter cell on vss) not found in design/sikar.spice")
+        out.append((name, m.group(1), m.group(2), m.group(3)))
     return out
 
 
@@ -70,13 +70,11 @@ def block_deck(tag, temp_c, vdd, det_en, fx):
     # DC feed of each line end (design notes: the centre-fed line, choke + half line at I/2)
     r_side = 2 * fx["r_ch"] + 8 * (2 * np.pi * fx["f_q"] * fx["z0"] * fx["td"] / 16 / fx["q0"])
     jl = []
-    for name, n1, n2, model, nb, cb in j_inverter_lines():
-        # node n2 or n1 carries the bottom-plate load nb; excite that side, hold the other
-        hot, cold = (n2, n1) if nb == n2 else (n1, n2)
-        jl.append(f"X{name} j{name}_{n1} j{name}_{n2} {model}")
-        jl.append(f"C{name}b j{name}_{nb} 0 {cb}")
-        jl.append(f"v{name}h j{name}_{hot} 0 dc 0 ac 1")
-        jl.append(f"v{name}c j{name}_{cold} 0 dc 0 ac 0")
+    for name, top, bottom, cell in j_inverter_lines():
+        # excite the bottom plate's side (its shunt is the plate's load), hold the top side
+        jl.append(f"X{name} j{name}_{top} j{name}_{bottom} 0 {cell}")
+        jl.append(f"v{name}h j{name}_{bottom} 0 dc 0 ac 1")
+        jl.append(f"v{name}c j{name}_{top} 0 dc 0 ac 0")
     points = [(c, m) for m in (0, 1) for c in PAIR_CODES]
     ctl = []
     for k, (c, m) in enumerate(points):

@@ -11,7 +11,7 @@ corner's process; the code is then held through tie cells and the same die is an
 corner's supply and temperature (bench/trimlib.py):
   fc_ghz  centre of the S21 passband from .ac (bench/meas.py, mid-point of the -3 dB edges);
   nf_db   noise figure at fc from `.noise v(p2) vp1` (default solver: KLU breaks .noise), in
-          the standard definition (bench/meas_extra.py): F = 1 + (F_T - 1) T / 290 K, with
+          the standard definition (bench/meas_nf_tone.py): F = 1 + (F_T - 1) T / 290 K, with
           F_T = (total output noise - that of the port-2 termination) / (that of the 50 ohm
           source resistor rp1), all at the simulation temperature T. The port-2 termination
           stands for the next stage, whose noise is its own figure.
@@ -36,7 +36,7 @@ def main():
     control = f"""ac lin 601 3e9 9e9
 let s21 = 2 * v(p2)
 wrdata s21.txt db(s21)
-{T.NOISE_CONTROL}"""
+{T.noise_control()}"""
     b, log = T.run_ngspice(folder, "noise", T.held_deck(code, 1, vdd, control))
     T.same_die(a, b)
     s = meas.read_wrdata(os.path.join(folder, "s21.txt"))

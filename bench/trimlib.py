@@ -19,7 +19,7 @@ import numpy as np
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.dirname(__file__))
 import meas  # noqa: E402
-import meas_extra as MX  # noqa: E402
+import meas_nf_tone as MX  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -49,12 +49,16 @@ STROBES_NS = tuple(T_TEST + 10 + 300 + 160 * k for k in range(6))
 # end of the strobe's 20 ns cycle).
 HELD_BEFORE_NS, CMP_AFTER_NS = 1.0, 15.0
 
-# Devices whose drawn mismatch parameters show that two decks expand the same die: devices of
-# blocks that stay schematic (the drawn blocks' extracted devices are renamed), in the
-# reference, the kick switch, a detector follower and the comparator input.
+# Devices whose drawn mismatch parameters show that two decks expand the same die, in the
+# reference, the kick switch, a detector follower and the comparator input: (instance path of
+# the block, its cell, device model, gate net, the drain and source nets). Every leaf is drawn
+# and its extracted devices are renamed (and parallel fingers merged), so each probe is found
+# by its nets in the cell's netlist as supplied (find_device), schematic or extracted alike.
 PROBES = [
-    ("xdut.xcore.xbias.xref.xm1", "nmos"), ("xdut.xcore.xkick.xmk", "nmos"),
-    ("xdut.xcore.xdet.xmf1", "nmos"), ("xdut.xcore.xcmp.xm1", "pmos"),
+    ("xdut.xcore.xbias.xref", "cgm_ref", "sg13_lv_nmos", "n1", {"n1", "vss"}),   # M1, the diode
+    ("xdut.xcore.xkick", "kick", "sg13_lv_nmos", "en", {"a1", "sk"}),           # the switch
+    ("xdut.xcore.xdet", "peak_det", "sg13_lv_nmos", "ga", {"vdd", "h"}),         # follower XMF1
+    ("xdut.xcore.xcmp", "strongarm", "sg13_lv_pmos", "inp", {"p1", "tail"}),     # input XM1
 ]
 
 
@@ -234,10 +238,45 @@ def swap_line_law(text, law, cells):
     return text.replace(flat, other)
 
 
-def probe_lines():
+def subckt_body(text, cell):
+    """The lines of `.subckt CELL` in a netlist text (BenchError when it is not there once)."""
+    m = re.findall(rf"^\s*\.subckt\s+{re.escape(cell)}\s.*?^\s*\.ends\b", text, re.I | re.M | re.S)
+    if len(m) != 1:
+        raise BenchError(f"the netlist defines .subckt {cell} {len(m)} times, not once")
+    return m[0].splitlines()[1:-1]
+
+
+def find_device(text, cell, model, pins):
+    """Name (lower case) of the one device of `cell` with this model and these terminals: for a
+    MOS pins = (gate, {drain, source}), for a two-terminal resistor pins = {end, end}."""
+    found = []
+    for line in subckt_body(text, cell):
+        f = line.split()
+        if not f or f[0][0] not in "Xx" or len(f) < 5:
+            continue
+        if model.startswith("sg13_lv_") and len(f) > 5 and f[5].lower() == model:
+            gate, ends = pins
+            if f[2].lower() == gate and {f[1].lower(), f[3].lower()} == ends:
+                found.append(f[0].lower())
+        elif f[4].lower() == model and {f[1].lower(), f[2].lower()} == pins:
+            found.append(f[0].lower())
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} devices {model} on {pins} in {cell}, not one")
+    return found[0]
+
+
+def netlist_text():
+    """The leaf cells' netlists as the sign-off tool supplies them (schematic or extracted)."""
+    with open(env("SIGNOFF_NETLIST")) as fh:
+        return fh.read()
+
+
+def probe_lines(text=None):
+    text = netlist_text() if text is None else text
     out = []
-    for i, (dev, kind) in enumerate(PROBES):
-        out.append(f"let probe{i} = @n.{dev}.nsg13_lv_{kind}[delvto]")
+    for i, (path, cell, model, gate, ends) in enumerate(PROBES):
+        dev = find_device(text, cell, model, (gate, ends))
+        out.append(f"let probe{i} = @n.{path}.{dev}.n{model}[delvto]")
         out.append(f'echo "probe{i}_delvto = $&probe{i}"')
     return out
 
@@ -539,23 +578,37 @@ def two_port_read(folder, prefix):
 # Output-noise vectors written in this order: total, source resistor, input-referred, port-2
 # termination, the reference's rppd and the detector's rhigh gate resistor on a2 (kit resistors
 # in the circuit: they must make noise).
-NOISE_VECTORS = ["onoise_spectrum", "onoise_rp1", "inoise_spectrum", "onoise_r.xport2.r1",
-                 "onoise_n.xdut.xcore.xbias.xref.xrp.nr1", "onoise_n.xdut.xcore.xdet.xrba.nr1"]
-NOISE_CONTROL = ("noise v(p2) vp1 dec 200 4e9 8e9 1\nsetplot noise1\n"
-                 f"wrdata noise.txt {' '.join(NOISE_VECTORS)}")
+# The two kit resistors are found by their nets, as the probes are (find_device).
+NOISE_RESISTORS = [("xdut.xcore.xbias.xref", "cgm_ref", "rppd", {"s2", "vss"}),   # XRP
+                   ("xdut.xcore.xdet", "peak_det", "rhigh", {"ga", "vb"})]        # XRBA
+
+
+N_NOISE_VECTORS = 6
+
+
+def noise_vectors(text=None):
+    text = netlist_text() if text is None else text
+    res = [f"onoise_n.{path}.{find_device(text, cell, model, ends)}.nr1"
+           for path, cell, model, ends in NOISE_RESISTORS]
+    return ["onoise_spectrum", "onoise_rp1", "inoise_spectrum", "onoise_r.xport2.r1"] + res
+
+
+def noise_control(text=None):
+    return ("noise v(p2) vp1 dec 200 4e9 8e9 1\nsetplot noise1\n"
+            f"wrdata noise.txt {' '.join(noise_vectors(text))}")
 R_SRC = 50.0  # rp1 in the held deck
 
 
 def noise_figure(folder, log, fc_hz, temp_c):
     """NF at fc_hz from the held deck's noise.txt, in the standard definition
-    (bench/meas_extra.py noise_figure, the port-2 termination left out as the next stage's own
-    noise). Returns the figures of meas_extra.noise_figure, with f_t_all (the termination
+    (bench/meas_nf_tone.py noise_figure, the port-2 termination left out as the next stage's own
+    noise). Returns the figures of meas_nf_tone.noise_figure, with f_t_all (the termination
     counted) and the kit resistors' shares of the total output noise at fc."""
     if "KLU" in log:
         raise BenchError("the noise analysis ran on KLU, which breaks .noise")
     n = meas.read_wrdata(os.path.join(folder, "noise.txt"))
-    if n.shape[1] != 2 * len(NOISE_VECTORS):
-        raise meas.MeasureError(f"noise.txt has {n.shape[1]} columns, not {2 * len(NOISE_VECTORS)}")
+    if n.shape[1] != 2 * N_NOISE_VECTORS:
+        raise meas.MeasureError(f"noise.txt has {n.shape[1]} columns, not {2 * N_NOISE_VECTORS}")
     f, on, osrc, inn, oload, orppd, orhigh = (n[:, 0],) + tuple(n[:, 2 * i + 1] for i in range(6))
     if not (np.max(orppd) > 0 and np.max(orhigh) > 0):
         raise BenchError("a kit resistor (rppd or rhigh) makes no noise in .noise")

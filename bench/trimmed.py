@@ -92,7 +92,7 @@ def main():
 ac lin 601 3e9 9e9
 let s21 = 2 * v(p2)
 wrdata s21.txt db(s21)
-{T.NOISE_CONTROL}
+{T.noise_control()}
 tran 10p {T_END_NS}n 0 {T.meas_tmax_ps(MEAS_TMAX_PS):g}p
 meas tran idd avg i(vsup) from=40n to=49n
 let idd_ma = -idd * 1e3

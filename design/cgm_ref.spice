@@ -26,7 +26,4 @@ XMUB nbias nbias mu  vss sg13_lv_nmos w=128u l=1u ng=8    ; = 8 DAC units, upper
 XMS1 xs vss vdd vdd sg13_lv_pmos w=0.5u l=10u             ; always-on weak pull-up, < 1 uA
 XMS2 xs n1 vss vss sg13_lv_nmos w=8u l=2u ng=2            ; sinks ~I_ref when live: pulls xs low
 XMS3 pg xs n1 vss sg13_lv_nmos w=0.5u l=1u                ; start-up injector, off when xs is low
-Cw_pg pg vss 10f                                          ; estimated wire load
-Cw_n1 n1 vss 10f                                          ; estimated wire load
-Cw_nb nbias vss 30f                                       ; estimated wire load: gate line to the DAC array
 .ends cgm_ref

@@ -4,5 +4,4 @@
 .subckt kick a1 en vss
 XMK a1 en sk vss sg13_lv_nmos w=3u l=0.13u ng=2            ; switch; Vdsat small against R_k's drop
 XRK sk vss vss rppd w=1u l=3.6u b=0                        ; R_k ~ 0.95 kohm sets I_kick
-Cw_sk sk vss 1f            ; estimated wire load
 .ends kick

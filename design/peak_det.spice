@@ -19,8 +19,12 @@ XMD nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4                ; bleed reference d
 XMOFF nd enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; holds the mirror off when det_en = 0
 XCVB vb vss cap_cmim w=8u l=8u                              ; ~100 fF: filters vb above 300 MHz
 * --- AC coupling and gate bias ---
-XCCA a2 ga cap_cmim w=6.3u l=6.3u                           ; Cc ~ 60 fF: k = Cc/(Cc+Cg) ~ 0.8 against Cg ~ 13 fF
-XCCB b2 gb cap_cmim w=6.3u l=6.3u                           ; matched to XCCA
+* Top plate (first) on the gate, bottom plate (Metal5, with its capacitance to the substrate) on the
+* line end: a2/b2 are low-impedance and absorb a few fF, while ga/gb keep only the top plate's and
+* the wiring's strays (extracted, ga to all but a2: 4.9 fF, 5.25 fF the other way round;
+* k ~ 0.77 drawn).
+XCCA ga a2 cap_cmim w=6.3u l=6.3u                           ; Cc ~ 60 fF: k = Cc/(Cc+Cg) ~ 0.8 against Cg ~ 13 fF
+XCCB gb b2 cap_cmim w=6.3u l=6.3u                           ; matched to XCCA
 XRBA ga vb vss rhigh w=0.5u l=10u b=0                        ; Rb ~ 30 kohm: tau_g = Rb*(Cc+Cg) ~ 2 ns
 XRBB gb vb vss rhigh w=0.5u l=10u b=0                        ; matched to XRBA
 * --- followers and hold ---
@@ -49,12 +53,4 @@ XCS bs vss cap_cmim w=10u l=10u                             ; Cs = Ch: equal cha
 XRD2 bs mn vss rppd w=1u l=3.7u b=0                             ; matches XRD
 XRIN mn outn vss rhigh w=0.5u l=6.5u b=0                      ; matches XRIP
 XCIN outn vss cap_cmim w=5.8u l=5.8u                         ; matches XCIP
-* --- estimated wire loads ---
-Cw_ga ga vss 1f            ; estimated wire load
-Cw_gb gb vss 1f            ; estimated wire load
-Cw_a2 a2 vss 5f            ; estimated wire load (Cc bottom plate and route to the line)
-Cw_b2 b2 vss 5f            ; estimated wire load
-Cw_h h vss 3f              ; estimated wire load
-Cw_outp outp vss 5f        ; estimated wire load (route to the comparator)
-Cw_outn outn vss 5f        ; estimated wire load (route to the comparator)
 .ends peak_det

@@ -1,12 +1,14 @@
 * sikar: top level of the Q-enhanced 6.0 GHz bandpass filter (benches include it; the sign-off
 * tool supplies the leaf cells, schematic or extracted).
-*  port1 -C01- a1 == line1 == b1 -C12- a2 == line2 == b2 -C23- port2   (cap_cmim J-inverters)
+*  port1 -C01- a1 == line1 == b1 -C12- a2 == line2 == b2 -C23- port2   (J-inverter cells)
 *              [pair1]                 [pair2] -- peak_det -- strongarm -> cmp;  kick on a1
 * sikar_core: the die (inverters, pairs, bias chain and tails, kick, detector, comparator, the
 * kit's buffers from the logic). sikar: the die with its two resonators (the fixture).
-* Inverters for FBW 0.2: C01 = C23 = 411 fF, C12 = 204 fF (design notes P6); MIM bottom plates
-* carry an estimated 10 % to the substrate.
+* Inverters for FBW 0.2: C01 = C23 = 411 fF, C12 = 204 fF (design notes P6), drawn cells
+* (jinv411, jinv204) whose extraction carries the plates' and stubs' capacitance to vss.
 .include pair.spice
+.include jinv411.spice
+.include jinv204.spice
 .include sikar_bias.spice
 .include kick.spice
 .include peak_det.spice
@@ -29,12 +31,9 @@ XBsa sa sample vdd vss sg13g2_buf_1     ; baseline sample and hold-node reset
 XBst st strobe vdd vss sg13g2_buf_4     ; StrongARM clock: fast edge for a clean decision
 XBcm cmp q vdd vss sg13g2_buf_1         ; comparator to the logic
 * --- signal path
-XC01 a1 p1 cap_cmim w=16.5u l=16.5u     ; port-1 inverter, 411 fF: external Q ~7 with 50 ohm
-Cb01 p1 vss 41f                         ; bottom plate to substrate, estimated wire load (10 %)
-XC12 b1 a2 cap_cmim w=11.6u l=11.6u     ; resonator coupling, 204 fF: 1.2 GHz band
-Cb12 a2 vss 20f                         ; bottom plate to substrate, estimated wire load (10 %)
-XC23 b2 p2 cap_cmim w=16.5u l=16.5u     ; port-2 inverter, as C01
-Cb23 p2 vss 41f                         ; bottom plate to substrate, estimated wire load (10 %)
+XC01 a1 p1 vss jinv411                  ; port-1 inverter, 411 fF: external Q ~7 with 50 ohm; bottom plate on p1
+XC12 b1 a2 vss jinv204                  ; resonator coupling, 204 fF: 1.2 GHz band; bottom plate on a2
+XC23 b2 p2 vss jinv411                  ; port-2 inverter, as C01
 Xpair1 a1 b1 tail1 vss pair             ; loss cancellation of resonator 1
 Xpair2 a2 b2 tail2 vss pair             ; loss cancellation of resonator 2
 * --- bias chain with the tails, trim loop

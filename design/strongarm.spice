@@ -28,7 +28,4 @@ XMB3 qb x2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1       ; NOR pull-down
 XMB4 qb qi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1       ; NOR pull-down
 XMOP q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; output inverter: q = not qb, isolates the latch from the load
 XMON q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; output inverter
-Cw_x1 x1 vss 1f            ; estimated wire load
-Cw_x2 x2 vss 1f            ; estimated wire load
-Cw_q q vss 3f              ; estimated wire load (route to the sequencer)
 .ends strongarm

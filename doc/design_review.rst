@@ -121,7 +121,7 @@ The figures are those of the runs named in the README's results table.
      - One ``trimmed`` run a corner serves five rows; the extracted netlists are reduced
        (parallel fingers merged, dummies dropped) so that the drawn blocks cost no more than
        their schematics.
-     - Per-run times and time points printed by CI (``make runtimes``, ``bench/runcost.py``) and
+     - Per-run times and time points printed by CI (``make runtimes``, ``tools/runcost.py``) and
        the CI time
      - In the CI run of 7f38ba3 the sign-off ran 17 trim-class runs of 2.8 to 5.5 minutes and
        CI took 16 min 3 s on 8 cores (85.1 core-minutes of simulation), with the model, the
@@ -291,7 +291,7 @@ The figures are those of the runs named in the README's results table.
        the oscillating trials, with a step guard at each strobe (design notes W9); the comparator
        fault on a bench of seconds; the detector's block benches cut to a few thousand points.
      - The count of trim-class runs and each run's time points, printed by CI
-       (``make runtimes``, ``bench/runcost.py``); ``make step-limit`` (record,
+       (``make runtimes``, ``tools/runcost.py``); ``make step-limit`` (record,
        doc/records/step_limit.md); doc/records/one_trim.md (the figures that moved bench)
      - CI run of 7f38ba3: 17 trim-class runs (``whole`` 4, ``trimmed`` 12, ``compression`` 1;
        43 before), 2.8 to 5.5 minutes each; CI 16 min 3 s on 8 cores, 85.1 core-minutes of

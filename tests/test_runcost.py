@@ -1,11 +1,11 @@
-"""Tests of the sign-off cost report (bench/runcost.py) on small run folders with known times."""
+"""Tests of the sign-off cost report (tools/runcost.py) on small run folders with known times."""
 
 import os
 import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import runcost as R  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")

@@ -1,4 +1,4 @@
-"""Tests of the side-by-side records (bench/side_by_side.py): pairs matched by corner and sample,
+"""Tests of the side-by-side records (tools/side_by_side.py): pairs matched by corner and sample,
 differences written, and a side missing or garbled written as missing with a failing exit."""
 
 import os
@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import side_by_side as S  # noqa: E402
 
 
@@ -96,3 +96,52 @@ def test_fault_reruns_are_left_out(tmp_path, capsys):
     S.main(["step", str(tmp_path)])
     out = capsys.readouterr().out
     assert "16 / 16" in out and "16 / 3" not in out
+
+
+DRAWN_FIGS = dict(code=16, onset_code=15, flip_error=1, quiet_margin_mv=6.79, fc_ghz=6.111, il_db=2.68,
+                  bw_ghz=1.242, nf_db=11.27, decay_ns=1.72, idd_ma=3.95, stable_gamma=0.858, mu_min=-0.45,
+                  gamma_decay_ns=4.6, open_decay_ns=30.0)
+
+
+def plain(root, bench, name, figs):
+    d = root / "spec" / bench / name
+    d.mkdir(parents=True)
+    (d / "run.log").write_text("Circuit: x\n" + "".join(f"{k} = {v}\n" for k, v in figs.items()))
+
+
+def drawn_runs(tmp_path, drawn_changes):
+    for side, ch in (("sch", {}), ("drw", drawn_changes)):
+        run(tmp_path / side, "trimmed", "tt", dict(DRAWN_FIGS, **ch), rows=47000)
+        for bench, figs in S.DRAWN_BLOCKS:
+            plain(tmp_path / side, bench, "tt", {f: (2.5 if side == "sch" else 2.25) for f in figs})
+
+
+def test_drawn_lists_moves_beyond_noise_only(tmp_path, capsys):
+    # fc up by 12 MHz and the quiet margin down 0.05 mV are moves; 0.01 mV of margin is noise
+    drawn_runs(tmp_path, dict(fc_ghz=6.123, quiet_margin_mv=6.74))
+    assert S.main(["drawn", str(tmp_path / "sch"), str(tmp_path / "drw")]) == 0
+    out = capsys.readouterr().out
+    line = [ln for ln in out.splitlines() if ln.startswith("| tt | 16 / 16")][0]
+    assert "6.111 / 6.123 (+0.012)" in line                  # schematic first, then drawn, signed
+    assert line.endswith("| quiet margin mV, fc GHz |")
+    assert "| cmp_offset | os_mv | tt | 2.5 | 2.25 | -0.25 |" in out
+    capsys.readouterr()
+    drawn_runs(tmp_path / "n", dict(quiet_margin_mv=6.80))
+    S.main(["drawn", str(tmp_path / "n" / "sch"), str(tmp_path / "n" / "drw")])
+    line = [ln for ln in capsys.readouterr().out.splitlines() if ln.startswith("| tt | 16 / 16")][0]
+    assert line.endswith("| none |")
+
+
+def test_drawn_missing_side_or_figure_fails(tmp_path, capsys):
+    drawn_runs(tmp_path, {})
+    # a drawn trim that printed no open_decay_ns, and a block bench with no drawn run
+    figs = dict(DRAWN_FIGS)
+    del figs["open_decay_ns"]
+    (tmp_path / "drw" / "spec" / "trimmed" / "tt" / "command.log").write_text(
+        "".join(f"{k} = {v}\n" for k, v in figs.items()))
+    import shutil
+    shutil.rmtree(tmp_path / "drw" / "spec" / "kick_step")
+    assert S.main(["drawn", str(tmp_path / "sch"), str(tmp_path / "drw")]) == 1
+    out = capsys.readouterr().out
+    assert "30 / missing" in out
+    assert "| kick_step | kick_ma | tt | 2.5 | missing |  |" in out

@@ -233,3 +233,48 @@ def test_two_port_read_known_answer_and_bad_files(tmp_path):
             T.two_port_read(str(tmp_path), prefix)
     with pytest.raises(OSError):
         T.two_port_read(str(tmp_path), "missing")
+
+
+NET = """* two forms of one cell: the schematic's and an extracted, reduced one
+.subckt kick a1 en vss
+XMK a1 en sk vss sg13_lv_nmos w=3u l=0.13u ng=2
+XRK sk vss vss rppd w=1u l=3.6u b=0
+.ends kick
+.subckt peak_det a2 b2 det_en sample outp outn vdd vss
+XR3 h ga vdd vss sg13_lv_nmos w=4e-06 l=0.13u ng=2
+XR4 vdd gb h vss sg13_lv_nmos w=4e-06 l=0.13u ng=2
+X7 ga vb vss rhigh w=0.5u l=10u
+X8 gb vb vss rhigh w=0.5u l=10u
+.ends peak_det
+"""
+
+
+def test_find_device_by_nets_in_either_form():
+    assert T.find_device(NET, "kick", "sg13_lv_nmos", ("en", {"a1", "sk"})) == "xmk"
+    # an extracted finger group may list its drain and source the other way round
+    assert T.find_device(NET, "peak_det", "sg13_lv_nmos", ("ga", {"vdd", "h"})) == "xr3"
+    assert T.find_device(NET, "peak_det", "rhigh", {"vb", "ga"}) == "x7"
+    assert T.find_device(NET, "kick", "rppd", {"sk", "vss"}) == "xrk"
+
+
+@pytest.mark.parametrize("cell,model,pins", [
+    ("kick", "sg13_lv_pmos", ("en", {"a1", "sk"})),        # no such device
+    ("kick", "sg13_lv_nmos", ("a1", {"en", "sk"})),        # gate and drain swapped
+    ("strongarm", "sg13_lv_pmos", ("inp", {"p1", "tail"})),  # no such cell
+])
+def test_find_device_refuses_what_is_not_there_once(cell, model, pins):
+    with pytest.raises(T.BenchError):
+        T.find_device(NET, cell, model, pins)
+
+
+def test_find_device_refuses_two_candidates():
+    twice = NET.replace("XR4 vdd gb h", "XR4 vdd ga h")
+    with pytest.raises(T.BenchError):
+        T.find_device(twice, "peak_det", "sg13_lv_nmos", ("ga", {"vdd", "h"}))
+
+
+def test_noise_vectors_name_the_found_resistors():
+    net = NET + ".subckt cgm_ref nbias vdd vss\nX2 vss s2 vss rppd w=1u l=25u\n.ends cgm_ref\n"
+    v = T.noise_vectors(net)
+    assert len(v) == T.N_NOISE_VECTORS
+    assert v[-2:] == ["onoise_n.xdut.xcore.xbias.xref.x2.nr1", "onoise_n.xdut.xcore.xdet.x7.nr1"]

@@ -1,4 +1,5 @@
-"""Sikar's measurements for the noise and compression benches, on ngspice output.
+"""Sikar's noise-figure and tone-amplitude measurements (noise and compression benches), on
+ngspice output.
 
   tone_amplitude  amplitude of one tone in a transient record (one DFT bin over whole periods);
   emf_peak        peak EMF of a 50 ohm source for an available power in dBm;

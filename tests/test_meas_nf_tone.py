@@ -1,4 +1,4 @@
-"""Tests of the noise and compression measurements (bench/meas_extra.py): known answers, both
+"""Tests of the noise and compression measurements (bench/meas_nf_tone.py): known answers, both
 orders where a point is picked, and inputs that must fail."""
 
 import math
@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import meas  # noqa: E402
-import meas_extra as M  # noqa: E402
+import meas_nf_tone as M  # noqa: E402
 
 
 

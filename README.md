@@ -154,7 +154,7 @@ is on the pending list.
   sequencer edge cases), the three layouts and their reduced extracted netlists, then
   `signoff run` on each configuration in `signoff/` (`sikar.toml`, kind models; `pair.toml`,
   `dac.toml`, `frac_mirror.toml`, kind analog), the simulation's cost (`make runtimes`,
-  `bench/runcost.py`: each run's wall time and time points, the trim-class runs and the
+  `tools/runcost.py`: each run's wall time and time points, the trim-class runs and the
   core-minutes, held to design review H5's budgets) and the pending list.
 - `make layout`: the drawn blocks (Magic Tcl on the kit's generators) into build/layout/;
   `make extracted`: each block's LVS match and C-only extraction (`signoff extract`), reduced by
@@ -196,7 +196,7 @@ is on the pending list.
   `det_onset.py`, `noise.py`, which no row uses; the record benches `k_tradeoff.py`,
   `stability_ideal.py`, `fixture_law_*.sp`), their shared `trimlib.py`, the measurements `meas.py`
   (passband, decay, onset, trials, and the two-port stability: mu, the stable |Gamma|),
-  `meas_extra.py` and the model's fits `modelfit.py`, the logic's benches (`sequencer.py` around
+  `meas_nf_tone.py` and the model's fits `modelfit.py`, the logic's benches (`sequencer.py` around
   the model, `reset_test.py`), the cost report `runcost.py`, `records.sh` with the side-by-side
   records' writer `side_by_side.py`; `tester.spice` is the test set-up shared by the trim runs.
 - `tests/`: tests of the measurement code, the model's fits, the benches' own checks and log

@@ -346,6 +346,68 @@ an entry says otherwise.
 - The fraction mirror's two cascode-bias columns each had their own inner node until an M2
   line joined them (LVS: 10 pMOS against 8).
 
+### L3. Every leaf drawn: the resistors' marks (design review J1)
+- Seen: the first kick and reference layouts failed LVS: "the resistor ... has no EXTBlock
+  (111/0), so it is no device"; the kit's DRC deck recognises rppd and rhigh by the same mark.
+- Cause: the kit's Magic output rule for EXTBlock (`bloat-all` from the resistor types) writes
+  nothing, and there is no Magic output rule for rhigh's nSD (7/0).
+- Fix: the kick and the reference give EXTBlock as the MASKHINTS_EXTBLOCK property of the top
+  cell (the resistor's poly, heads included, grown by 0.18 um: Rppd.d), which the rule's
+  `mask-hints` writes from Magic itself; the detector, with rhigh, adds EXTBlock and nSD over
+  each resistor body with KLayout after Magic has written the GDS (layout/peak_det.tcl).
+
+### L4. Layout traps met drawing the reference and the detector
+- Dummy plates shorted nbias, vdd and vss: each end dummy's Metal1 plate spanned the column from
+  the upper device's drain to the lower one's source, and at 3 and 5 um pitches reached the next
+  column's drain. Fix: a plate a device, stopping 0.35 um short of the other band (cgm_ref).
+- Metal notches: a 0.3 um Metal2 strap under a 0.86 um resistor head pad left 0.075 um notches
+  (M2.b); 0.26 um lines under 0.3 um via pads left 0.02 um ones. Fix: straps as wide as the pads.
+- Minimum metal area (0.144 um^2) on Metal2 to Metal4 via-stack pads of 0.3 x 0.3 um: 0.3 x 0.5 um
+  pads in the middle of every stack and on resistor ends reached only by a via.
+- A via stack that started at Metal4 left XCVB's top plate on a net of its own (LVS): stacks run
+  from Metal2 to Metal5 under every TopVia1.
+- A gate contact pad 0.14 um from a 0.3 um drain's via pad (M1 space), a 5 nm Metal1 neck at a
+  dummy tie, and a TopMetal1 sliver under 1.64 um at an off-centre strap: each moved or centred.
+
+### L5. Probe devices renamed on every drawn leaf
+- Seen: with the kick drawn, `trimmed` failed: "no such device ... xkick.xmk": the same-die probes
+  (design notes W6) had moved to blocks that stayed schematic, and none is left.
+- Fix: bench/trimlib.py finds each probe device, and the two kit resistors of the noise run, by
+  its nets in the cell's netlist as the sign-off supplies it (the gate and the drain and source
+  nets; a resistor's two ends), schematic or extracted alike (`find_device`, with tests).
+
+### L6. The drawn comparator's offset came from its wiring
+- Seen: the first drawn StrongARM read os_mv +1.48 mV at tt against -0.02 mV on its schematic
+  (bench/cmp_offset.sp); after symmetry fixes a finer ramp (0.0625 mV a strobe, a scratch copy of
+  the deck) still read 0.27 mV against 0.02 mV.
+- Cause: dynamic offset from unequal strays. clkb, which steps as the decision starts, coupled
+  0.029 fF more to x2 than to x1 (the clock inverter and XMR5 off the axis, a Metal3 clkb line
+  facing x2's crossing); on the schematic 0.03 fF more from x1 to clkb moves os_mv by -0.6 mV,
+  0.5 fF more on p1 by -5 mV. Magic couples each edge to neighbours up to 8 um away, so p1's
+  track, below the reset and pMOS rows, carried 0.027 fF more than p2's; and x2 takes 0.03 to
+  0.04 fF of static load from the SR latch side.
+- Fix (layout/strongarm.tcl): XMR5 and the clock inverter on the axis, turned by 90 degrees so
+  that each is its own mirror image; clkb on Metal4, clear of the cross-coupling; Metal2 on the
+  input row's tap ring so that p1 and p2 see the same neighbours (within 0.001 fF); x1 on Metal3
+  for the bridge's length and one named trim (xTrim: a vss strip 0.21 um from x1's riser) for
+  the latch side's load. The drawn block reads the schematic's os_mv at tt, slow_hot and
+  fast_cold (-0.017, 0.233, -0.017 mV), also on the finer ramp.
+
+### L7. The drawn detector's baseline sat 0.5 mV low
+- Seen: the drawn peak_det's quiet level (bench/det_quiet.sp) read 0.35 to 0.54 mV more
+  negative than its schematic (tt -7.28 against -6.76 mV; fast_cold -8.62, 0.38 mV from the
+  row's -9 mV bound). h and outp were unchanged; outn, the held baseline, had moved.
+- Cause: the baseline's wiring (the bs route to XCS and outn's riser) crossed the sampb line but
+  not the sample line: C(bs, sampb) 0.089 fF against C(bs, sample) 0.037 fF. When the sample
+  phase ends, sample falls and sampb rises by VDD, and the difference stays on the ~0.25 pF held
+  node: about 4.8 mV per fF.
+- Fix (layout/peak_det.tcl): both wires also cross the sample line and run along it (tabs T_BS =
+  2.0 um, T_OUT = 1.9 um, mirrored on outp): outn 0.071 / 0.072 fF, bs 0.109 / 0.090 fF; the
+  0.019 fF left on bs offsets about 0.1 mV from the held side's wiring to vss. The drawn level is
+  within 0.06 mV of the schematic's at tt, slow_hot and fast_cold (-6.82, -5.85, -8.07 mV).
+  Tried before it: crossing only (-7.06 mV at tt), 0.5 um tabs (-7.00), exact balance (0.15 mV
+  off at tt).
+
 ## Noise and compression benches
 
 ### N1. Gear integration read the transient gain 0.17 dB high

@@ -8,7 +8,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(CONFIGS))
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-JINV    := build/extracted/jinv411.spice build/extracted/jinv204.spice
+JINV    := build/extracted/jinv387.spice build/extracted/jinv204.spice
 REDUCED := $(patsubst layout/%.tcl,build/extracted/reduced/%.spice,$(filter-out layout/jinv%,$(wildcard layout/*.tcl)))
 
 .PHONY: drawn-record crossings review-r4 review-r6 loss-law k-tradeoff trim-own detector-sweep step-limit stability-attempts model-records model-params datasheet
@@ -128,7 +128,7 @@ datasheet: rtl layout extracted
 	tools/records.sh datasheet
 	$(PYTHON) doc/plots/datasheet_plots.py
 	@for c in pair dac frac_mirror; do $$PYTHON_EXE doc/plots/layout_png.py build/layout/$$c.gds doc/img/layout_$$c.png; done
-	@for c in cgm_ref peak_det strongarm jinv411 jinv204; do \
+	@for c in cgm_ref peak_det strongarm jinv387 jinv204; do \
 	  $$PYTHON_EXE doc/plots/layout_png.py build/layout/$$c.gds doc/img/layout_$$c.png --width 500; done
 	$$PYTHON_EXE doc/plots/layout_png.py build/layout/kick.gds doc/img/layout_kick.png --width 300
 

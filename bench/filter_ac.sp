@@ -2,10 +2,10 @@
 .include ../design/pair.spice
 .include ../fixture/resonator.spice
 .include ../fixture/port50.spice
-* J-inverters: cap_cmim squares, C = 1.5 fF/um2 s^2 + 40 aF/um 4 s. Their bottom plates (MINUS) face
-* the ports and resonator 2's a2; each carries an estimated substrate load of 10 % of its MIM
-* capacitance (plate over field oxide with a substrate shield), a plain C to vss.
-.param s01=16.5 s12=11.6
+* J-inverters: the drawn cells (jinv387: C01 = C23 = 387 fF; jinv204: C12), bottom plates on the
+* ports and on resonator 2's a2, their plates' and stubs' capacitance to vss as extracted.
+.include ../design/jinv387.spice
+.include ../design/jinv204.spice
 * held tail currents from the tt run: ifix (normal current) and kt (its fraction of the onset), for corner runs
 .param ifix=2.05m kt=0.503
 .csparam ifix={ifix}
@@ -14,18 +14,15 @@ VDD vdd 0 {vdd}
 * port 1: 50 ohm source (2 V AC EMF: S21 = v(p2)), AC-coupled by C01
 Vs s1 0 dc 0 ac 2
 Rs s1 p1 50
-XC01 a1 p1 cap_cmim w={s01*1u} l={s01*1u}   ; C01 = 411 fF: external Q ~ 7 with 50 ohm
-Cbp01 p1 0 {0.15f*s01*s01}                   ; estimated bottom-plate load, 10 % of C01
+XC01 a1 p1 0 jinv387                         ; C01 = 387 fF: external Q ~ 7 with 50 ohm
 XR1 a1 b1 vdd 0 resonator
 XP1 a1 b1 t1 0 pair
 It1 t1 0 dc 2m                               ; tail 1 (bench source, stands for the tail mirror)
-XC12 b1 a2 cap_cmim w={s12*1u} l={s12*1u}   ; C12 = 204 fF: coupling for a 1.2 GHz band
-Cbp12 a2 0 {0.15f*s12*s12}                   ; estimated bottom-plate load, 10 % of C12
+XC12 b1 a2 0 jinv204                         ; C12 = 204 fF: coupling for a 1.2 GHz band
 XR2 a2 b2 vdd 0 resonator
 XP2 a2 b2 t2 0 pair
 It2 t2 0 dc 2m                               ; tail 2
-XC23 b2 p2 cap_cmim w={s01*1u} l={s01*1u}   ; C23 = C01
-Cbp23 p2 0 {0.15f*s01*s01}                   ; estimated bottom-plate load, 10 % of C23
+XC23 b2 p2 0 jinv387                         ; C23 = C01
 XPO p2 0 port50                              ; port 2: the LNA input
 * differential probe across resonator 1 (admittance runs) and kick (transient runs)
 Iprobe b1 a1 dc 0 ac 0 pulse(0 20u 1n 20p 20p 50p 1)

@@ -21,11 +21,13 @@ XCVB vb vss cap_cmim w=8u l=8u                              ; ~100 fF: filters v
 * --- AC coupling and gate bias ---
 * Top plate (first) on the gate, bottom plate (Metal5, with its capacitance to the substrate) on the
 * line end: a2/b2 are low-impedance and absorb a few fF, while ga/gb keep only the top plate's and
-* the wiring's strays (extracted, ga to all but a2: 4.9 fF, 5.25 fF the other way round;
-* k ~ 0.77 drawn).
-XCCA ga a2 cap_cmim w=6.3u l=6.3u                           ; Cc ~ 60 fF: k = Cc/(Cc+Cg) ~ 0.8 against Cg ~ 13 fF
-XCCB gb b2 cap_cmim w=6.3u l=6.3u                           ; matched to XCCA
-XRBA ga vb vss rhigh w=0.5u l=10u b=0                        ; Rb ~ 30 kohm: tau_g = Rb*(Cc+Cg) ~ 2 ns
+* the wiring's strays. k = Cc/(Cc + Cg + C_stray) was set to ~0.8 with Cc = 60 fF (6.3 um) against
+* an estimated 1 fF of stray; drawn, ga/gb carried 4.9 fF (k = 0.772, the held level (0.772/0.81)^2
+* low). Extracted now (ga/gb on Metal5 straight to the gate buses), ga to all but a2 4.2 fF, gb to
+* all but b2 3.8 fF: Cc = 72.5 fF gives k = 0.808/0.812 drawn with Cg ~ 13 fF (design notes D1).
+XCCA ga a2 cap_cmim w=6.9u l=6.9u                           ; Cc ~ 72.5 fF: k ~ 0.81 against Cg ~ 13 fF and the drawn ~4 fF of stray
+XCCB gb b2 cap_cmim w=6.9u l=6.9u                           ; matched to XCCA
+XRBA ga vb vss rhigh w=0.5u l=10u b=0                        ; Rb ~ 30 kohm: tau_g = Rb*(Cc+Cg+C_stray) ~ 2.7 ns
 XRBB gb vb vss rhigh w=0.5u l=10u b=0                        ; matched to XRBA
 * --- followers and hold ---
 XMF1 vdd ga h vss sg13_lv_nmos w=4u l=0.13u ng=2             ; gm/Id ~ 24 at I_b/2: near weak inversion, max rectification

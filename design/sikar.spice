@@ -4,10 +4,10 @@
 *              [pair1]                 [pair2] -- peak_det -- strongarm -> cmp;  kick on a1
 * sikar_core: the die (inverters, pairs, bias chain and tails, kick, detector, comparator, the
 * kit's buffers from the logic). sikar: the die with its two resonators (the fixture).
-* Inverters for FBW 0.2: C01 = C23 = 411 fF, C12 = 204 fF (design notes P6), drawn cells
-* (jinv411, jinv204) whose extraction carries the plates' and stubs' capacitance to vss.
+* Inverters for FBW 0.2: C01 = C23 = 387 fF, C12 = 204 fF (design notes P6, L8), drawn cells
+* (jinv387, jinv204) whose extraction carries the plates' and stubs' capacitance to vss.
 .include pair.spice
-.include jinv411.spice
+.include jinv387.spice
 .include jinv204.spice
 .include sikar_bias.spice
 .include kick.spice
@@ -31,9 +31,9 @@ XBsa sa sample vdd vss sg13g2_buf_1     ; baseline sample and hold-node reset
 XBst st strobe vdd vss sg13g2_buf_4     ; StrongARM clock: fast edge for a clean decision
 XBcm cmp q vdd vss sg13g2_buf_1         ; comparator to the logic
 * --- signal path
-XC01 a1 p1 vss jinv411                  ; port-1 inverter, 411 fF: external Q ~7 with 50 ohm; bottom plate on p1
+XC01 a1 p1 vss jinv387                  ; port-1 inverter, 387 fF: external Q ~7 with 50 ohm; bottom plate on p1
 XC12 b1 a2 vss jinv204                  ; resonator coupling, 204 fF: 1.2 GHz band; bottom plate on a2
-XC23 b2 p2 vss jinv411                  ; port-2 inverter, as C01
+XC23 b2 p2 vss jinv387                  ; port-2 inverter, as C01
 Xpair1 a1 b1 tail1 vss pair             ; loss cancellation of resonator 1
 Xpair2 a2 b2 tail2 vss pair             ; loss cancellation of resonator 2
 * --- bias chain with the tails, trim loop

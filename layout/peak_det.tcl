@@ -37,11 +37,13 @@
 #     offset the drawn level is within 0.06 mV of the schematic's at the three corners.
 #
 # Floor plan (um, y up; the block spans x -21..21):
-#   y  0..12   XCCA  XCVB  XCCB: a2 and b2 enter at the bottom edge on TopMetal1 (the
+#   y  0..13   XCCA  XCVB  XCCB: a2 and b2 enter at the bottom edge on TopMetal1 (the
 #              resonator line ends) and drop through TopVia1 onto the coupling caps' Metal5
 #              bottom plates; ga and gb leave the top plates upwards on TopMetal1, through
-#              TopVia1 past the plates' edge, down to Metal2
-#   y 13..24   XRBA   follower row (axis)   XRBB; vb bus below the row, ga/gb above/below it
+#              TopVia1 past the plates' edge onto Metal5
+#   y 13..24   XRBA   follower row (axis)   XRBB; vb bus below the row; ga (gb) runs on Metal5
+#              straight up from its cap to the level of the A (B) gate bus above (below) the
+#              row, across to a stack beside it, with a Metal5 branch up to XRBA's (XRBB's) top
 #   y 25..33   logic row: vss rail + p-taps, nMOS, n-well with pMOS, vdd rail + n-taps:
 #              XMSN3/XMSP3 | XMI2 | XMI1 | XMOFF/XMSW | XMRST | XMSN/XMSP | XMSN2/XMSP2
 #   y 33..45   XCH   bias (XR1, XR2, XMB, XMD)   XCS
@@ -57,12 +59,23 @@
 # with the bottom plate (Metal5, which carries the plate's capacitance to the substrate) on a2/b2,
 # the resonator line ends, where a few fF are absorbed by the line, and the top plate on ga/gb,
 # whose stray divides the swing (k = Cc/(Cc + Cg + C_stray)). Extracted (Magic, C only):
-# C(ga, all but a2) 5.25 fF with the plates the other way round, 4.88 fF now; C(gb) 5.32 and
-# 4.95 fF. Of the rest, about 2.4 fF is the 30 um Metal2 route from the cap by XRBA's top to
-# the gate bus, 1.1 fF the two gate contacts and their Metal1 (0.35 fF of it to gb), 0.2 fF
-# XRBA's head and 1.2 fF the top plate and its TopVia1 stack: the kit's Magic rules give the
-# TopMetal1 over a lone 6.3 um MIM 0.84 fF to the substrate, as if the bottom plate under it
-# did not shield it.
+# C(ga, all but a2) 5.25 fF with the plates the other way round, 4.88 fF turned (C(gb) 5.32 and
+# 4.95 fF), both with the earlier 30 um Metal2 route from the cap by XRBA's top to the gate bus
+# (about 2.4 fF of it); the rest is 1.1 fF the two gate contacts and their Metal1 (0.35 fF of it
+# to gb), 0.2 fF XRBA's head and 1.2 fF the top plate and its TopVia1 stack: the kit's Magic
+# rules give the TopMetal1 over a lone 6.3 um MIM 0.84 fF to the substrate, as if the bottom
+# plate under it did not shield it.
+# Coupling ratio. The detector was sized (design notes D1) for k = Cc/(Cc + Cg + C_stray) ~ 0.8
+# with Cc = 60 fF (6.3 um), Cg ~ 13 fF and an estimated 1 fF of stray; drawn, k was 0.772 and the
+# held level at a given tone (0.772/0.81)^2 of the design's. ga and gb now leave their TopVia1 on
+# Metal5 straight to their gate buses (the Metal2 route by the resistors' tops is gone):
+# extracted, C(ga, all but a2) 4.23 fF (vss 2.98, vdd 0.37, gb 0.35, vb 0.26, h 0.18) and
+# C(gb, all but b2) 3.79 fF (vss 2.84, vb 0.24, vdd 0.18, h 0.09); the 0.45 fF between them is
+# the row's own (A gates on top beside the vdd-tied dummy gate pads and under the h riser, B
+# gates at the bottom), and since the held level goes with the mean of k^2 over the two gates it
+# moves the trip only to second order. C_CC = 6.9 um (72.5 fF) brings the drawn k to 0.808 (ga)
+# and 0.812 (gb) against Cg = 13 fF (design notes D1; 0.810/0.814 with C(ga, a2) 0.80 fF
+# counted in Cc).
 #
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/peak_det.tcl
@@ -80,7 +93,7 @@ set L_RD  3.7     ;# XRD, XRD2 rppd w 1
 set L_RI  6.5     ;# XRIP, XRIN rhigh w 0.5
 set L_RDF 16.0    ;# XRDF  rhigh w 0.5
 # capacitor sides (um, square)
-set C_CC  6.3     ;# XCCA, XCCB
+set C_CC  6.9     ;# XCCA, XCCB
 set C_VB  8.0     ;# XCVB
 set C_H   10.0    ;# XCH, XCS
 set C_IN  5.8     ;# XCIP, XCIN
@@ -190,7 +203,8 @@ load peak_det_build
 units microns
 
 # ================================================================ tier 1: coupling caps, XCVB
-set yC1 6.5 ; set xCC 13.0
+set yC1 [expr {$C_CC / 2.0 + 3.35}]             ;# keeps a2/b2's TopMetal1 1.64 um below the plate's
+set xCC 13.0
 set hc [expr {$C_CC / 2.0 - 0.2}]              ;# top-plate contact half side
 set hp [expr {$C_CC / 2.0 + 0.6}]              ;# Metal5 plate half side
 set yA2 0.9                                    ;# a2/b2 TopVia1, 1.64 um (TopMetal1 space) below the plate's
@@ -203,10 +217,9 @@ foreach s {-1 1} {
     R m6 [expr {$x - 0.82}] 0 [expr {$x + 0.82}] [expr {$yA2 + 0.75}]
     TV $x $yA2
     R m5 [expr {$x - 0.82}] [expr {$yA2 - 0.31}] [expr {$x + 0.82}] [expr {$yC1 - $hp + 0.1}]
-    # ga / gb (top plate): TopMetal1 up past the plate's edge, TopVia1, down to Metal2
+    # ga / gb (top plate): TopMetal1 up past the plate's edge, TopVia1 onto the Metal5 route
     R m6 [expr {$x - 0.82}] [expr {$yC1 + $hc - 0.5}] [expr {$x + 0.82}] [expr {$yGV + 0.7}]
     TV $x $yGV
-    STK $x $yGV 2 5
 }
 P [ccell $C_VB] 0 $yC1
 set hpv [expr {$C_VB / 2.0 + 0.6}]
@@ -257,17 +270,21 @@ H m2 $yH -0.51 0.51
 foreach x {-0.51 0.51} { VIA 1 $x $yH }
 H m2 $yD -1.53 1.53
 foreach x {-1.53 -1.02 0 1.02 1.53} { VIA 1 $x $yD }
-# ga: XCCA's plate, XRBA's top, the A gates
-set xGv 2.2
-V m2 [expr {-$xCC}] $yGV $yRBt
-H m2 $yRBt [expr {-$xCC}] [expr {-$xGv}]
-V m2 [expr {-$xGv}] $yRBt $yGa
-H m2 $yGa [expr {-$xGv}] 0.765
-# gb: XCCB's plate, XRBB's top, the B gates
-V m2 $xCC $yGV $yRBt
-H m2 $yRBt $xCC $xGv
-V m2 $xGv $yRBt $yGb
-H m2 $yGb $xGv -0.255
+# ga (gb): from XCCA's (XCCB's) TopVia1 straight up on Metal5 to the level of its gate bus and
+# across to a stack beside the row, Metal2 to the A (B) gates; a Metal5 branch up to XRBA's
+# (XRBB's) top. Metal5, not Metal2, and no detour by the resistor's top: every fF on ga/gb
+# divides the swing (k = Cc/(Cc + Cg + C_stray))
+set xGv 1.2
+foreach {s yG xg} [list -1 $yGa 0.765 1 $yGb -0.255] {
+    set x [expr {$s * $xCC}]
+    V m5 $x $yGV $yG
+    H m5 $yG $x [expr {$s * $xGv}]
+    STK [expr {$s * $xGv}] $yG 2 5
+    H m2 $yG [expr {$s * $xGv}] $xg
+    V m5 [expr {$s * $xRB}] $yG $yRBt
+    STK [expr {$s * $xRB}] $yRBt 2 5
+    PAD m2 [expr {$s * $xRB}] $yRBt
+}
 
 # ================================================================ tier 3: logic row
 set Yb 27.0                     ;# nMOS diffusion bottom

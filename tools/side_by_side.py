@@ -253,7 +253,7 @@ DRAWN_TRIM = [("code", "code", 0), ("onset", "onset_code", 0), ("flip", "flip_er
               ("Gamma kick ns", "gamma_decay_ns", 0), ("open kick ns", "open_decay_ns", 0)]
 # each drawn block's own row, and the detector benches of the whole die: (bench, figures)
 DRAWN_BLOCKS = [("cgm_iu", ["iu_ua"]), ("det_quiet", ["quiet_mv"]), ("cmp_offset", ["os_mv"]),
-                ("kick_step", ["kick_ma"]), ("jinv_c", ["c411_err_pct", "c204_err_pct"]),
+                ("kick_step", ["kick_ma"]), ("jinv_c", ["c387_err_pct", "c204_err_pct"]),
                 ("det_transfer", ["trip_mv", "marg_mv_0", "cmp_idle_na"]),
                 ("det_hold", ["marg_mv_step2", "cmp_step2", "cmp_idle0_na", "cmp_idle1_na"])]
 

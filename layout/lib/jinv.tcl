@@ -1,5 +1,5 @@
 # J-inverter cell: one cap_cmim with its two stubs and a substrate tie, sourced by
-# layout/jinv411.tcl and layout/jinv204.tcl, which set `cell` and `side` (the MIM's side, um).
+# layout/jinv387.tcl and layout/jinv204.tcl, which set `cell` and `side` (the MIM's side, um).
 #
 # Floor plan, left to right: the top plate's stub (TopMetal1, 4 um wide, 10 um long) from the
 # port t at the left edge, where the resonator line's end lands; the MIM square; the bottom

@@ -3,16 +3,17 @@ Sikar: design review table
 
 The project's one table of review findings: the architecture review (R1 to R10), the second
 review of the plan (C1 to C4), the review of the first whole circuit (F1 to F6), the review of
-the revised bias chain (G1 to G5) and the review of the signed-off second order and of the plan
-for the third-order mode (H1 to H6). Each row gives the failing case, its severity (high: a
+the revised bias chain (G1 to G5), the review of the signed-off second order and of the plan
+for the third-order mode (H1 to H6) and the review of the single-trim sign-off (J1 to J3). Each row gives the failing case, its severity (high: a
 specification row or the trim fails; medium: a budget or a corner loses its margin; low: a
 document or a minor figure), the fix or the reason for none, the test or run that covers it,
 and its result today.
 
 Runs are ``signoff sim signoff/sikar.toml BENCH --corner CORNER`` or the CI run of
-``make test`` (``signoff run``), on the schematic blocks with the pair, the DAC array and the
-fraction mirror as extracted layouts (C only, reduced by ``layout/reduce.py``) unless a row says
-otherwise. "Held" means a code held through tie cells after the die's own trim at 27 C and 1.2 V.
+``make test`` (``signoff run``), on every leaf's extracted layout (C only, reduced by
+``layout/reduce.py``; the kit's cells from their own layout, extracted) unless a row says
+otherwise; rows closed before the leaves were drawn name the runs of their time, with the pair,
+the DAC array and the fraction mirror extracted and the other blocks schematic. "Held" means a code held through tie cells after the die's own trim at 27 C and 1.2 V.
 The figures are those of the runs named in the README's results table.
 
 .. list-table::
@@ -318,8 +319,43 @@ The figures are those of the runs named in the README's results table.
        ``make stability-attempts``, ``make k-tradeoff``, ``make loss-law`` (records)
      - Partly met (CI run of 21686fc, extracted): stable_gamma 0.858 / 0.896 / 0.835 / 0.907 at
        tt / slow_hot / slow_cold / fast_cold and 0.856 to 0.882 over 8 samples (0.633 before);
-       the kick at |Gamma| = 0.8 with the worst phases settles in 4.2 to 5.1 ns; idle with both
+       the kick at ``|Gamma|`` = 0.8 with the worst phases settles in 4.2 to 5.1 ns; idle with both
        ports open 1.6 to 1.9 ns. Cost: insertion loss 1.98 to 3.97 dB (was -0.25 to 1.77),
        noise figure 13.08 dB at slow_hot (stretch 13). Not met: mu_min -0.17 to -0.45 (stretch),
        the both-ports-open kick rings on at tt and slow_cold, and the crossing ss / 1.32 V /
        -40 C reads stable_gamma 0.7997 (record); all listed in signoff/pending
+   * - J1
+     - No whole-die row is met on a drawn die: four leaves and the kit's cells ran from SPICE,
+       the J-inverters carried an estimated 10 % bottom-plate load.
+     - high
+     - Every leaf drawn, each with its matching (layout/cgm_ref.tcl, peak_det.tcl,
+       strongarm.tcl, kick.tcl, jinv387.tcl and jinv204.tcl on lib/jinv.tcl) and a
+       kind-analog configuration with one row on the block alone; the kit's cells with
+       ``parasitics = "c"``; the schematics' estimated loads and the top level's Cb01/Cb12/Cb23
+       removed. Re-centred by design (design notes L6 to L8): the comparator's and detector's
+       wiring balanced to their schematics' offset and quiet level, C01 = C23 = 387 fF for the
+       drawn plates' load, the detector's coupling ratio restored (Cc 72.5 fF, shorter gate
+       routes, plates turned round).
+     - Block rows ref_current, quiet_level, offset, kick_current, c387 and c204; every row of
+       ``signoff/sikar.toml`` on the extracted leaves; ``make drawn-record``
+       (doc/records/drawn.md: schematic against drawn leaves, four corners and 8 samples)
+     - Met: the block configurations end SIGNOFF PASS (reference 11.43 uA at tt, the
+       detector's quiet level within 0.12 mV of its schematic's, the comparator's offset and
+       the kick current equal to theirs, the inverters within 0.64 % of the bare devices); the
+       whole-die rows are met on the drawn die where they were met before (figures in the
+       README's results table); every move in the record has its cause (design notes L9)
+   * - J2
+     - det_transfer and det_hold started with the StrongARM's latch half-way.
+     - low
+     - Both benches start the SR latch from q = 0 with 160 ns of reset before the first
+       decision, on a supply of the comparator's own; idle currents as 10 ns means with the
+       clock low and no tone (design notes D9).
+     - ``det_transfer``, ``det_hold`` (rows detector_trip, detector_dc_step, hold_forgets)
+     - Done: idle 0.60 / 3.81 / 0.010 / 0.73 nA at tt / slow_hot / slow_cold / fast_cold before
+       the first decision, within 0.05 nA after it; decisions unchanged (doc/records/drawn.md)
+   * - J3
+     - A trim run still takes up to 91,187 time points.
+     - medium
+     - Stays pending with its attempts (design notes W9); the budget is not eased.
+     - Time points of each trim run, printed by CI (``make runtimes``)
+     - Open: see signoff/pending review_h5_points for the counts of the last CI run

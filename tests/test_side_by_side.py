@@ -145,3 +145,15 @@ def test_drawn_missing_side_or_figure_fails(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "30 / missing" in out
     assert "| kick_step | kick_ma | tt | 2.5 | missing |  |" in out
+
+
+def test_drawn_sample_spread_is_lowest_to_highest_whatever_the_order(tmp_path, capsys):
+    for side, first, second in (("sch", 6.9, 6.4), ("drw", 6.5, 7.1)):
+        for n, qm in ((1, first), (2, second)):
+            run(tmp_path / side, "trimmed", f"tt_sample_{n}", dict(DRAWN_FIGS, quiet_margin_mv=qm), rows=47000)
+        for bench, figs in S.DRAWN_BLOCKS:
+            plain(tmp_path / side, bench, "tt", {f: 1.0 for f in figs})
+    assert S.main(["drawn", str(tmp_path / "sch"), str(tmp_path / "drw")]) == 0
+    out = capsys.readouterr().out
+    assert "- quiet margin mV: 6.4 to 6.9 / 6.5 to 7.1" in out
+    assert "- fc GHz: 6.111 to 6.111 / 6.111 to 6.111" in out

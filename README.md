@@ -8,15 +8,16 @@ finds each die's oscillation onset: a sequencer runs a successive-approximation 
 5-bit current DAC, kicking the filter, waiting 100 ns and reading a peak detector through a
 StrongARM comparator at each step, and then sets the pairs' tails a fixed fraction below the onset
 current. The tester reads only a flag and a code. Everything analog is hand-written ngspice SPICE at
-transistor level, and the three blocks that set the Q (the pair, the DAC array and the fraction
-mirror with the tails) are drawn by Magic Tcl scripts on the kit's device generators; the
+transistor level, and every leaf block of the die (the pair, the DAC array, the fraction mirror
+with the tails, the reference, the peak detector, the comparator, the kick switch and the
+J-inverter capacitors) is drawn by a Magic Tcl script on the kit's device generators; the
 sequencer is synthesisable SystemVerilog, taken through the kit's stock OpenROAD flow. A
 real-number SystemVerilog model of the die (`model/sikar_model.sv`), fitted from block runs at
 each corner, serves the chip's simulations and the sequencer's bench. The datasheet is
 doc/datasheet.md.
 
 ```
- port1 -C01-+            +-C12-+             +-C23- port2         (cap_cmim J-inverters)
+ port1 -C01-+            +-C12-+             +-C23- port2         (J-inverter cells, cap_cmim)
   50 ohm    a1 == line1 == b1   a2 == line2 == b2     50 ohm       (lambda/2 lines: fixture)
             |             |     |             |
             +--[pair1]----+     +--[pair2]----+--- peak_det --- strongarm --> cmp
@@ -30,24 +31,23 @@ doc/datasheet.md.
 
 Every figure is taken after the die's own test-mode trim at 27 C and 1.2 V with each corner's
 process, the code then loaded or held at the corner's supply and temperature. **Extracted** means
-that the pair, the DAC array and the fraction mirror (with the tails) are their drawn layouts
-(Magic C-only extraction after an LVS match, reduced by `layout/reduce.py`), while the reference,
-detector, comparator, kick switch and kit cells, which the specification does not draw, stay
-schematic; `signoff` names such a mixed run "schematic" in its table, since some blocks have no
-layout. **Schematic** means every block as its schematic. **Model** is the real-number model
-(`model/sikar_model.sv`) fitted from block runs at the corner.
+that every leaf block of the die is its drawn layout (Magic C-only extraction after an LVS match,
+reduced by `layout/reduce.py` where it holds transistors) and the kit's buffers and tie cells
+their own layout, extracted (`parasitics = "c"`); only the top level, which places the leaves,
+and the resonator fixture are netlists. **Schematic** means every block as its schematic. **Model**
+is the real-number model (`model/sikar_model.sv`) fitted from block runs at the corner.
 
-Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 21686fc,
-2026-12-24: `signoff run signoff/sikar.toml`, extracted), except the schematic column of the
-passband rows (`signoff sim signoff/sikar.toml trimmed --corner C --schematic`, run on the
-circuits of the same commit; every block schematic, trim codes 16 / 22 / 22 / 11, stable_gamma
-0.874 / 0.891 / 0.826 / 0.921). One trim a die serves every figure of that die: `trimmed` prints
+Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit CICOMMIT,
+2026-12-24: `signoff run signoff/sikar.toml`, extracted), except the schematic lines of the
+passband rows, which come from the drawn-leaves record (`make drawn-record`,
+doc/records/drawn.md: the same circuits with every leaf from its schematic). One trim a die serves every figure of that die: `trimmed` prints
 the passband, decay, current, noise figure, the onset at the trim point, the decision's margins
-from its own trial steps and, since design review H6, the stability with other terminations
-(two-port S from 1 to 14 GHz, the stable |Gamma| region, mu, kicks at |Gamma| = 0.8 and with
-both ports open). The normal-mode fraction is k = 3/6 (3/5 before design review H6): the loss
-rose by 1.8 to 2.8 dB and buys a stable region of at least 0.83 (design notes T1, T2). The
-datasheet (doc/datasheet.md) has the full tables and plots.
+from its own trial steps and the stability with other terminations (two-port S from 1 to 14 GHz,
+the stable |Gamma| region, mu, kicks at |Gamma| = 0.8 and with both ports open). The
+normal-mode fraction is k = 3/6 (design notes T1, T2). Drawing the leaves moved the figures that
+the strays set (the inverters' loads at the line ends, the detector's decision): the design was
+re-centred, C01 = C23 = 387 fF and the detector's coupling ratio restored (design
+notes L6 to L9). The datasheet (doc/datasheet.md) has the full tables and plots.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -151,15 +151,18 @@ is on the pending list.
   trim by its own sequencer, normal mode, a -30 dBm tone at 6.0 GHz); prints the trim code, the
   flag and the gain.
 - `make test`: everything CI runs: the project's own tests (measurement code, netlist reduction,
-  sequencer edge cases), the three layouts and their reduced extracted netlists, then
-  `signoff run` on each configuration in `signoff/` (`sikar.toml`, kind models; `pair.toml`,
-  `dac.toml`, `frac_mirror.toml`, kind analog), the simulation's cost (`make runtimes`,
+  sequencer edge cases), the nine layouts and their extracted netlists (reduced where they hold
+  transistors), then `signoff run` on each configuration in `signoff/` (`sikar.toml`, kind
+  models; `pair.toml`, `dac.toml`, `frac_mirror.toml`, `cgm_ref.toml`, `peak_det.toml`,
+  `strongarm.toml`, `kick.toml` and `jinv.toml`, kind analog), the simulation's cost (`make runtimes`,
   `tools/runcost.py`: each run's wall time and time points, the trim-class runs and the
   core-minutes, held to design review H5's budgets) and the pending list.
 - `make layout`: the drawn blocks (Magic Tcl on the kit's generators) into build/layout/;
   `make extracted`: each block's LVS match and C-only extraction (`signoff extract`), reduced by
   `layout/reduce.py` (parallel fingers merged, dummies dropped) for the whole-circuit runs.
-- Records outside CI, written to doc/records/: `make crossings` (each block's shortest bench at
+- Records outside CI, written to doc/records/: `make drawn-record` (the die on its drawn leaves
+  against its schematics: `trimmed` at the four corners and 8 samples, each drawn block's own
+  row and the detector benches, `tools/side_by_side.py drawn`), `make crossings` (each block's shortest bench at
   the crossings of the specification's ranges), `make review-r4` (trim with open ports),
   `make review-r6` (line-loss TC bracket), `make trim-own` (trim at each corner's own supply and
   temperature), `make detector-sweep` (the detector's decision at codes onset-2 to onset+4 on
@@ -179,7 +182,8 @@ is on the pending list.
 
 ## Layout of the repository
 
-- `design/`: one block a file (pair, cgm_ref, dac, frac_mirror, peak_det, strongarm, kick), the
+- `design/`: one block a file (pair, cgm_ref, dac, frac_mirror, peak_det, strongarm, kick, and
+  the J-inverter cells jinv387 and jinv204), the
   bias composition `sikar_bias.spice` (reference, DAC, fraction mirror with the tails, quench
   switches) and the top level `sikar.spice` (J-inverters, kit buffers between logic and analog, the die and its resonators).
 - `fixture/`: the lambda/2 line as a 16-section lossy ladder with its centre feed, and the 50 ohm port;
@@ -190,15 +194,19 @@ is on the pending list.
   (`tb_model_trim.sv`: trim at the trim point, code loaded at the corner, S21).
 - `flow/`: the sequencer through the kit's stock OpenROAD flow (`config.mk`, `sikar_seq.sdc`) and
   the script that runs it and reads its reports (`flow.py`, the `flow` bench).
-- `layout/`: one Magic Tcl script a drawn block (`pair`, `dac`, `frac_mirror`) and `reduce.py`.
+- `layout/`: one Magic Tcl script a drawn block (`pair`, `dac`, `frac_mirror`, `cgm_ref`,
+  `peak_det`, `strongarm`, `kick`, and the J-inverter cells `jinv387` and `jinv204` on
+  `lib/jinv.tcl`) and `reduce.py`.
 - `bench/`: plain ngspice decks (block benches, `whole_own.sp`), the command benches (`whole.py`,
   `trimmed.py`, `idle.py`, `compression.py`, `model.py`, and the design benches `onset.py`,
   `det_onset.py`, `noise.py`, which no row uses; the record benches `k_tradeoff.py`,
   `stability_ideal.py`, `fixture_law_*.sp`), their shared `trimlib.py`, the measurements `meas.py`
   (passband, decay, onset, trials, and the two-port stability: mu, the stable |Gamma|),
-  `meas_nf_tone.py` and the model's fits `modelfit.py`, the logic's benches (`sequencer.py` around
-  the model, `reset_test.py`), the cost report `runcost.py`, `records.sh` with the side-by-side
-  records' writer `side_by_side.py`; `tester.spice` is the test set-up shared by the trim runs.
+  the noise figure and the tone's amplitude `meas_nf_tone.py`, the model's fits `modelfit.py`,
+  the logic's benches (`sequencer.py` around the model, `reset_test.py`); `tester.spice` is the
+  test set-up shared by the trim runs.
+- `tools/`: reports that are not benches: the cost report `runcost.py`, the record runner
+  `records.sh` and the side-by-side records' writer `side_by_side.py`.
 - `tests/`: tests of the measurement code, the model's fits, the benches' own checks and log
   readers, the flow's report reader, the netlist reduction and the sequencer's edge cases;
   `tests/rtl/`: the sequencer's benches (edge cases, around the model, reset);

@@ -346,15 +346,25 @@ routed database and its parasitics (`flow/flow.py`).
 
 ## 9. Layout
 
-| block | size (um) | picture |
-|---|---|---|
-| pair | 19.92 x 4.66 | ![pair](img/layout_pair.png) |
-| dac | 87.66 x 50.10 | ![dac](img/layout_dac.png) |
-| frac_mirror | 278.90 x 156.50 | ![frac_mirror](img/layout_frac_mirror.png) |
+Every leaf block of the die is drawn: a Magic Tcl script a block on the kit's device generators
+(layout/), KLayout DRC clean and netgen LVS matched in the block's own configuration
+(`signoff run signoff/BLOCK.toml`; the J-inverter cells share signoff/jinv.toml), each with one
+row on the block alone. Sizes are the cells' bounding boxes (the GDS that `make layout` writes);
+the sum counts each instance of the die and leaves out the wiring between blocks, the kit's
+buffers and the sequencer (11532 um2 of core, section 7.2), which no script places yet.
 
-Magic Tcl scripts on the kit's device generators (layout/); KLayout DRC clean and netgen LVS
-matched in the blocks' own configurations (`signoff run signoff/pair.toml` etc., SIGNOFF PASS in
-the CI run).
+| block | what | width x height (um) | area (um2) | instances | on the die (um2) | picture |
+|---|---|---|---|---|---|---|
+| pair | the cross-coupled pair (two instances) | 19.92 x 4.66 | 93 | 2 | 186 | ![pair](img/layout_pair.png) |
+| dac | the 5-bit DAC array | 87.66 x 50.10 | 4392 | 1 | 4392 | ![dac](img/layout_dac.png) |
+| frac_mirror | the fraction mirror with both tails | 278.90 x 156.50 | 43648 | 1 | 43648 | ![frac_mirror](img/layout_frac_mirror.png) |
+| cgm_ref | the constant-gm reference | 84.00 x 70.70 | 5939 | 1 | 5939 | ![cgm_ref](img/layout_cgm_ref.png) |
+| peak_det | the peak detector | 42.00 x 66.00 | 2772 | 1 | 2772 | ![peak_det](img/layout_peak_det.png) |
+| strongarm | the StrongARM comparator | 28.75 x 22.85 | 657 | 1 | 657 | ![strongarm](img/layout_strongarm.png) |
+| kick | the kick switch | 4.78 x 11.18 | 53 | 1 | 53 | ![kick](img/layout_kick.png) |
+| jinv387 | C01 and C23, 387 fF (two instances) | 31.50 x 20.80 | 655 | 2 | 1310 | ![jinv387](img/layout_jinv387.png) |
+| jinv204 | C12, 204 fF | 27.10 x 16.40 | 444 | 1 | 444 | ![jinv204](img/layout_jinv204.png) |
+| sum | | | | 11 | 59401 | |
 
 ## 10. Open items
 

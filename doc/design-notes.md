@@ -322,6 +322,20 @@ an entry says otherwise.
   corners: the new row comparator_offset (|os_mv| <= 3 mV, design review R1's offset budget)
   catches it in about 6 s a corner; detector_dc_step fails with it too.
 
+### D9. Two detector benches started with the latch half-way (design review J2)
+- Seen: `det_transfer` and `det_hold` started from the operating point with the StrongARM's SR
+  latch metastable (qi = qb) until their first strobe; the comparator bench's old idle reading
+  (1659 nA at slow_cold) was such a latch, not leakage.
+- Fix: both benches give the comparator its own supply and start the SR latch at q = 0 (`.ic`),
+  the StrongARM in reset (clock low) for the 160 ns before the first decision. Their idle
+  currents are means over 10 ns with the clock low and no tone: before the first decision
+  (105 to 115 ns) and, in `det_hold`, after it (290 to 300 ns). A first reading at one instant in
+  `det_hold` (150 ns) gave 8.75 nA at tt: step 1's tone was already on and moved the inputs.
+- Re-read on the drawn leaves (doc/records/drawn.md): the comparator idles at 0.60 nA (tt), 3.81 nA
+  (slow_hot, 105 C), 0.010 nA (slow_cold) and 0.73 nA (fast_cold) before its first decision, and
+  within 0.05 nA of that after it; the decisions and levels of both benches are in the record
+  (trip_mv 46.7 mV at tt drawn, 44.4 on the schematic leaves: detector_trip stays pending).
+
 ## Layout
 
 ### L1. The drawn blocks multiplied the devices of every whole-circuit run
@@ -407,6 +421,61 @@ an entry says otherwise.
   within 0.06 mV of the schematic's at tt, slow_hot and fast_cold (-6.82, -5.85, -8.07 mV).
   Tried before it: crossing only (-7.06 mV at tt), 0.5 um tabs (-7.00), exact balance (0.15 mV
   off at tt).
+
+### L8. The die on its drawn leaves: what moved, and the re-centring
+- Seen: with every leaf drawn (first cut), `trimmed` at tt read fc 6.118 GHz and BW 1.297 GHz
+  against 6.111 and 1.242 on the CI run of 21686fc, the onset one code higher (16 against 15);
+  at slow_cold the trim landed at code 23 against an onset of 22 (the trial at the onset read
+  quiet, -1.5 mV) and stable_gamma fell to 0.779 (row 0.8).
+- Cause 1, the inverters: the schematic's estimated bottom-plate loads (Cb01 = Cb23 = 41 fF on the
+  ports, Cb12 = 20 fF on a2) were ten times the drawn plates' (4.6 fF and 3.0 fF, extracted). Seen
+  from the line end, the port is G ~ w^2 C01^2 R / (1 + (w R (C01 + Cb))^2): 8 % more port loading
+  with 4.6 fF than with 41 fF, so the bandwidth rose and the onset needed one code more.
+- Cause 2, the detector: its follower gates carried 4.9 fF of stray each (a 30 um Metal2 route,
+  the gate contacts, the coupling caps' plates) against 1 fF estimated; the coupling ratio k fell
+  from 0.81 to 0.77 and the held level at a given tone by (0.77/0.81)^2, so a trial just above the
+  onset read quiet at the slow corners, and the trim sat one code higher, where the stable region
+  is smaller.
+- Fix, by design: C01 = C23 = 387 fF (16 um, jinv387), which gives the same port conductance at the
+  line end as 411 fF with the estimated load; the detector's coupling caps turned round (bottom
+  plate on a2/b2), its gate routes shortened (Metal5) and Cc raised from 60 to 72.5 fF (drawn k
+  0.81). The limits were not touched; C12 (204 fF) and the lines are unchanged.
+- Result (`make drawn-record`, doc/records/drawn.md: schematic leaves / drawn leaves, the same
+  circuits): every corner trims at its onset (tt 15, slow 21, fast_cold 10; the schematic leaves
+  trim one code above it at tt and slow), stable_gamma 0.882 / 0.892 / 0.831 / 0.929 at tt /
+  slow_hot / slow_cold / fast_cold, BW 1.208 to 1.426 GHz, fc 6.096 to 6.173 GHz.
+
+### L9. Causes of the moves in the drawn-leaves record
+Every figure of `trimmed` moved beyond the runs' own noise at every corner (doc/records/drawn.md),
+from four causes:
+- The trim code (tt, slow_hot, slow_cold: one code lower drawn, at the onset). Both sides have
+  the same onset code; the trial at the onset code, the decision nearest the threshold, read
+  -1.44 mV (quiet) on the schematic leaves and +0.89 mV (oscillating) drawn at tt, so the drawn
+  die trims at its onset and the schematic one a code above it. That trial grows from just above
+  x = 1, and where within the code the crossing falls moves with the strays at the line ends; one
+  code above it the two sides read within 4 % (13.16 and 13.67 mV at tt). Where the code is one
+  lower, the normal-mode current is 3 % lower: Idd falls 0.09 to 0.14 mA, the loss rises 0.2 to
+  0.3 dB, the bandwidth widens, stable_gamma rises 0.012 to 0.020 and mu_min by 0.05 to 0.09,
+  and the |Gamma| = 0.8 kick settles sooner; with both ports open the die now settles at
+  slow_hot (17.4 ns) but still not at tt and slow_cold.
+- fc, 25 to 32 MHz higher drawn at every corner and sample: the inverters' loads at the line ends
+  (C01 = 387 fF with its plate's 4.6 fF, against 411 fF drawn as a bare device on the schematic
+  side; the drawn plates and stubs, 2.5 to 3.2 fF on the top side) and the detector's drawn
+  strays on a2/b2. A 0.5 % move inside the 5 % window; not re-centred further.
+- fast_cold, at the same code on both sides: the extracted strays alone; loss 0.19 dB lower,
+  stable_gamma 0.007 lower, the open-ports kick 0.8 ns longer.
+- The samples: drawn and schematic samples are other dice (the extraction merges fingers into
+  one device a group, with one mismatch draw of the summed area, and renames every device), so
+  their codes and margins move by one or two codes either way; the spreads agree (quiet margin
+  6.41 to 7.28 mV schematic, 6.57 to 7.50 mV drawn; stable_gamma 0.851 to 0.888 and 0.860 to
+  0.878).
+- The block rows: the reference, comparator and kick read their schematics' figures to the 4th
+  digit (an operating point, a decision on balanced strays, a current set by the resistor); the
+  detector's quiet level is within 0.12 mV (L7); the J-inverter cells carry 0.35 to 0.64 % more
+  than the bare device (their stubs' t-to-b coupling). The whole-die detector bench's trip
+  amplitude moves by -2.3 to +2.7 mV with the drawn detector's gain (a rise above the quiet
+  level 6.6 % higher than at Cc = 60 fF where 10 % was expected, L8), its quiet level by under
+  0.7 mV.
 
 ## Noise and compression benches
 

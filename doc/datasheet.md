@@ -4,7 +4,8 @@
 
 Sikar is a second-order bandpass filter IP for the 6 GHz receive path of a radio chip on IHP
 SG13G2 (sg13_lv devices, 1.2 V). Two lossy half-wavelength lines (Q 3.4 at 6.53 GHz, 34.2 ohm),
-coupled to each other and to 50 ohm ports by cap_cmim J-inverters, form the filter; an nMOS
+coupled to each other and to 50 ohm ports by cap_cmim J-inverters (C01 = C23 = 387 fF, C12 =
+204 fF), form the filter; an nMOS
 cross-coupled pair across each line cancels most of its loss. A production test mode trims each
 die without RF equipment: a successive-approximation sequencer finds the tail current at which the
 filter starts to oscillate, and in normal mode the tails carry 3/6 of the current of that code,
@@ -13,27 +14,28 @@ a fixed margin below the onset. The tester reads a flag and a 5-bit code, and th
 
 | feature | value (tt unless named) | source |
 |---|---|---|
-| passband centre after the trim | 6.07 to 6.15 GHz over the four corners | extracted, CI |
-| insertion loss at the centre | 1.98 to 3.97 dB over the four corners (max 5 dB) | extracted, CI |
-| 3 dB bandwidth | 1.18 to 1.42 GHz (0.8 to 1.6 GHz) | extracted, CI |
-| kick decay to 1 % | 1.1 to 1.8 ns (max 200 ns) | extracted, CI |
-| stable with other terminations | any passive termination within \|Gamma\| <= 0.8 at both ports at once (0.835 to 0.907 over the four corners); not unconditionally stable; `idle` for an open port | extracted, CI |
-| supply current, normal mode | 3.95 mA at tt (max 13 mA) | extracted, CI |
+| passband centre after the trim | 6.10 to 6.17 GHz over the four corners | extracted, CI |
+| insertion loss at the centre | 1.88 to 3.84 dB over the four corners (max 5 dB) | extracted, CI |
+| 3 dB bandwidth | 1.21 to 1.43 GHz (0.8 to 1.6 GHz) | extracted, CI |
+| kick decay to 1 % | 1.1 to 1.7 ns (max 200 ns) | extracted, CI |
+| stable with other terminations | any passive termination within \|Gamma\| <= 0.8 at both ports at once (0.831 to 0.929 over the four corners); not unconditionally stable; `idle` for an open port | extracted, CI |
+| supply current, normal mode | 3.81 mA at tt (max 13 mA) | extracted, CI |
 | noise figure at the centre (estimate, .noise) | 9.1 to 13.1 dB | extracted, CI |
-| input 1 dB compression | -14.3 dBm at tt | extracted, CI |
+| input 1 dB compression | @@P1DB@@ dBm at tt | extracted, CI |
 | supply, temperature | 1.08 to 1.32 V, -40 to 105 C | specification |
 | trim | 5 bits, at 27 C and 1.2 V; 0.98 us (1.14 us with the code-0 trial) at 50 MHz | RTL |
 | sequencer | 289 cells, 3856 um2 of standard cells (sg13g2_stdcell) | stock OpenROAD flow |
 
-"Extracted" figures come from runs in which the pair, the DAC array and the fraction mirror with
-the tails are their drawn layouts (Magic C-only extraction after an LVS match, reduced by
-`layout/reduce.py`), and the reference, detector, comparator, kick switch and kit buffers are
-schematics (the specification draws only the first three). "CI" is the CI run named in section 8.
+"Extracted" figures come from runs in which every leaf block of the die is its drawn layout
+(Magic C-only extraction after an LVS match, reduced by `layout/reduce.py` where it holds
+transistors: the pair, DAC array, fraction mirror with the tails, reference, detector,
+comparator, kick switch and J-inverter cells) and the kit's buffers and tie cells are their own
+layout, extracted. "CI" is the CI run named in section 8.
 
 ## 2. Block diagram
 
 ```
- port1 -C01-+            +-C12-+             +-C23- port2         (cap_cmim J-inverters)
+ port1 -C01-+            +-C12-+             +-C23- port2         (J-inverter cells, cap_cmim)
   50 ohm    a1 == line1 == b1   a2 == line2 == b2     50 ohm       (lambda/2 lines, fed at the centre)
             |             |     |             |
             +--[pair1]----+     +--[pair2]----+--- peak_det --- strongarm --> cmp
@@ -48,12 +50,13 @@ schematics (the specification draws only the first three). "CI" is the CI run na
 | block | file | function |
 |---|---|---|
 | pair (x2) | design/pair.spice | 2 x sg13_lv_nmos 32 um / 0.13 um, cross-coupled: the negative conductance (drawn) |
-| cgm_ref | design/cgm_ref.spice | constant-gm beta multiplier on rppd (6.5 kohm), with start-up: I_u = 9.8 / 11.2 / 13.1 uA at ss / tt / ff, 27 C (model fit, CI) |
+| jinv387 (x2), jinv204 | design/jinv387.spice, jinv204.spice | the J-inverters C01 = C23 = 387 fF and C12 = 204 fF, cap_cmim with their stubs, bottom plates on the ports and on a2 (drawn) |
+| cgm_ref | design/cgm_ref.spice | constant-gm beta multiplier on rppd (6.5 kohm), with start-up: I_u = 9.8 / 11.2 / 13.1 uA at ss / tt / ff, 27 C (model fit, CI) (drawn) |
 | dac | design/dac.spice | 5-bit binary nMOS current DAC, pedestal of 11 units: I_u (11 + code) (drawn, 42-unit common-centroid array) |
 | frac_mirror | design/frac_mirror.spice | pMOS 1:1 mirror, nMOS diode array of 3 units (test) or 6 (normal), two tails of 30 cascoded units: I_tail = (30/N) I_dac (drawn) |
-| kick | design/kick.spice | nMOS switch and rppd: a ~0.3 mA step into a1 to start a trial |
-| peak_det | design/peak_det.spice | AC-coupled source followers on a2/b2, hold node, baseline sampled each quench, threshold I_b R_d ~ 6 mV |
-| strongarm | design/strongarm.spice | latched comparator with SR latch, clocked by strobe |
+| kick | design/kick.spice | nMOS switch and rppd: a 0.33 mA step into a1 to start a trial (drawn) |
+| peak_det | design/peak_det.spice | AC-coupled source followers on a2/b2, hold node, baseline sampled each quench, threshold I_b R_d ~ 6 mV (drawn) |
+| strongarm | design/strongarm.spice | latched comparator with SR latch, clocked by strobe (drawn) |
 | sikar_seq | rtl/sikar_seq.sv | SAR sequencer, code holder; `load` puts code_in on the DAC with no clock |
 | lines, ports | fixture/ | the resonators (16-section lossy ladder, outside the drawn core) and 50 ohm ports |
 
@@ -63,7 +66,7 @@ Analog die (`sikar_core` in design/sikar.spice; `sikar` adds the two lines):
 
 | port | direction | description |
 |---|---|---|
-| p1 | RF in | port 1, 50 ohm, AC-coupled through C01 (411 fF); DC free |
+| p1 | RF in | port 1, 50 ohm, AC-coupled through C01 (387 fF); DC free |
 | p2 | RF out | port 2, into a 50 ohm load (the LNA input on chip), AC-coupled through C23 |
 | a1, b1, a2, b2 | analog | the two lambda/2 lines' ends (line 1: a1-b1, line 2: a2-b2); each line's centre is fed from vdd through its RF choke |
 | code0..code4 | in | DAC bits (b0 LSB), from the sequencer through sg13g2_buf_1 |
@@ -123,10 +126,10 @@ Sequencer (`sikar_seq`):
    code, and lower `test_en`.
 5. At every later power-up: `load` = 1 with `code_in` = the stored code, `clk` may stay stopped.
 
-One trim at tt (figure `doc/img/trim_waveform_tt.png`, transistors with the extracted pair, DAC and
-mirror; record `make datasheet`, trimmed_wave at tt, doc/records/datasheet.md): the code steps 16,
-8, 12, 14, 15 and ends at 16 with flag 1; the comparator reads 1 after the trial at 16 only
-(before the first strobe its latch holds its power-up state).
+One trim at tt (figure `doc/img/trim_waveform_tt.png`, transistors with every leaf extracted;
+record `make datasheet`, trimmed_wave at tt, doc/records/datasheet.md): the code steps 16, 8, 12,
+14, 15 and ends at 15 with flag 1; the comparator reads 1 after the trials at 16 and 15 (before
+the first strobe its latch holds its power-up state).
 
 ![One trim at tt](img/trim_waveform_tt.png)
 
@@ -160,32 +163,35 @@ code then held or loaded at the corner's supply and temperature. Corners: tt (tt
 slow_hot (ss, res/cap wcs, 1.08 V, 105 C), slow_cold (ss, wcs, 1.08 V, -40 C), fast_cold (ff,
 res/cap bcs, 1.32 V, -40 C).
 
-Source column: **ext** = transistors with the pair, DAC array and fraction mirror extracted (the
-other blocks schematic); **sch** = every block its schematic; **model** = the real-number model.
-Runs: **CI** = `signoff run signoff/sikar.toml` in the CI run of 21686fc (section 8); **sch run** =
-`signoff sim signoff/sikar.toml trimmed --corner C --schematic`, run on the circuits of commit
-21686fc; **rec** = the record named.
+Source column: **ext** = transistors with every leaf extracted (section 1); **sch** = every block
+its schematic; **model** = the real-number model. Runs: **CI** = `signoff run signoff/sikar.toml`
+in the CI run of @@CI@@ (section 8); **rec drawn** = the drawn-leaves record (`make drawn-record`,
+doc/records/drawn.md), whose schematic side is `signoff sim ... trimmed --schematic` on the same
+circuits; **rec** = the record named.
 
 ### 6.1 Passband after the trim (specification rows)
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| trim code, flag | | 16, 1 | 21, 1 | 21, 1 | 11, 1 | ext | CI (trimmed) |
-| centre frequency (GHz) | 5.7 to 6.3 | 6.111 | 6.074 | 6.105 | 6.152 | ext | CI (trimmed) |
-| | | 6.054 | 6.017 | 6.050 | 6.091 | sch | sch run |
-| insertion loss at the centre (dB) | <= 5 | 2.68 | 3.97 | 1.98 | 2.96 | ext | CI (trimmed) |
-| | | 3.00 | 3.95 | 1.92 | 3.31 | sch | sch run |
-| 3 dB bandwidth (GHz) | 0.8 to 1.6 | 1.242 | 1.420 | 1.339 | 1.177 | ext | CI (trimmed) |
-| | | 1.232 | 1.384 | 1.299 | 1.162 | sch | sch run |
-| kick decay to 1 % of peak, 1 mA kick (ns) | <= 200 | 1.72 | 1.13 | 1.64 | 1.78 | ext | CI (trimmed) |
-| whole circuit: 6.0 GHz tone gain, fused code loaded, clock stopped (dB) | >= -8 | -2.76 | -4.16 | -2.36 | -3.26 | ext | CI (whole) |
+| trim code, flag | | 15, 1 | 21, 1 | 21, 1 | 10, 1 | ext | CI (trimmed) |
+| | | 16, 1 | 22, 1 | 22, 1 | 10, 1 | sch | rec drawn |
+| centre frequency (GHz) | 5.7 to 6.3 | 6.132 | 6.096 | 6.123 | 6.173 | ext | CI (trimmed) |
+| | | 6.103 | 6.069 | 6.098 | 6.141 | sch | rec drawn |
+| insertion loss at the centre (dB) | <= 5 | 3.02 | 3.84 | 1.88 | 3.36 | ext | CI (trimmed) |
+| | | 2.71 | 3.64 | 1.68 | 3.55 | sch | rec drawn |
+| 3 dB bandwidth (GHz) | 0.8 to 1.6 | 1.279 | 1.426 | 1.346 | 1.208 | ext | CI (trimmed) |
+| | | 1.240 | 1.397 | 1.316 | 1.198 | sch | rec drawn |
+| kick decay to 1 % of peak, 1 mA kick (ns) | <= 200 | 1.63 | 1.13 | 1.64 | 1.36 | ext | CI (trimmed) |
+| whole circuit: 6.0 GHz tone gain, fused code loaded, clock stopped (dB) | >= -8 | @@WHOLE@@ | ext | CI (whole) |
 | small-signal onset code at the trim point | 4 to 27 | 15 | 21 | 21 (= slow_hot) | 10 | ext | CI (trimmed) |
-| trim code minus onset code | <= 1 | 1 | 0 | 0 | 1 | ext | CI (trimmed) |
+| trim code minus onset code | <= 1 | 0 | 0 | 0 | 0 | ext | CI (trimmed) |
 
-With 8 fixed-seed mismatch samples at tt (CI, ext): insertion loss 2.66 to 3.08 dB (codes 14 to
-17), kick decay 1.55 to 1.72 ns, trim code minus onset 0 to 1, the trim's trials below the onset at
-least 6.24 to 7.35 mV below the decision threshold (at least 4 mV; read from each die's own trim,
-design notes W10).
+With 8 fixed-seed mismatch samples at tt (CI, ext): insertion loss 2.64 to 2.94 dB (codes 15 to
+16), kick decay 1.63 to 1.72 ns, trim code minus onset 0 to 1, the trim's trials below the onset at
+least 6.57 to 7.50 mV below the decision threshold (at least 4 mV; read from each die's own trim,
+design notes W10). The schematic lines (sch) are the same circuits with every leaf from its
+schematic: drawing moved fc by +25 to +32 MHz and trims one code lower at tt and the slow
+corners (design notes L9).
 
 S21 after the trim at each corner (record `make datasheet`, doc/records/datasheet.md, ext; the
 same figures as the CI run):
@@ -196,7 +202,7 @@ same figures as the CI run):
 
 | mode | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|
-| normal, at the trimmed code (mA; limit 13 at tt) | 3.95 | 5.05 | 2.94 | 2.89 | ext | CI (trimmed) |
+| normal, at the trimmed code (mA; limit 13 at tt) | 3.81 | 5.05 | 2.94 | 2.76 | ext | CI (trimmed) |
 | bias chain alone, code 14 (mA) | 0.76 | | 0.49 | 0.67 | ext | CI (bias_dc, ichain) |
 | test mode, one tail at code 14 (mA) | 2.90 | | 1.83 | 2.59 | ext | CI (bias_dc, itail_test_c14) |
 | test mode during a trial at the onset code, estimate (mA) | 6.8 | | | | | 2 x 3.00 mA (model bench, itail_test_ma at code 15) + 0.76 mA (bias_dc) |
@@ -210,10 +216,10 @@ the quench switches.
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| noise figure at the centre (dB), estimated from .noise at the held code | <= 13 (stretch) | 11.27 | 13.08 | 9.11 | 9.92 | ext | CI (trimmed) |
+| noise figure at the centre (dB), estimated from .noise at the held code | <= 13 (stretch) | 11.42 | 13.10 | 9.13 | 10.08 | ext | CI (trimmed) |
 | input 1 dB compression (dBm), tone at 6.0 GHz | >= -18 (stretch) | -14.3 | | | | ext | CI (compression) |
 
-The noise figure's stretch limit is missed at slow_hot (13.08 dB, listed in signoff/pending): the
+The noise figure's stretch limit is missed at slow_hot (13.10 dB, listed in signoff/pending): the
 normal-mode fraction k = 3/6 leaves more of the lines' loss than 3/5 did (12.55 dB), the price of
 the stable region (6.5). ngspice has no periodic noise analysis and its devices are silent in transient: the noise figure is
 the small-signal noise of the die with the code held in normal mode (a linear estimate), not a
@@ -221,6 +227,18 @@ measurement of the clocked circuit.
 
 The extracted blocks (ext) are also those of the deck benches: the sign-off tool substitutes the
 drawn blocks' reduced extracted netlists wherever a bench instantiates them.
+
+Each drawn block's own row, the block alone (`signoff run signoff/BLOCK.toml`, CI; drawn against
+its schematic in doc/records/drawn.md):
+
+| block, row | limit | tt | slow_hot | slow_cold | fast_cold | schematic (tt) |
+|---|---|---|---|---|---|---|
+| cgm_ref, reference current I_u at 27 C and 1.2 V (uA) | 8.45 to 18.44 | 11.43 | 10.03 | | 13.18 | 11.43 |
+| peak_det, quiet level outp - outn, no tone (mV) | -9 to -4 | -6.99 | -6.01 | | -8.13 | -6.94 |
+| strongarm, input offset (mV) | -3 to 3 | -0.017 | 0.233 | | -0.017 | -0.017 |
+| kick, current step at 27 C and 1.2 V (mA) | 0.11 to 1.0 | 0.335 | 0.284 | | 0.397 | 0.335 |
+| jinv387, C at 6 GHz against the bare device (%) | -3 to 3 | +0.38 | +0.35 | | +0.43 | 0 |
+| jinv204, the same (%) | -3 to 3 | +0.57 | +0.52 | | +0.64 | 0 |
 
 ### 6.4 Start-up and bias
 
@@ -242,14 +260,14 @@ below are from the two-port S of the trimmed die held at its code in normal mode
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| stable region: largest \|Gamma\| that both ports may present at once, any phase, 1 to 14 GHz (where it binds) | >= 0.8 | 0.858 (7.01 GHz) | 0.896 (7.27) | 0.835 (6.95) | 0.907 (7.17) | ext | CI (trimmed) |
-| 1 mA kick, both ports at \|Gamma\| = 0.8 with the worst phases: decay to 1 % (ns) | <= 40 | 5.08 | 4.16 | 4.29 | 4.30 | ext | CI (trimmed) |
-| Edwards-Sinsky mu, smallest from 1 to 14 GHz (where) | >= 1 (stretch) | -0.45 (7.82 GHz) | -0.17 (7.69) | -0.38 (7.82) | -0.37 (7.83) | ext | CI (trimmed) |
-| 1 mA kick, both ports open: decay to 1 % (ns), peak-to-peak on line 1 after 30 ns (mV) | <= 20 (open) | never settles, 2.4 mV | 8.5, 0 mV | never settles, 23.3 mV | 10.1, 0 mV | ext | CI (trimmed) |
+| stable region: largest \|Gamma\| that both ports may present at once, any phase, 1 to 14 GHz (where it binds) | >= 0.8 | 0.882 (7.16 GHz) | 0.892 (7.29) | 0.831 (6.97) | 0.929 (7.37) | ext | CI (trimmed) |
+| 1 mA kick, both ports at \|Gamma\| = 0.8 with the worst phases: decay to 1 % (ns) | <= 40 | 4.46 | 4.08 | 4.43 | 3.55 | ext | CI (trimmed) |
+| Edwards-Sinsky mu, smallest from 1 to 14 GHz (where) | >= 1 (stretch) | -0.30 (7.77 GHz) | -0.12 (7.68) | -0.33 (7.81) | -0.14 (7.79) | ext | CI (trimmed) |
+| 1 mA kick, both ports open: decay to 1 % (ns), peak-to-peak on line 1 after 30 ns (mV) | <= 20 (open) | never settles, 1.5 mV | 17.4, 0.3 mV | never settles, 432 mV | 9.2, 0 mV | ext | CI (trimmed) |
 | idle (`idle` = 1, pairs quenched, code 31), both ports open: kick decay (ns) | <= 20 | 1.63 | 1.63 | 1.89 | 1.86 | ext | CI (idle) |
 | supply current in idle, code 31 (mA) | | 6.11 | 6.41 | 3.88 | 5.42 | ext | CI (idle) |
 
-With 8 fixed-seed mismatch samples at tt (CI, ext): stable region 0.856 to 0.882 (trim codes 14 to 17).
+With 8 fixed-seed mismatch samples at tt (CI, ext): stable region 0.860 to 0.878 (trim codes 15 to 16).
 
 ![Stability after the trim](img/stability_corners.png)
 

@@ -107,9 +107,9 @@ Sequencer (`sikar_seq`):
 1. Power up with `rst_n` low, `load` = 0, `test_en` = 0. **Raise `test_en` no earlier than
    0.6 us after the supply ramp starts** (the benches: a 20 ns ramp, `test_en` at 0.6 us). The
    first trial follows one idle step (160 ns) later, at 0.76 us. The reference settles in
-   0.59 us at tt after a 10 ns ramp (`startup`, settle_ns, schematic, CI) and in 0.47 to
-   0.77 us over the four corners, the slow ones at -40 and 105 C being the slowest; at the trim
-   point it settles in 0.63 us at ss with bcs passives (record `make crossings`). The reference's
+   @@SETTLETT@@ us at tt after a 10 ns ramp (`startup`, settle_ns, extracted, CI) and in @@SETTLERANGE@@ us
+   over the four corners, the slow ones at -40 and 105 C being the slowest; at the trim point it
+   settles in 0.61 us at ss with bcs passives (record `make crossings`, on the drawn leaves). The reference's
    settling at ss with wcs passives at 27 C was not measured on its own; the trims at that
    process and those passives (onset, whole and trimmed at slow_hot, CI) find the onset with
    this timing.
@@ -137,9 +137,9 @@ the first strobe its latch holds its power-up state).
 
 - **Ports at 50 ohm during the trim** (design review R4): port 2 sees the LNA input on chip, and
   port 1 must be terminated on the probe card. An open port lowers the onset: the trim then
-  lands low, never at oscillation. Record `make review-r4` (doc/records/r4.md, transistors with the
-  extracted blocks, k = 3/6): with port 1 open or both ports open, the held code gives 7.6 to
-  10.0 dB of insertion loss at tt and slow_hot, against 2.68 and 3.97 dB after a trim at 50 ohm.
+  lands low, never at oscillation. Record `make review-r4` (doc/records/r4.md, transistors with every
+  leaf extracted, k = 3/6): with port 1 open or both ports open, the held code gives 7.5 to
+  10.2 dB of insertion loss at tt and slow_hot, against 3.02 and 3.84 dB after a trim at 50 ohm.
 - **Trim at 27 C and 1.2 V** (design review G1). A trim at a corner's own supply and
   temperature also worked in the record `make trim-own` (doc/records/trim_own.md), but only the
   trim point is specified.
@@ -353,14 +353,12 @@ routed database and its parasitics (`flow/flow.py`).
 
 | run | what | netlists |
 |---|---|---|
-| CI of 21686fc | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on pair, dac, frac_mirror (SIGNOFF PASS), in 17 min 13 s (96.7 core-minutes of simulation); one trim a die serves every figure of `trimmed`, including the stability with other terminations; k = 3/6 | pair, DAC array, fraction mirror extracted; the rest schematic |
-| CI of 7f38ba3 | the same with k = 3/5, before design review H6's rows (README history) | as above |
-| sch run | `signoff sim signoff/sikar.toml trimmed --corner C --schematic` on the circuits of 21686fc | every block schematic |
+| CI of @@CI@@ | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on the drawn blocks' configurations pair, dac, frac_mirror, cgm_ref, peak_det, strongarm, kick and jinv (SIGNOFF PASS), in @@CITIME@@ (@@CIMIN@@ core-minutes of simulation); one trim a die serves every figure of `trimmed`, including the stability with other terminations; k = 3/6 | every leaf extracted, the kit's cells from their layout |
+| rec drawn | `make drawn-record` (doc/records/drawn.md): `trimmed` at the four corners and 8 samples, each drawn block's row and the detector benches, once with every leaf from its schematic (`--schematic`) and once drawn | schematic and extracted, side by side |
 | rec datasheet | `make datasheet` (doc/records/datasheet.md): trimmed at the four corners, the trim waveform at tt | extracted as CI |
 | rec model | `make model-records` (doc/records/model.md): the model's S21 against the code, and over temperature | model fitted from extracted-as-CI block runs |
-| rec r4, r6, trim_own, crossings | `make review-r4`, `make review-r6`, `make trim-own`, `make crossings` (doc/records/), rerun with k = 3/6 | extracted as CI |
-| rec detector, step | `make detector-sweep`, `make step-limit` (doc/records/): the trim in test mode, unchanged by k; their normal-mode figures are those of k = 3/5 (not rerun) | extracted as before |
-| rec ktable, loss_law, stability_attempts | `make k-tradeoff`, `make loss-law` (extracted as CI), `make stability-attempts` (ideal elements) (doc/records/) | as named |
+| rec crossings, r6, r4 | `make crossings`, `make review-r6`, `make review-r4` (doc/records/), rerun on the drawn leaves | extracted as CI |
+| rec trim_own, detector, step, ktable, loss_law, stability_attempts | `make trim-own`, `make detector-sweep`, `make step-limit`, `make k-tradeoff`, `make loss-law` (doc/records/): not rerun on the drawn leaves; they were made with the pair, DAC array and fraction mirror extracted and the other blocks schematic (detector and step also before k = 3/6); `make stability-attempts` is on ideal elements | as named in each record |
 
 ## 9. Layout
 
@@ -387,11 +385,12 @@ buffers and the sequencer (11532 um2 of core, section 7.2), which no script plac
 ## 10. Open items
 
 The rows that the design does not meet, each listed in `signoff/pending` with its attempts:
-tail current against the design ratio (3.2 % against 2 %, design review R3); tail current over
-the supply at slow_hot (6.46 % against 3 %, R8); the detector's block-level trip amplitude
-(R1; the whole-die decision rows are met); the CI and trimmed-run times (R9) and the trim run's
-time points (H5); the kick with both ports open (it rings on at tt and slow_cold: the filter is
-not unconditionally stable, 6.5); the stretch rows mu_min (-0.17 to -0.45 against 1) and the
-noise figure at slow_hot (13.08 dB against 13); the stable region at the crossing ss / 1.32 V /
--40 C (0.7997 against 0.8, record); and the line-loss TC bracket (R6 record: at TC 0 the loss at
-fast_cold is 5.37 dB, at +0.353 %/K the loss at slow_hot is 6.25 dB).
+tail current against the design ratio (@@BIASRATIO@@ against 2 %, design review R3); tail current
+over the supply at slow_hot (@@BIASSUPPLY@@ against 3 %, R8); the detector's block-level trip
+amplitude (R1; the whole-die decision rows are met); the CI and trimmed-run times (R9) and the
+trim run's time points (H5); the kick with both ports open (it rings on at tt and slow_cold: the
+filter is not unconditionally stable, 6.5); the stretch rows mu_min (-0.12 to -0.33 against 1)
+and the noise figure at slow_hot (13.10 dB against 13); the stable region at the crossing ss /
+1.32 V / -40 C (0.7954 against 0.8, record on the drawn leaves); and the line-loss TC bracket
+(R6 record on the drawn leaves: at TC 0 the loss at fast_cold is 5.72 dB, at +0.353 %/K the loss
+at slow_hot is 6.11 dB).

@@ -29,7 +29,7 @@ build/rtl/tb_seq_edges.vvp: rtl/sikar_seq.sv tests/rtl/tb_seq_edges.sv
 # drawn blocks: one Magic Tcl script a block, on the kit's device generators (GDS and .mag in build/)
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ not written"; tail -20 build/layout/$*.log; exit 1; }

@@ -3,11 +3,11 @@ Sikar: design review table
 
 The project's one table of review findings: the architecture review (R1 to R10), the second
 review of the plan (C1 to C4), the review of the first whole circuit (F1 to F6), the review of
-the revised bias chain (G1 to G5), the review of the signed-off second order and of the plan
-for the third-order mode (H1 to H6) and the review of the single-trim sign-off (J1 to J3). Each row gives the failing case, its severity (high: a
-specification row or the trim fails; medium: a budget or a corner loses its margin; low: a
-document or a minor figure), the fix or the reason for none, the test or run that covers it,
-and its result today.
+the revised bias chain (G1 to G5), the review of the signed-off second order and of the plan for
+the third-order mode (H1 to H6) and the review of the single-trim sign-off (J1 to J3). Each row
+gives the failing case, its severity (high: a specification row or the trim fails; medium: a
+budget or a corner loses its margin; low: a document or a minor figure), the fix or the reason
+for none, the test or run that covers it, and its result today.
 
 Runs are ``signoff sim signoff/sikar.toml BENCH --corner CORNER`` or the CI run of
 ``make test`` (``signoff run``), on every leaf's extracted layout (C only, reduced by
@@ -317,13 +317,14 @@ The figures are those of the runs named in the README's results table.
      - Rows stable_gamma (corners and 8 samples), gamma_kick, idle_open_kick, open_ports_kick
        and the stretch row mu_min, all from ``trimmed``'s held die and ``idle``;
        ``make stability-attempts``, ``make k-tradeoff``, ``make loss-law`` (records)
-     - Partly met (CI run of 21686fc, extracted): stable_gamma 0.858 / 0.896 / 0.835 / 0.907 at
-       tt / slow_hot / slow_cold / fast_cold and 0.856 to 0.882 over 8 samples (0.633 before);
-       the kick at ``|Gamma|`` = 0.8 with the worst phases settles in 4.2 to 5.1 ns; idle with both
-       ports open 1.6 to 1.9 ns. Cost: insertion loss 1.98 to 3.97 dB (was -0.25 to 1.77),
-       noise figure 13.08 dB at slow_hot (stretch 13). Not met: mu_min -0.17 to -0.45 (stretch),
-       the both-ports-open kick rings on at tt and slow_cold, and the crossing ss / 1.32 V /
-       -40 C reads stable_gamma 0.7997 (record); all listed in signoff/pending
+     - Partly met (CI run of 7d77f3b, every leaf extracted): stable_gamma 0.882 / 0.892 / 0.831 /
+       0.929 at tt / slow_hot / slow_cold / fast_cold and 0.860 to 0.878 over 8 samples (0.633
+       before H6; 0.858 / 0.896 / 0.835 / 0.907 in the CI run of 21686fc, before the leaves were
+       drawn); the kick at ``|Gamma|`` = 0.8 with the worst phases settles in 3.6 to 4.5 ns; idle
+       with both ports open 1.65 to 1.90 ns. Cost: insertion loss 1.88 to 3.84 dB (was -0.25 to
+       1.77 at k = 3/5), noise figure 13.10 dB at slow_hot (stretch 13). Not met: mu_min -0.12 to
+       -0.33 (stretch), the both-ports-open kick rings on at tt and slow_cold, and the crossing
+       ss / 1.32 V / -40 C reads stable_gamma 0.7954 (record); all listed in signoff/pending
    * - J1
      - No whole-die row is met on a drawn die: four leaves and the kit's cells ran from SPICE,
        the J-inverters carried an estimated 10 % bottom-plate load.

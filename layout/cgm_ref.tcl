@@ -62,11 +62,7 @@ set rp_w 1.0             ;# XRP and its dummies: rppd width
 set rp_l 25.0            ;# XRP and its dummies: rppd length (sets I_u ~ 1/R^2)
 
 # ---------------------------------------------------------------- helpers (all in um)
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }      ;# onto the 5 nm grid
-proc R {layer x1 y1 x2 y2} {
-    box values [g [expr {min($x1, $x2)}]] [g [expr {min($y1, $y2)}]] [g [expr {max($x1, $x2)}]] [g [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT
 # one cut of via1 or via2 at (x, y), with 0.3 um pads of both metals around it
 proc V1 {x y} {
     R m1 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
@@ -79,10 +75,6 @@ proc V2 {x y} {
     R via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
 # place a generated cell with its origin at (x, y)
-proc P {cell x y} {
-    box values [g $x] [g $y] [g $x] [g $y]
-    getcell $cell child 0 0
-}
 # place a single-finger device with its drain column at xd and its active from ya to ya + w;
 # side is where its gate contact is, t (top) or b (bottom). The generator centres the cell on
 # its bounding box: the active's centre is 0.095 um away from the gate contact's side.
@@ -91,21 +83,6 @@ proc D {cell xd ya w l side} {
     P $cell [expr {$xd + $l / 2.0 + 0.19}] [expr {$ya + $w / 2.0 + $dy}]
 }
 # p-tap strip (substrate tie) and n-tap strip (well tie): contact box x1..x2, y1..y2
-proc PTAP {x1 y1 x2 y2} {
-    R psd [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    R psc $x1 $y1 $x2 $y2
-    R m1 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
-}
-proc NTAP {x1 y1 x2 y2} {
-    R nsd [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    R nsc $x1 $y1 $x2 $y2
-    R m1 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
-}
-proc PORT {name layer x1 y1 x2 y2} {
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    label $name c $layer
-    port make
-}
 # Metal2 line, 0.3 um wide, vertical at x from y1 to y2
 proc M2V {x y1 y2} { R m2 [expr {$x-0.15}] [expr {min($y1,$y2)}] [expr {$x+0.15}] [expr {max($y1,$y2)}] }
 # a dummy column's Metal1 plate across the gap, from yl (the lower device's band edge at the gap)

@@ -33,11 +33,7 @@ units microns
 file mkdir build/layout
 
 # ---------------------------------------------------------------- helpers (all in um)
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }      ;# onto the 5 nm grid
-proc R {layer x1 y1 x2 y2} {
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    paint $layer
-}
+source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT
 # one cut of via1 or via2 at (x, y), with 0.3 um pads of both metals around it
 proc V1 {x y} {
     R m1 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
@@ -50,26 +46,7 @@ proc V2 {x y} {
     R via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
 # place a generated cell with its origin at (x, y)
-proc P {cell x y} {
-    box values [g $x] [g $y] [g $x] [g $y]
-    getcell $cell child 0 0
-}
 # p-tap strip (substrate tie) and n-tap strip (well tie): contact box x1..x2, y1..y2
-proc PTAP {x1 y1 x2 y2} {
-    R psd [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    R psc $x1 $y1 $x2 $y2
-    R m1 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
-}
-proc NTAP {x1 y1 x2 y2} {
-    R nsd [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    R nsc $x1 $y1 $x2 $y2
-    R m1 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
-}
-proc PORT {name layer x1 y1 x2 y2} {
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    label $name c $layer
-    port make
-}
 
 # ---------------------------------------------------------------- device cells
 # Generator: gates vertical, S/D contact strips full height; nf = 1 puts the drain on the left.

@@ -21,22 +21,9 @@
 units microns
 file mkdir build/layout
 
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }      ;# onto the 5 nm grid
-proc R {layer x1 y1 x2 y2} {
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    paint $layer
-}
-proc P {cell x y} {
-    box values [g $x] [g $y] [g $x] [g $y]
-    getcell $cell child 0 0
-}
+source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT
 proc VIA {cut x y} {
     R $cut [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
-proc PORT {name layer x1 y1 x2 y2} {
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    label $name c $layer
-    port make
 }
 
 # ---------------------------------------------------------------- sizes (schematic's)
@@ -79,11 +66,6 @@ R m2 -2.60 0.725 -0.95 1.025
 VIA via1 -1.20 0.875
 
 # ---------------------------------------------------------------- vss: p-tap strip, right and below
-proc PTAP {x1 y1 x2 y2} {
-    R psd [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    R psc $x1 $y1 $x2 $y2
-    R m1 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
-}
 set yT [expr {$yR - 3.0}]
 PTAP -1.80 [expr {$yT - 0.08}] 2.00 [expr {$yT + 0.08}]
 PTAP 1.92 [expr {$yT - 0.08}] 2.08 1.20

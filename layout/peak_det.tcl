@@ -103,11 +103,7 @@ set T_BS  2.0     ;# bs, Metal3, 0.3 wide: sets C(bs, sample) against C(bs, samp
 set T_OUT 1.9     ;# outn (and its mirror on outp), Metal4, 0.6 wide: C(outn, sample) = C(outn, sampb)
 
 # ---------------------------------------------------------------- helpers (all in um)
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }      ;# onto the 5 nm grid
-proc R {layer x1 y1 x2 y2} {
-    box values [g [expr {min($x1,$x2)}]] [g [expr {min($y1,$y2)}]] [g [expr {max($x1,$x2)}]] [g [expr {max($y1,$y2)}]]
-    paint $layer
-}
+source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT
 # horizontal and vertical wires of width w, centred on their line, ends extended by w/2
 proc H {layer y x1 x2 {w 0.3}} {
     set h [expr {$w / 2.0}]
@@ -137,25 +133,6 @@ proc PAD {layer x y} {
 proc TV {x y} {
     R m5 [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
     R via5 [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
-}
-proc P {cell x y} {
-    box values [g $x] [g $y] [g $x] [g $y]
-    getcell $cell child 0 0
-}
-proc PTAP {x1 y1 x2 y2} {
-    R psd [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    R psc $x1 $y1 $x2 $y2
-    R m1 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
-}
-proc NTAP {x1 y1 x2 y2} {
-    R nsd [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    R nsc $x1 $y1 $x2 $y2
-    R m1 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
-}
-proc PORT {name layer x1 y1 x2 y2} {
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    label $name c $layer
-    port make
 }
 
 # ---------------------------------------------------------------- device cells

@@ -55,11 +55,7 @@ units microns
 file mkdir build/layout
 
 # ---------------------------------------------------------------- helpers (all in um)
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }      ;# onto the 5 nm grid
-proc R {layer x1 y1 x2 y2} {
-    box values [g [expr {min($x1,$x2)}]] [g [expr {min($y1,$y2)}]] [g [expr {max($x1,$x2)}]] [g [expr {max($y1,$y2)}]]
-    paint $layer
-}
+source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT
 # one via cut at (x, y) with 0.3 um pads of both metals: via1 (m1-m2), via2 (m2-m3), via3 (m3-m4)
 proc VX {cut lo hi x y} {
     R $lo [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
@@ -82,29 +78,10 @@ proc V12 {x y {d u}} {
 proc WV {layer x y1 y2 {w 0.3}} { R $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
 proc WH {layer y x1 x2 {w 0.3}} { R $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
 # place a generated cell with its origin at (x, y)
-proc P {cell x y {orient 0}} {
-    box values [g $x] [g $y] [g $x] [g $y]
-    getcell $cell $orient child 0 0
-}
 # a device with its active area centred on (x, y): the generator's origin sits 0.095 um
 # towards the gate contact's side (t: top, b: bottom) from the active centre
 proc D {cell side x y} {
     if {$side eq "t"} { P $cell $x [expr {$y + 0.095}] } else { P $cell $x [expr {$y - 0.095}] }
-}
-proc PTAP {x1 y1 x2 y2} {
-    R psd [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    R psc $x1 $y1 $x2 $y2
-    R m1 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
-}
-proc NTAP {x1 y1 x2 y2} {
-    R nsd [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    R nsc $x1 $y1 $x2 $y2
-    R m1 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
-}
-proc PORT {name layer x1 y1 x2 y2} {
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    label $name c $layer
-    port make
 }
 
 # ---------------------------------------------------------------- device cells (sizes frozen)

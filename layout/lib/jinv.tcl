@@ -12,16 +12,7 @@
 units microns
 file mkdir build/layout
 
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc R {layer x1 y1 x2 y2} {
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    paint $layer
-}
-proc PORT {name layer x1 y1 x2 y2} {
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    label $name c $layer
-    port make
-}
+source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT
 
 set stubT 10.0      ;# top-plate stub to the line's end (TopMetal1)
 set stubB 5.0       ;# bottom-plate stub to the port (Metal5)

@@ -37,7 +37,7 @@ their own layout, extracted (`parasitics = "c"`); only the top level, which plac
 and the resonator fixture are netlists. **Schematic** means every block as its schematic. **Model**
 is the real-number model (`model/sikar_model.sv`) fitted from block runs at the corner.
 
-Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit CICOMMIT,
+Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 7d77f3b,
 2026-12-24: `signoff run signoff/sikar.toml`, extracted), except the schematic lines of the
 passband rows, which come from the drawn-leaves record (`make drawn-record`,
 doc/records/drawn.md: the same circuits with every leaf from its schematic). One trim a die serves every figure of that die: `trimmed` prints
@@ -51,53 +51,66 @@ notes L6 to L9). The datasheet (doc/datasheet.md) has the full tables and plots.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
-| function_tt: whole.gain_db | >= -8 dB | -2.76 (code 16, flag 1) | | | | extracted | met |
-| function: whole.gain_db (trim at 27 C, code loaded at the corner) | >= -8 dB | -2.76 | -4.16 (code 21) | -2.36 (code 21) | -3.26 (code 11) | extracted | met |
-| centre: trimmed.fc_ghz | 5.7 to 6.3 GHz | 6.111 | 6.074 | 6.105 | 6.152 | extracted | met |
-| | | 6.054 | 6.017 | 6.050 | 6.091 | schematic | |
-| insertion_loss: trimmed.il_db | <= 5 dB | 2.68 | 3.97 | 1.98 | 2.96 | extracted | met |
-| | | 3.00 | 3.95 | 1.92 | 3.31 | schematic | |
-| bandwidth: trimmed.bw_ghz | 0.8 to 1.6 GHz | 1.242 | 1.420 | 1.339 | 1.177 | extracted | met |
-| | | 1.232 | 1.384 | 1.299 | 1.162 | schematic | |
-| stability: trimmed.decay_ns (1 mA kick) | <= 200 ns | 1.72 | 1.13 | 1.64 | 1.78 | extracted | met |
-| | | 1.58 | 1.33 | 1.73 | 1.80 | schematic | |
-| stability_mismatch: 8 samples at tt | <= 200 ns | 1.55 to 1.72 | | | | extracted | met |
-| insertion_loss_mismatch: 8 samples at tt | <= 5 dB | 2.66 to 3.08 (codes 14 to 17) | | | | extracted | met |
-| trim_accuracy: trimmed.code_error (onset at 27 C, 1.2 V) | <= 1 code | 1 (16 against 15) | 0 (21 against 21) | 0 (= slow_hot) | 1 (11 against 10) | extracted | met |
+| function_tt: whole.gain_db | >= -8 dB | -3.19 (code 15, flag 1) | | | | extracted | met |
+| function: whole.gain_db (trim at 27 C, code loaded at the corner) | >= -8 dB | -3.19 | -3.99 (code 21) | -2.26 (code 21) | -3.70 (code 10) | extracted | met |
+| centre: trimmed.fc_ghz | 5.7 to 6.3 GHz | 6.132 | 6.096 | 6.123 | 6.173 | extracted | met |
+| | | 6.103 | 6.069 | 6.098 | 6.141 | schematic | |
+| insertion_loss: trimmed.il_db | <= 5 dB | 3.02 | 3.84 | 1.88 | 3.36 | extracted | met |
+| | | 2.71 | 3.64 | 1.68 | 3.55 | schematic | |
+| bandwidth: trimmed.bw_ghz | 0.8 to 1.6 GHz | 1.279 | 1.426 | 1.346 | 1.208 | extracted | met |
+| | | 1.240 | 1.397 | 1.316 | 1.198 | schematic | |
+| stability: trimmed.decay_ns (1 mA kick) | <= 200 ns | 1.63 | 1.13 | 1.64 | 1.36 | extracted | met |
+| | | 1.72 | 1.14 | 1.73 | 1.37 | schematic | |
+| stability_mismatch: 8 samples at tt | <= 200 ns | 1.63 to 1.72 | | | | extracted | met |
+| insertion_loss_mismatch: 8 samples at tt | <= 5 dB | 2.64 to 2.94 (codes 15 to 16) | | | | extracted | met |
+| trim_accuracy: trimmed.code_error (onset at 27 C, 1.2 V) | <= 1 code | 0 (15 against 15) | 0 (21 against 21) | 0 (= slow_hot) | 0 (10 against 10) | extracted | met |
 | dac_span: trimmed.onset_code (27 C, 1.2 V) | 4 to 27 | 15 | 21 | 21 | 10 | extracted | met |
-| supply_current: trimmed.idd_ma | <= 13 mA | 3.95 | | | | extracted | met |
-| startup: startup.iref_ratio | >= 0.98 | 1.000 | 1.000 | 1.000 | 1.000 | schematic reference, extracted DAC | met |
-| model_agreement: model.s21_error_db (model against transistors at the model's code) | <= 1 dB | 0.100 | 0.323 | 0.097 | 0.034 | model; extracted | met |
+| supply_current: trimmed.idd_ma | <= 13 mA | 3.81 | | | | extracted | met |
+| startup: startup.iref_ratio | >= 0.98 | 1.000 | 1.000 | 1.000 | 1.000 | extracted | met |
+| model_agreement: model.s21_error_db (model against transistors at the model's code) | <= 1 dB | 0.063 | 0.274 | 0.074 | 0.064 | model; extracted | met |
 | sequencer_bench: sequencer.failures (26 cases around the model) | 0 | 0 | | | | model, RTL | met |
 | sequencer_reset: reset.unknowns (Icarus) | 0 | 0 | | | | RTL | met |
 | flow_violations: flow.violations (stock OpenROAD flow) | 0 | 0 | | | | routed | met |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate, 100 MHz) | >= 0 ns | setup 2.651, hold 0.129 | | | | routed | met |
-| noise_figure (stretch): trimmed.nf_db, estimated from .noise at the held code | <= 13 dB | 11.27 | 13.08 | 9.11 | 9.92 | extracted | missed at slow_hot (stretch; listed) |
-| compression (stretch): compression.ip1db_dbm | >= -18 dBm | -14.3 | | | | extracted | met |
+| noise_figure (stretch): trimmed.nf_db, estimated from .noise at the held code | <= 13 dB | 11.42 | 13.10 | 9.13 | 10.08 | extracted | missed at slow_hot (stretch; listed) |
+| compression (stretch): compression.ip1db_dbm | >= -18 dBm | -13.7 | | | | extracted | met |
 
 The project's own rows (design review; the same CI run):
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | status |
 |---|---|---|---|---|---|---|
 | trim_accuracy_mismatch: trimmed.code_error, 8 samples (F4) | <= 1 code | 0 to 1 | | | | met |
-| quiet_margin_mismatch: trimmed.quiet_margin_mv, the trim's trials below the onset, 8 samples (G4) | >= 4 mV | 6.24 to 7.35 | | | | met |
-| decision_at_onset: trimmed.flip_error (R1, whole die) | 0 to 1 code | 1 | 0 | 0 | 1 | met |
-| comparator_offset: cmp_offset.os_mv (R1 offset budget) | -3 to 3 mV | 0.23 | 0.23 | 0.23 | -0.02 | met |
-| stable_gamma: trimmed.stable_gamma, the largest \|Gamma\| both ports may present at once, 1 to 14 GHz (H6) | >= 0.8 | 0.858 | 0.896 | 0.835 | 0.907 | met |
-| stable_gamma_mismatch: the same, 8 samples (H6) | >= 0.8 | 0.856 to 0.882 | | | | met |
-| gamma_kick: trimmed.gamma_decay_ns, both ports at \|Gamma\| = 0.8, worst phases (H6) | <= 40 ns | 5.08 | 4.16 | 4.29 | 4.30 | met |
-| mu_min (stretch): trimmed.mu_min, Edwards-Sinsky, 1 to 14 GHz (H6) | >= 1 | -0.45 | -0.17 | -0.38 | -0.37 | missed (stretch; listed) |
-| open_ports_kick: trimmed.open_decay_ns, both ports open (H6) | <= 20 ns | never settles | 8.52 | never settles | 10.14 | open (pending) |
-| idle_open_kick: idle.idle_decay_ns, `idle` = 1, both ports open, code 31 (H6) | <= 20 ns | 1.63 | 1.63 | 1.89 | 1.86 | met |
+| quiet_margin_mismatch: trimmed.quiet_margin_mv, the trim's trials below the onset, 8 samples (G4) | >= 4 mV | 6.57 to 7.50 | | | | met |
+| decision_at_onset: trimmed.flip_error (R1, whole die) | 0 to 1 code | 0 | 0 | 0 | 0 | met |
+| comparator_offset: cmp_offset.os_mv (R1 offset budget) | -3 to 3 mV | -0.02 | 0.23 | 0.23 | -0.02 | met |
+| stable_gamma: trimmed.stable_gamma, the largest \|Gamma\| both ports may present at once, 1 to 14 GHz (H6) | >= 0.8 | 0.882 | 0.892 | 0.831 | 0.929 | met |
+| stable_gamma_mismatch: the same, 8 samples (H6) | >= 0.8 | 0.860 to 0.878 | | | | met |
+| gamma_kick: trimmed.gamma_decay_ns, both ports at \|Gamma\| = 0.8, worst phases (H6) | <= 40 ns | 4.46 | 4.08 | 4.43 | 3.55 | met |
+| mu_min (stretch): trimmed.mu_min, Edwards-Sinsky, 1 to 14 GHz (H6) | >= 1 | -0.30 | -0.12 | -0.33 | -0.14 | missed (stretch; listed) |
+| open_ports_kick: trimmed.open_decay_ns, both ports open (H6) | <= 20 ns | never settles | 17.43 | never settles | 9.22 | open (pending) |
+| idle_open_kick: idle.idle_decay_ns, `idle` = 1, both ports open, code 31 (H6) | <= 20 ns | 1.86 | 1.65 | 1.90 | 1.87 | met |
 | tail_margin_normal: tail_margin.margin_normal_mv (G2) | >= 0 mV | 226 | 87 | 185 | 298 | met |
 | tail_margin_test: tail_margin.margin_test_mv, 27 C 1.2 V (G2) | >= 0 mV | 157 | 141 | | 175 | met |
 | model_x_window: model.x_norm, loss cancelled in normal mode (R7, model) | 0.72 to 1.30 | 0.984 | 0.921 | 1.024 | 0.961 | met |
 | bias_monotonic (R3) | 1 | 1 | | 1 | 1 | met |
 | bias_ratio: bias_dc.ratio_err_pct (R3) | <= 2 % | 3.19 | | 2.89 | 2.98 | open (pending) |
 | bias_supply: bias_vdd.itail_vdd_pct (R8) | <= 3 % | 2.70 | 6.46 | 3.45 | 2.57 | open (pending) |
-| detector_trip: det_transfer.trip_mv (R1, block level) | 20 to 35 mV | 45.4 | 41.2 | 27.4 | 51.6 | open (pending) |
+| detector_trip: det_transfer.trip_mv (R1, block level) | 20 to 35 mV | 46.7 | 42.2 | 21.8 | 52.5 | open (pending) |
 | detector_dc_step, hold_forgets (R1, R2) | 0 | 0 | 0 | 0 | 0 | met |
 | fixture_z0, fixture_q, fixture_f_half (f(lambda/2) = 1/(2 td)) | 33.9 to 34.6 ohm; 3.33 to 3.47; 7.9 to 8.1 GHz | 34.32; 3.379; 7.995 | | | | met |
+
+Each drawn block's own row (its configuration, the block alone; SIGNOFF PASS in the same CI run):
+
+| block: row | limit | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| pair: -Re Y at 6 GHz, 2.5 mA | >= 3.38 mS | 4.73 | 4.23 | 5.08 |
+| dac: DNL over 30 mismatch samples a corner (worst of the three corners 0.108 LSB), monotonic | <= 0.5 LSB | met | met | met |
+| frac_mirror: k, normal over test mode | 0.475 to 0.52 | 0.502 | 0.510 | 0.500 |
+| cgm_ref: reference current I_u at 27 C, 1.2 V | 8.45 to 18.44 uA | 11.43 | 10.03 | 13.18 |
+| peak_det: quiet level outp - outn, no tone | -9 to -4 mV | -6.99 | -6.01 | -8.13 |
+| strongarm: input offset | -3 to 3 mV | -0.02 | 0.23 | -0.02 |
+| kick: current step at 27 C, 1.2 V | 0.11 to 1.0 mA | 0.335 | 0.284 | 0.397 |
+| jinv (387 fF, 204 fF): C at 6 GHz, wiring included, against the bare device | -3 to 3 % | +0.38, +0.57 | +0.35, +0.52 | +0.43, +0.64 |
 
 The sequencer, with its `idle` input (design review H6: the idle state for a port left
 unterminated), costs 289 standard cells and 3856 um2 of sg13g2_stdcell area, in a core of
@@ -114,28 +127,27 @@ quenched: 1.6 to 1.9 ns ring-down with both ports open). At the crossing ss / 1.
 stable region is 0.7997, listed (record).
 
 Four planted faults are [[fault]] entries that the sign-off catches, each on a short bench: two
-in circuits (the comparator's inputs swapped, caught by comparator_offset on the comparator's own
-bench in seconds; the fraction mirror's mode pin on the
-quench net, which moves the model's fitted N_norm from 6 to 3 and x to about 1.56, caught by
-model_x_window), one in the layout (a cross-over strap of the pair on the wrong track, caught by
-LVS in `signoff/pair.toml`) and one in the logic (the search keeps the wrong bit, caught by
-sequencer_bench).
+in circuits (the comparator's inputs swapped in its schematic and its layout alike, so that LVS
+still matches, caught by comparator_offset on the comparator's own bench in seconds; the fraction
+mirror's mode pin on the quench net, which moves the model's fitted N_norm from 6 to 3 and x to
+about 1.56, caught by model_x_window), one in the layout (a cross-over strap of the pair on the
+wrong track, caught by LVS in `signoff/pair.toml`) and one in the logic (the search keeps the
+wrong bit, caught by sequencer_bench).
 
-The drawn blocks' own configurations (kind analog, KLayout DRC, netgen LVS, C extraction and one
-block row each at tt, ss/1.08 V/105 C and ff/1.32 V/-40 C) end **SIGNOFF PASS** in the same run:
-`pair` (-Re Y at 6 GHz with 2.5 mA: 4.73 / 4.23 / 5.08 mS against 3.38 mS), `dac` (DNL at most
-0.11 LSB over 30 mismatch samples a corner, monotonic), `frac_mirror` (k = 0.502 / 0.510 / 0.500
-against 0.475 to 0.52, drawn 3/6). Records outside CI (crossings, open ports during the trim, the line-loss TC
-bracket, the trim at each corner's own conditions, the model's sweeps, the datasheet's curves) are
-in doc/records/, and their findings in doc/design_review.rst. In the CI run of 21686fc, with the
-machine to itself, CI took 17 min 13 s on 8 cores and 96.7 core-minutes of simulation (94.0 of
-them for `sikar`; 85.1 in the CI run of 7f38ba3, before the stability measurements), with 17
-trim-class runs (`whole` 4, `trimmed` 12, `compression` 1) of 3.3 to 6.4 minutes each (`make
-runtimes`, which prints each run's time and time points). A trim run writes 35,029 to 90,573
-time points (47,209 at tt): the budget of 60,000 (design review H5) is met at tt and in seven of
-eight samples, not at slow_hot, slow_cold, fast_cold and sample 1, whose oscillating trials are
-stepped at 5 to 6 ps (pending, design notes W9). Open items (unmet rows) are listed in
-`signoff/pending`, which CI prints.
+Every leaf block's own configuration (kind analog: KLayout DRC, netgen LVS, C extraction and one
+block row at tt, ss/1.08 V/105 C and ff/1.32 V/-40 C, table above) ends **SIGNOFF PASS** in the
+same run: `pair`, `dac`, `frac_mirror`, `cgm_ref`, `peak_det`, `strongarm`, `kick` and `jinv` (the
+two J-inverter cells). Their areas and pictures are in the datasheet (section 9). Records outside
+CI (the drawn leaves against their schematics, crossings, open ports during the trim, the
+line-loss TC bracket, the model's sweeps, the datasheet's curves; the older ones name their
+netlists) are in doc/records/, and their findings in doc/design_review.rst. In the CI run of
+7d77f3b, with the machine to itself, CI took 22 min 21 s on 8 cores and 114.2 core-minutes of
+simulation (110.8 of them for `sikar`; 98.8 in the CI run of 20b141d, before the leaves
+were drawn: a budget of 128 at 1.3 times), with 17 trim-class runs (`whole` 4, `trimmed` 12,
+`compression` 1) of 4.4 to 6.6 minutes each (`make runtimes`, which prints each run's time and
+time points). A trim run writes 34,569 to 75,847 (48,737 at tt) time points: the budget of 60,000 (design review H5)
+is met at tt and in all eight samples (34,569 to 58,597), not at slow_hot and slow_cold (65,200) and fast_cold (75,847), whose oscillating trials are stepped at 5 to 6 ps (pending, design notes W9). Open
+items (unmet rows) are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -196,7 +208,7 @@ is on the pending list.
   the script that runs it and reads its reports (`flow.py`, the `flow` bench).
 - `layout/`: one Magic Tcl script a drawn block (`pair`, `dac`, `frac_mirror`, `cgm_ref`,
   `peak_det`, `strongarm`, `kick`, and the J-inverter cells `jinv387` and `jinv204` on
-  `lib/jinv.tcl`) and `reduce.py`.
+  `lib/jinv.tcl`), the drawing procedures they share (`lib/draw.tcl`) and `reduce.py`.
 - `bench/`: plain ngspice decks (block benches, `whole_own.sp`), the command benches (`whole.py`,
   `trimmed.py`, `idle.py`, `compression.py`, `model.py`, and the design benches `onset.py`,
   `det_onset.py`, `noise.py`, which no row uses; the record benches `k_tradeoff.py`,

@@ -21,7 +21,7 @@ a fixed margin below the onset. The tester reads a flag and a 5-bit code, and th
 | stable with other terminations | any passive termination within \|Gamma\| <= 0.8 at both ports at once (0.831 to 0.929 over the four corners); not unconditionally stable; `idle` for an open port | extracted, CI |
 | supply current, normal mode | 3.81 mA at tt (max 13 mA) | extracted, CI |
 | noise figure at the centre (estimate, .noise) | 9.1 to 13.1 dB | extracted, CI |
-| input 1 dB compression | @@P1DB@@ dBm at tt | extracted, CI |
+| input 1 dB compression | -13.7 dBm at tt | extracted, CI |
 | supply, temperature | 1.08 to 1.32 V, -40 to 105 C | specification |
 | trim | 5 bits, at 27 C and 1.2 V; 0.98 us (1.14 us with the code-0 trial) at 50 MHz | RTL |
 | sequencer | 289 cells, 3856 um2 of standard cells (sg13g2_stdcell) | stock OpenROAD flow |
@@ -107,7 +107,7 @@ Sequencer (`sikar_seq`):
 1. Power up with `rst_n` low, `load` = 0, `test_en` = 0. **Raise `test_en` no earlier than
    0.6 us after the supply ramp starts** (the benches: a 20 ns ramp, `test_en` at 0.6 us). The
    first trial follows one idle step (160 ns) later, at 0.76 us. The reference settles in
-   @@SETTLETT@@ us at tt after a 10 ns ramp (`startup`, settle_ns, extracted, CI) and in @@SETTLERANGE@@ us
+   0.57 us at tt after a 10 ns ramp (`startup`, settle_ns, extracted, CI) and in 0.46 to 0.76 us
    over the four corners, the slow ones at -40 and 105 C being the slowest; at the trim point it
    settles in 0.61 us at ss with bcs passives (record `make crossings`, on the drawn leaves). The reference's
    settling at ss with wcs passives at 27 C was not measured on its own; the trims at that
@@ -165,7 +165,7 @@ res/cap bcs, 1.32 V, -40 C).
 
 Source column: **ext** = transistors with every leaf extracted (section 1); **sch** = every block
 its schematic; **model** = the real-number model. Runs: **CI** = `signoff run signoff/sikar.toml`
-in the CI run of @@CI@@ (section 8); **rec drawn** = the drawn-leaves record (`make drawn-record`,
+in the CI run of 7d77f3b (section 8); **rec drawn** = the drawn-leaves record (`make drawn-record`,
 doc/records/drawn.md), whose schematic side is `signoff sim ... trimmed --schematic` on the same
 circuits; **rec** = the record named.
 
@@ -182,7 +182,7 @@ circuits; **rec** = the record named.
 | 3 dB bandwidth (GHz) | 0.8 to 1.6 | 1.279 | 1.426 | 1.346 | 1.208 | ext | CI (trimmed) |
 | | | 1.240 | 1.397 | 1.316 | 1.198 | sch | rec drawn |
 | kick decay to 1 % of peak, 1 mA kick (ns) | <= 200 | 1.63 | 1.13 | 1.64 | 1.36 | ext | CI (trimmed) |
-| whole circuit: 6.0 GHz tone gain, fused code loaded, clock stopped (dB) | >= -8 | @@WHOLE@@ | ext | CI (whole) |
+| whole circuit: 6.0 GHz tone gain, fused code loaded, clock stopped (dB) | >= -8 | -3.19 | -3.99 | -2.26 | -3.70 | ext | CI (whole) |
 | small-signal onset code at the trim point | 4 to 27 | 15 | 21 | 21 (= slow_hot) | 10 | ext | CI (trimmed) |
 | trim code minus onset code | <= 1 | 0 | 0 | 0 | 0 | ext | CI (trimmed) |
 
@@ -244,8 +244,8 @@ its schematic in doc/records/drawn.md):
 
 | parameter | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|
-| reference settling after a 10 ns supply ramp (ns) | 586 | 747 | 769 | 474 | sch reference, ext DAC | CI (startup) |
-| reference current, ramp against forced start (ratio; >= 0.98) | 1.000 | 1.000 | 1.000 | 1.000 | sch reference, ext DAC | CI (startup) |
+| reference settling after a 10 ns supply ramp (ns) | 573 | 745 | 756 | 461 | ext | CI (startup) |
+| reference current, ramp against forced start (ratio; >= 0.98) | 1.000 | 1.000 | 1.000 | 1.000 | ext | CI (startup) |
 | tail node margin, normal mode, code 24 (mV; >= 0) | 226 | 87 | 185 | 298 | ext | CI (tail_margin) |
 | tail node margin, test mode at 27 C / 1.2 V (mV; >= 0) | 157 | 141 | | 175 | ext | CI (tail_margin) |
 | tail current against the design ratio (%; 2 % asked, open) | 3.19 | | 2.89 | 2.98 | ext | CI (bias_dc) |
@@ -264,7 +264,7 @@ below are from the two-port S of the trimmed die held at its code in normal mode
 | 1 mA kick, both ports at \|Gamma\| = 0.8 with the worst phases: decay to 1 % (ns) | <= 40 | 4.46 | 4.08 | 4.43 | 3.55 | ext | CI (trimmed) |
 | Edwards-Sinsky mu, smallest from 1 to 14 GHz (where) | >= 1 (stretch) | -0.30 (7.77 GHz) | -0.12 (7.68) | -0.33 (7.81) | -0.14 (7.79) | ext | CI (trimmed) |
 | 1 mA kick, both ports open: decay to 1 % (ns), peak-to-peak on line 1 after 30 ns (mV) | <= 20 (open) | never settles, 1.5 mV | 17.4, 0.3 mV | never settles, 432 mV | 9.2, 0 mV | ext | CI (trimmed) |
-| idle (`idle` = 1, pairs quenched, code 31), both ports open: kick decay (ns) | <= 20 | 1.63 | 1.63 | 1.89 | 1.86 | ext | CI (idle) |
+| idle (`idle` = 1, pairs quenched, code 31), both ports open: kick decay (ns) | <= 20 | 1.86 | 1.65 | 1.90 | 1.87 | ext | CI (idle) |
 | supply current in idle, code 31 (mA) | | 6.11 | 6.41 | 3.88 | 5.42 | ext | CI (idle) |
 
 With 8 fixed-seed mismatch samples at tt (CI, ext): stable region 0.860 to 0.878 (trim codes 15 to 16).
@@ -303,24 +303,25 @@ S21 in normal mode at the corner with the transistors' (ext) held at the same co
 |---|---|---|---|---|---|---|
 | model's trim code, flag | 15, 1 | 20, 1 | 20, 1 | 10, 1 | model | CI (model) |
 | model's onset code at the trim point | 15 | 20 | 20 | 10 | model | CI (model) |
-| S21 at the transistors' centre, model against transistors (dB; <= 1) | 0.100 | 0.323 | 0.097 | 0.034 | model, ext | CI (model) |
-| insertion loss at the held code: model / transistors (dB) | 3.19 / 3.14 | 4.57 / 4.28 | 2.35 / 2.30 | 3.39 / 3.48 | model, ext | CI (model) |
-| bandwidth: model / transistors (GHz) | 1.275 / 1.277 | 1.470 / 1.446 | 1.368 / 1.364 | 1.198 / 1.208 | model, ext | CI (model) |
+| S21 at the transistors' centre, model against transistors (dB; <= 1) | 0.063 | 0.274 | 0.074 | 0.064 | model, ext | CI (model) |
+| insertion loss at the held code: model / transistors (dB) | 3.00 / 3.02 | 4.37 / 4.15 | 2.20 / 2.20 | 3.21 / 3.36 | model, ext | CI (model) |
+| bandwidth: model / transistors (GHz) | 1.280 / 1.279 | 1.480 / 1.453 | 1.380 / 1.372 | 1.201 / 1.208 | model, ext | CI (model) |
 | loss cancelled in normal mode, x (design review R7: 0.72 to 1.30) | 0.984 | 0.921 | 1.024 | 0.961 | model | CI (model) |
 | x at the onset, test mode | 1.559 | 1.598 | 1.598 | 1.509 | model | CI (model) |
-| filter's loaded Q, f_c / BW | 4.81 | 4.15 | 4.48 | 5.15 | model | CI (model) |
+| filter's loaded Q, f_c / BW | 4.82 | 4.15 | 4.46 | 5.16 | model | CI (model) |
 | fitted I_u at the trim point (uA) | 11.25 | 9.78 | 9.78 | 13.08 | model fit | CI (model) |
-| fitted pedestal P | 11.66 | 11.66 | 11.66 | 11.62 | model fit | CI (model) |
+| fitted pedestal P | 11.65 | 11.66 | 11.66 | 11.58 | model fit | CI (model) |
 | fitted N_norm at the corner (diode units, normal mode; design 6) | 5.95 | 5.76 | 5.95 | 5.99 | model fit | CI (model) |
 | pair g_1 at 1 mA (mS), exponent n_g (trim point) | 5.25, 0.640 | 5.35, 0.627 | 5.35, 0.627 | 5.33, 0.631 | model fit | CI (model) |
 
 The model's code is the onset code itself (it decides at the small-signal onset); the die's
-detector trips at the onset or one code above (design review R1: 16 against 15 at tt), so the
+detector trips at the onset or one code above (design review R1; at the onset at every corner in
+the CI run), so the
 transistors in this comparison hold the model's code. The model's onset is the transistors'
 small-signal onset at tt and ff (15, 10) and one code below it at ss (20 against 21, CI onset).
 At slow_hot the bias fit's worst point is
 9 % off the straight line (the DAC's headroom at 1.08 V and 105 C, design notes B10); the
-agreement there is still 0.32 dB.
+agreement there is still 0.27 dB.
 
 Records from the model (`make model-records`, doc/records/model.md):
 
@@ -329,8 +330,8 @@ Records from the model (`make model-records`, doc/records/model.md):
 ![The trimmed die over temperature, model](img/model_temperature.png)
 
 Trimmed at 27 C and 1.2 V, then used from -40 to 105 C at the corner's supply (model, k = 3/6):
-insertion loss 2.91 to 3.85 dB at tt, 2.35 to 4.57 dB at slow_hot's process and supply, 3.39 to
-3.83 dB at fast_cold's; bandwidth 1.15 to 1.47 GHz; stable with both ports at 50 ohm at every
+insertion loss 2.74 to 3.64 dB at tt, 2.20 to 4.37 dB at slow_hot's process and supply, 3.21 to
+3.59 dB at fast_cold's; bandwidth 1.15 to 1.48 GHz; stable with both ports at 50 ohm at every
 temperature (the model's own check; it does not compute the stable region).
 
 ### 7.2 Sequencer
@@ -353,7 +354,7 @@ routed database and its parasitics (`flow/flow.py`).
 
 | run | what | netlists |
 |---|---|---|
-| CI of @@CI@@ | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on the drawn blocks' configurations pair, dac, frac_mirror, cgm_ref, peak_det, strongarm, kick and jinv (SIGNOFF PASS), in @@CITIME@@ (@@CIMIN@@ core-minutes of simulation); one trim a die serves every figure of `trimmed`, including the stability with other terminations; k = 3/6 | every leaf extracted, the kit's cells from their layout |
+| CI of 7d77f3b | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on the drawn blocks' configurations pair, dac, frac_mirror, cgm_ref, peak_det, strongarm, kick and jinv (SIGNOFF PASS), in 22 min 21 s (114.2 core-minutes of simulation); one trim a die serves every figure of `trimmed`, including the stability with other terminations; k = 3/6 | every leaf extracted, the kit's cells from their layout |
 | rec drawn | `make drawn-record` (doc/records/drawn.md): `trimmed` at the four corners and 8 samples, each drawn block's row and the detector benches, once with every leaf from its schematic (`--schematic`) and once drawn | schematic and extracted, side by side |
 | rec datasheet | `make datasheet` (doc/records/datasheet.md): trimmed at the four corners, the trim waveform at tt | extracted as CI |
 | rec model | `make model-records` (doc/records/model.md): the model's S21 against the code, and over temperature | model fitted from extracted-as-CI block runs |
@@ -385,8 +386,8 @@ buffers and the sequencer (11532 um2 of core, section 7.2), which no script plac
 ## 10. Open items
 
 The rows that the design does not meet, each listed in `signoff/pending` with its attempts:
-tail current against the design ratio (@@BIASRATIO@@ against 2 %, design review R3); tail current
-over the supply at slow_hot (@@BIASSUPPLY@@ against 3 %, R8); the detector's block-level trip
+tail current against the design ratio (3.19 % against 2 %, design review R3); tail current
+over the supply at slow_hot (6.46 % against 3 %, R8); the detector's block-level trip
 amplitude (R1; the whole-die decision rows are met); the CI and trimmed-run times (R9) and the
 trim run's time points (H5); the kick with both ports open (it rings on at tt and slow_cold: the
 filter is not unconditionally stable, 6.5); the stretch rows mu_min (-0.12 to -0.33 against 1)

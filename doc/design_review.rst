@@ -359,4 +359,6 @@ The figures are those of the runs named in the README's results table.
      - medium
      - Stays pending with its attempts (design notes W9); the budget is not eased.
      - Time points of each trim run, printed by CI (``make runtimes``)
-     - Open: see signoff/pending review_h5_points for the counts of the last CI run
+     - Open: see signoff/pending review_h5_points for the counts of the last CI run; the
+       drawn leaves' cost budget (1.3 times 98.8 core-minutes) was met in the CI run of 7d77f3b
+       (114.2) and missed in a second run of the same circuits (131.2): review_j1_cost

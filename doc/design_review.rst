@@ -361,4 +361,5 @@ The figures are those of the runs named in the README's results table.
      - Time points of each trim run, printed by CI (``make runtimes``)
      - Open: see signoff/pending review_h5_points for the counts of the last CI run; the
        drawn leaves' cost budget (1.3 times 98.8 core-minutes) was met in the CI run of 7d77f3b
-       (114.2) and missed in a second run of the same circuits (131.2): review_j1_cost
+       (114.2) and of 84ac624 (103.6), and missed in a run of 47ae7a7 (131.2), the same
+       circuits and time points: review_j1_cost

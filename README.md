@@ -143,9 +143,10 @@ line-loss TC bracket, the model's sweeps, the datasheet's curves; the older ones
 netlists) are in doc/records/, and their findings in doc/design_review.rst. In the CI run of
 7d77f3b, with the machine to itself, CI took 22 min 21 s on 8 cores and 114.2 core-minutes of
 simulation (110.8 of them for `sikar`; 98.8 in the CI run of 20b141d, before the leaves
-were drawn: a budget of 128.4 at 1.3 times); a second clean-clone CI run of 47ae7a7 on the same
-machine gave the same figures and time points in 25 min 42 s and 131.2 core-minutes, over that
-budget (run times differ by 10 to 30 % between the two; listed in `signoff/pending`), with 17 trim-class runs (`whole` 4, `trimmed` 12,
+were drawn: a budget of 128.4 at 1.3 times); two more clean-clone CI runs on the same machine gave the
+same figures and time points in 25 min 42 s and 131.2 core-minutes (47ae7a7), over that budget,
+and in 21 min 28 s and 103.6 core-minutes (84ac624): run times differ by up to 30 % between runs
+(listed in `signoff/pending`), with 17 trim-class runs (`whole` 4, `trimmed` 12,
 `compression` 1) of 4.4 to 6.6 minutes each (`make runtimes`, which prints each run's time and
 time points). A trim run writes 34,569 to 75,847 (48,737 at tt) time points: the budget of 60,000 (design review H5)
 is met at tt and in all eight samples (34,569 to 58,597), not at slow_hot and slow_cold (65,200) and fast_cold (75,847), whose oscillating trials are stepped at 5 to 6 ps (pending, design notes W9). Open

@@ -354,7 +354,7 @@ routed database and its parasitics (`flow/flow.py`).
 
 | run | what | netlists |
 |---|---|---|
-| CI of 7d77f3b | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on the drawn blocks' configurations pair, dac, frac_mirror, cgm_ref, peak_det, strongarm, kick and jinv (SIGNOFF PASS), in 22 min 21 s (114.2 core-minutes of simulation; a second clean-clone run of 47ae7a7, the same figures, 25 min 42 s and 131.2 core-minutes); one trim a die serves every figure of `trimmed`, including the stability with other terminations; k = 3/6 | every leaf extracted, the kit's cells from their layout |
+| CI of 7d77f3b | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on the drawn blocks' configurations pair, dac, frac_mirror, cgm_ref, peak_det, strongarm, kick and jinv (SIGNOFF PASS), in 22 min 21 s (114.2 core-minutes of simulation; two more clean-clone runs, the same figures: 47ae7a7 in 25 min 42 s and 131.2 core-minutes, 84ac624 in 21 min 28 s and 103.6); one trim a die serves every figure of `trimmed`, including the stability with other terminations; k = 3/6 | every leaf extracted, the kit's cells from their layout |
 | rec drawn | `make drawn-record` (doc/records/drawn.md): `trimmed` at the four corners and 8 samples, each drawn block's row and the detector benches, once with every leaf from its schematic (`--schematic`) and once drawn | schematic and extracted, side by side |
 | rec datasheet | `make datasheet` (doc/records/datasheet.md): trimmed at the four corners, the trim waveform at tt | extracted as CI |
 | rec model | `make model-records` (doc/records/model.md): the model's S21 against the code, and over temperature | model fitted from extracted-as-CI block runs |

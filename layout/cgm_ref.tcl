@@ -62,18 +62,7 @@ set rp_w 1.0             ;# XRP and its dummies: rppd width
 set rp_l 25.0            ;# XRP and its dummies: rppd length (sets I_u ~ 1/R^2)
 
 # ---------------------------------------------------------------- helpers (all in um)
-source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT
-# one cut of via1 or via2 at (x, y), with 0.3 um pads of both metals around it
-proc V1 {x y} {
-    R m1 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-    R m2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-    R via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
-proc V2 {x y} {
-    R m2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-    R m3 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-    R via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
+source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT V1 V2
 # place a generated cell with its origin at (x, y)
 # place a single-finger device with its drain column at xd and its active from ya to ya + w;
 # side is where its gate contact is, t (top) or b (bottom). The generator centres the cell on

@@ -33,18 +33,7 @@ units microns
 file mkdir build/layout
 
 # ---------------------------------------------------------------- helpers (all in um)
-source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT
-# one cut of via1 or via2 at (x, y), with 0.3 um pads of both metals around it
-proc V1 {x y} {
-    R m1 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-    R m2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-    R via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
-proc V2 {x y} {
-    R m2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-    R m3 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-    R via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
+source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT V1 V2
 # place a generated cell with its origin at (x, y)
 # p-tap strip (substrate tie) and n-tap strip (well tie): contact box x1..x2, y1..y2
 

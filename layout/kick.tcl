@@ -21,7 +21,7 @@
 units microns
 file mkdir build/layout
 
-source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT
+source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT V1 V2
 proc VIA {cut x y} {
     R $cut [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }

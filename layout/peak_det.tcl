@@ -103,7 +103,7 @@ set T_BS  2.0     ;# bs, Metal3, 0.3 wide: sets C(bs, sample) against C(bs, samp
 set T_OUT 1.9     ;# outn (and its mirror on outp), Metal4, 0.6 wide: C(outn, sample) = C(outn, sampb)
 
 # ---------------------------------------------------------------- helpers (all in um)
-source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT
+source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT V1 V2
 # horizontal and vertical wires of width w, centred on their line, ends extended by w/2
 proc H {layer y x1 x2 {w 0.3}} {
     set h [expr {$w / 2.0}]

@@ -55,13 +55,14 @@ units microns
 file mkdir build/layout
 
 # ---------------------------------------------------------------- helpers (all in um)
-source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT
+source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT V1 V2
 # one via cut at (x, y) with 0.3 um pads of both metals: via1 (m1-m2), via2 (m2-m3), via3 (m3-m4)
 proc VX {cut lo hi x y} {
     R $lo [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
     R $hi [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
     R $cut [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
+# this block's own via1 and via2 (VX pads), in place of layout/lib/draw.tcl's
 proc V1 {x y} { VX via1 m1 m2 $x $y }
 proc V2 {x y} { VX via2 m2 m3 $x $y }
 proc V3 {x y} { VX via3 m3 m4 $x $y }

@@ -12,7 +12,7 @@
 units microns
 file mkdir build/layout
 
-source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT
+source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT V1 V2
 
 set stubT 10.0      ;# top-plate stub to the line's end (TopMetal1)
 set stubB 5.0       ;# bottom-plate stub to the port (Metal5)

@@ -4,8 +4,9 @@ bias_dc: bias chain DC transfer, tail current against code in test and normal mo
 * resonator, which carries no DC drop. Code bits come from a swept code voltage
 * through a bench-side bit decoder, and reach the chain with the mode through 200 ohm.
 * Prints the tail current at codes 0, 14, 31 in both modes, monotonic (1/0), and ratio_err_pct:
-* the worst |I_tail/((N_tail/N_mode)*I_u*(11 + code)) - 1| over all 64 points, with I_u taken
-* from the test-mode code-0 point (N_tail/N_t = 30/3, N_tail/N_n = 30/6).
+* the worst |I_tail/(2*(N_tail/N_mode)*I_u*(P_mode + code)) - 1| over all 64 points, with I_u taken
+* from the test-mode code-0 point (the pMOS mirror's 2; N_tail/N_t = 30/3 with the DAC's pedestal
+* P_t = 11 in test mode, N_tail/N_n = 30/7 with P_n = 15 in normal mode).
 .include ../design/sikar_bias.spice
 .include ../design/pair.spice
 
@@ -43,11 +44,11 @@ let t1 = it1[0,31]
 let n1 = it1[32,63]
 let t2 = it2[0,31]
 let n2 = it2[32,63]
-let iu = t1[0]/(10*11)
-let e1 = abs(t1/(10*iu*(11+c)) - 1)
-let e2 = abs(t2/(10*iu*(11+c)) - 1)
-let e3 = abs(n1/(5*iu*(11+c)) - 1)
-let e4 = abs(n2/(5*iu*(11+c)) - 1)
+let iu = t1[0]/(20*11)
+let e1 = abs(t1/(20*iu*(11+c)) - 1)
+let e2 = abs(t2/(20*iu*(11+c)) - 1)
+let e3 = abs(n1/(60/7*iu*(15+c)) - 1)
+let e4 = abs(n2/(60/7*iu*(15+c)) - 1)
 let em = vecmax(e1)
 let em2 = vecmax(e2)
 let em3 = vecmax(e3)

@@ -22,34 +22,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import trimlib as T  # noqa: E402
 
-STEP = """vqu quench_l 0 pwl(0 {v} 40n {v} 40.05n 0)
-vsa sample_l 0 pwl(0 {v} 40n {v} 40.05n 0)
-vki kick_l 0 pwl(0 0 40n 0 40.05n {v} 60n {v} 60.05n 0)
-vst strobe_l 0 pwl(0 0 160n 0 160.05n {v} 180n {v} 180.05n 0)"""
-
-CONTROL = """tran 20p 182n
-let hd = v(xdut.xcore.outp) - v(xdut.xcore.outn)
-meas tran held find hd at=159n
-meas tran qv find v(cmp) at=181n
-let held_mv = held * 1e3
-echo "held_mv = $&held_mv"
-echo "cmp_v = $&qv"
-"""
-
-
-def trial(folder, code, vdd, a):
-    b, _ = T.run_ngspice(
-        folder, f"step_{code}",
-        T.held_deck(code, 0, vdd, CONTROL, STEP.format(v=vdd), det_en=1,
-                    driven=("quench", "sample", "kick", "strobe")))
-    for k in ("held_mv", "cmp_v"):
-        if k not in b:
-            raise T.BenchError(f"step at code {code} printed no {k}")
-    if a is not None:
-        T.same_die(a, b)
-    return b["held_mv"], int(b["cmp_v"] > 0.5 * vdd)
-
-
 def main():
     folder = T.env("SIGNOFF_DIR")
     T.spiceinit(folder)
@@ -57,7 +29,7 @@ def main():
     onset = T.bracket_onset(T.onset_probe(folder, vdd), 16)
     cmp, held_at = {}, {}
     for code in range(max(0, onset - 2), min(31, onset + 4) + 1):
-        held, q = trial(folder, code, vdd, None)
+        held, q = T.held_trial(folder, code, vdd, None)
         cmp[code] = q
         held_at[code] = held
         print(f"code {code}: held {held:.2f} mV, cmp {q}", file=sys.stderr)

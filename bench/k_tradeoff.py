@@ -3,10 +3,12 @@
 a record outside the sign-off (make k-tradeoff).
 
 The die is trimmed once at the trim supply and temperature (bench/trimlib.py), as `trimmed` does.
-The drawn fraction is k = 3/6: the normal-mode tail current is 0.5 x (30/3) I_u (11 + code) at
-the trim code c_t. Another fraction k' is the same current at a held code c with
-(11 + c) = (k'/0.5) (11 + c_t), rounded; each row prints the fraction that code gives,
-k_eff = 0.5 (11 + c) / (11 + c_t) (the DAC's own error, under 1 %, left out). At each code,
+The drawn fraction at the trim code c_t is k = (3/7)(15 + c_t)/(11 + c_t): the test-mode tail
+current is 20 I_u (11 + c_t), the normal-mode one at a held code c is (3/7) 20 I_u (15 + c) (the
+DAC's normal-mode pedestal of 15 units, frac_mirror's 7 diode units). Another fraction k' is the
+normal-mode current at a held code c with (15 + c) = (7/3) k' (11 + c_t), rounded; each row prints
+the fraction that code gives, k_eff = (3/7)(15 + c)/(11 + c_t) (the DAC's own error, under 1 %,
+left out), and drawn_k, the drawn fraction at the trim code. At each code,
 held in normal mode at the corner's supply and temperature in one ngspice run: S21's passband
 (fc, bw, il; bench/meas.py s21_passband) and, from the two-port S from 1 to 14 GHz, mu_min and
 stable_gamma (bench/meas.py). Prints, for each k' of K_TARGETS, kNN_code, kNN_eff, kNN_fc_ghz,
@@ -21,7 +23,8 @@ import meas  # noqa: E402
 import numpy as np  # noqa: E402
 import trimlib as T  # noqa: E402
 
-K_DRAWN = 0.5
+N_RATIO = 3 / 7          # diode units, test over normal mode (design/frac_mirror.spice)
+P_TEST, P_NORM = 11, 15  # the DAC's pedestal in test and normal mode (design/dac.spice)
 K_TARGETS = (0.40, 0.45, 0.50, 0.55, 0.60)
 
 
@@ -29,7 +32,7 @@ def codes_for(code_trim):
     """{k': held code} for the targets whose code lies in the DAC."""
     out = {}
     for k in K_TARGETS:
-        c = int(round((k / K_DRAWN) * (11 + code_trim) - 11))
+        c = int(round(k / N_RATIO * (P_TEST + code_trim) - P_NORM))
         if 0 <= c <= 31:
             out[k] = c
     return out
@@ -55,6 +58,7 @@ def main():
     figs, _ = T.run_ngspice(folder, "ktable", deck)
     T.same_die(a, figs)
     print(f"code = {code}")
+    print(f"drawn_k = {N_RATIO * (P_NORM + code) / (P_TEST + code):.3f}")
     for k, c in held.items():
         if figs.get(f"swept_c{c}") != 1:
             raise T.BenchError(f"code {c} was not swept")
@@ -65,7 +69,7 @@ def main():
         sg = meas.stable_gamma(f, s)
         tag = f"k{int(round(100 * k)):02d}"
         print(f"{tag}_code = {c}")
-        print(f"{tag}_eff = {K_DRAWN * (11 + c) / (11 + code):.3f}")
+        print(f"{tag}_eff = {N_RATIO * (P_NORM + c) / (P_TEST + code):.3f}")
         print(f"{tag}_fc_ghz = {pb['fc_ghz']:.4f}")
         print(f"{tag}_bw_ghz = {pb['bw_ghz']:.4f}")
         print(f"{tag}_il_db = {pb['il_db']:.3f}")

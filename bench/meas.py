@@ -257,6 +257,19 @@ def decision_margins(trials, found, onset):
     return {"quiet_margin": quiet, "quiet_code": qcode, "trip_margin": h_found, "last_quiet": last_quiet}
 
 
+def quiet_code_to_hold(margins, onset):
+    """The code whose quiet margin a bench must measure on the held die itself (design review K3):
+    None when the search's own trials give one (margins from decision_margins), onset - 1 when the
+    search tried no code below the onset (its first trial at the onset read quiet and every later
+    one was above it). An onset at code 0 has no quiet code below it at all: an error, never an
+    empty figure."""
+    if margins["quiet_margin"] is not None:
+        return None
+    if onset < 1:
+        raise MeasureError(f"onset at code {onset}: no quiet code below it to measure")
+    return onset - 1
+
+
 # --- two-port stability (design review H6) -----------------------------------------------------
 
 def two_port_s(v1_fwd, v2_fwd, v1_rev, v2_rev):
@@ -389,3 +402,62 @@ def gamma_termination(gamma, f_hz, z0=50.0):
     if x > 0:
         return r_ser, r_sh, "l", x / w
     return r_ser, r_sh, "c", -1.0 / (w * x)
+
+
+SPREAD_KEYS = ("itail", "idac", "iideal", "g_chain", "g_fixed", "g_step", "gl")
+
+
+def spread_parts(trim, temp, corner, step=1.02):
+    """The drift of x = g_chain / gl from the trim point (trim) to the corner, through the corner's
+    temperature at the trim supply (temp), split into exact factors, each printed in %.
+
+    Each run is a dict: itail (the chain's tail current), idac (the chain's DAC current), iideal
+    (a DAC copy's current with its output held inside its range: I_u (P + code)), g_chain (the
+    pair's -Re Y on the chain's tail), g_fixed (the same pair's on a fixed tail current I0, the
+    trim run's), g_step (on step x I0), gl (the line's conductance). For each step (temperature:
+    trim to temp; supply: temp to corner) the x factor is line x pair x tail: the line's
+    conductance, the pair's -G at the fixed current, and the tail current's effect (the chain's
+    -G over the fixed current's); the tail current's own factor is reference x DAC headroom x
+    mirror: iideal, idac / iideal and itail / idac. pair_slope is d ln G / d ln I at the corner.
+    Each part is 100 (factor - 1); the products of (1 + part/100) are exact."""
+    runs = (trim, temp, corner)
+    for r in runs:
+        for k in SPREAD_KEYS:
+            if k not in r:
+                raise MeasureError(f"a spread run lacks {k}")
+            v = r[k]
+            if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+                raise MeasureError(f"{k} = {v!r}: a spread run needs positive finite figures")
+    a, b, c = runs
+    x = [r["g_chain"] / r["gl"] for r in runs]
+    out = {"x_trim": x[0], "x_temp": x[1], "x": x[2], "drift_pct": 100 * (x[2] / x[0] - 1)}
+
+    def pct(f):
+        return 100 * (f - 1)
+
+    if not step > 1:
+        raise MeasureError("the slope pair's current step must exceed 1")
+    for name, (p, q) in (("temp", (a, b)), ("supply", (b, c))):
+        out[f"{name}_pct"] = pct((q["g_chain"] / q["gl"]) / (p["g_chain"] / p["gl"]))
+        out[f"{name}_line_pct"] = pct(p["gl"] / q["gl"])
+        out[f"{name}_pair_pct"] = pct(q["g_fixed"] / p["g_fixed"])
+        out[f"{name}_tail_pct"] = pct((q["g_chain"] / q["g_fixed"]) / (p["g_chain"] / p["g_fixed"]))
+        out[f"{name}_itail_pct"] = pct(q["itail"] / p["itail"])
+        out[f"{name}_iref_pct"] = pct(q["iideal"] / p["iideal"])
+        out[f"{name}_idac_pct"] = pct((q["idac"] / q["iideal"]) / (p["idac"] / p["iideal"]))
+        out[f"{name}_imirror_pct"] = pct((q["itail"] / q["idac"]) / (p["itail"] / p["idac"]))
+    out["pair_slope"] = math.log(c["g_step"] / c["g_fixed"]) / math.log(step)
+    return out
+
+
+def x_spread(xs):
+    """The spread of x over a set of corners: largest over smallest, with the corners that give
+    them. xs maps corner to x; at least two corners, each x positive and finite."""
+    if len(xs) < 2:
+        raise MeasureError("a spread needs at least two corners")
+    for k, v in xs.items():
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise MeasureError(f"x at {k} = {v!r}: a spread needs positive finite figures")
+    hi = max(xs, key=lambda k: xs[k])
+    lo = min(xs, key=lambda k: xs[k])
+    return xs[hi] / xs[lo], hi, lo

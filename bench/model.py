@@ -11,7 +11,7 @@ trimmed by the sequencer, and compared with the transistors after the same trim.
    - the kick switch (off) at a1, the detector's inputs at a2/b2, and the J-inverter cells (with
      their plates' capacitance to vss, as listed or extracted): their Y at 5.5 to 6.5 GHz.
    The resonators are the fixture's line: their parameters are read from fixture/resonator.spice.
-2. Fit (bench/modelfit.py): I_u, P, N_norm; g_1, n_g, a_g, C_d, y_c; shunt and series C.
+2. Fit (bench/modelfit.py): I_u, P, N_norm, P_norm; g_1, n_g, a_g, C_d, y_c; shunt and series C.
 3. Icarus: the sequencer trims the model with the trim-point parameters; the code is loaded at the
    corner's parameters and the model's S21 is swept (model/tb_model_trim.sv).
 4. The transistors: the die held at that code in normal mode at the corner, S21 from .ac.
@@ -68,7 +68,7 @@ def fixture():
 def block_deck(tag, temp_c, vdd, det_en, fx):
     """Block runs at one condition: the bias chain with the pairs, pair 1's Y, the loads."""
     # DC feed of each line end (design notes: the centre-fed line, choke + half line at I/2)
-    r_side = 2 * fx["r_ch"] + 8 * (2 * np.pi * fx["f_q"] * fx["z0"] * fx["td"] / 16 / fx["q0"])
+    r_side = F.feed_resistance(fx)
     jl = []
     for name, top, bottom, cell in j_inverter_lines():
         # excite the bottom plate's side (its shunt is the plate's load), hold the top side
@@ -169,7 +169,7 @@ def fit_condition(folder, tag, temp_c, vdd, det_en, fx):
     it = b[:, 1]
     p = {"temp_c": temp_c, "n_tail": N_TAIL, "n_test": N_TEST}
     bias = F.fit_bias(np.arange(32), it[:32], it[32:], N_TAIL, N_TEST)
-    p.update({k: bias[k] for k in ("i_u", "p_ped", "n_norm")})
+    p.update({k: bias[k] for k in ("i_u", "p_ped", "n_norm", "p_norm")})
     points = [(c, m) for m in (0, 1) for c in PAIR_CODES]
     itail, y11s, y21s = [], [], []
     for k in range(len(points)):
@@ -192,7 +192,8 @@ def fit_condition(folder, tag, temp_c, vdd, det_en, fx):
         ys, yb = F.split_two_port(y11, y21)
         p[name] = F.shunt_c(f, ys)[1]
         p[name + "_b"] = F.shunt_c(f, yb)[1]
-    extra = {"bias_fit_err_pct": bias["bias_fit_err_pct"], "pair_fit_err_pct": pair["pair_fit_err_pct"]}
+    extra = {"bias_fit_err_pct": bias["bias_fit_err_pct"], "pair_fit_err_pct": pair["pair_fit_err_pct"],
+             "bias_sweep": (it[:32], it[32:])}
     return p, extra
 
 
@@ -266,6 +267,9 @@ def main():
     m = run_model(folder, f_trim, f_op, os.path.join(folder, "s21_model.txt"),
                   os.path.join(folder, "s21_codes.txt") if codes else None)
     code = int(m["code"])
+    for e in (e_trim, e_op):
+        e["bias_fit_err_op_pct"] = F.fit_bias(np.arange(32), *e["bias_sweep"], N_TAIL, N_TEST,
+                                              code_op=code)["bias_fit_err_op_pct"]
     sm = np.loadtxt(os.path.join(folder, "s21_model.txt"))
     for k in ("code", "flag", "onset_code"):
         print(f"{k} = {int(m[k])}")
@@ -275,11 +279,13 @@ def main():
         print(f"iu_{tag}_ua = {p['i_u'] * 1e6:.3f}")
         print(f"pedestal_{tag} = {p['p_ped']:.3f}")
         print(f"n_norm_{tag} = {p['n_norm']:.3f}")
+        print(f"pedestal_norm_{tag} = {p['p_norm']:.3f}")
         print(f"g1_{tag}_ms = {p['g_1'] * 1e3:.4f}")
         print(f"ng_{tag} = {p['n_g']:.4f}")
         print(f"cd_{tag}_ff = {p['c_d0'] * 1e15:.2f}")
         print(f"cc_{tag}_ff = {p['c_c0'] * 1e15:.2f}")
         print(f"bias_fit_err_{tag}_pct = {e['bias_fit_err_pct']:.2f}")
+        print(f"bias_fit_err_code_{tag}_pct = {e['bias_fit_err_op_pct']:.2f}")
         print(f"pair_fit_err_{tag}_pct = {e['pair_fit_err_pct']:.2f}")
     if codes:
         d = np.loadtxt(os.path.join(folder, "s21_codes.txt"))

@@ -33,12 +33,15 @@ def _finite(*arrays):
     return out
 
 
-def fit_bias(codes, i_test, i_norm, n_tail, n_test):
-    """I_u, P and the effective N_norm from the tail current at each code in both modes.
+def fit_bias(codes, i_test, i_norm, n_tail, n_test, code_op=None):
+    """I_u, the two pedestals and the effective N_norm from the tail current at each code in both
+    modes.
 
-    Test mode: I = (n_tail / n_test) I_u (P + code), a straight line in the code: its slope gives
-    I_u and its intercept P. Normal mode: N_norm = n_tail I_u sum (P + c)^2 / sum I (P + c), the
-    least-squares unit count for the same I_u and P."""
+    Each mode is a straight line in the code. Test mode: I = (n_tail / n_test) I_u (P + code): its
+    slope gives I_u and its intercept P. Normal mode: I = (n_tail / N_norm) I_u (P_norm + code):
+    its slope gives N_norm for the same I_u and its intercept the normal-mode pedestal P_norm.
+    bias_fit_err_pct is the worst relative error of the law over every code of both modes;
+    bias_fit_err_op_pct the worse of the two modes' at code_op (the operating code), when given."""
     c, it, inn = _finite(codes, i_test, i_norm)
     if c.size < 3:
         raise MeasureError("need three codes or more")
@@ -47,14 +50,23 @@ def fit_bias(codes, i_test, i_norm, n_tail, n_test):
     slope, icpt = np.polyfit(c, it, 1)
     if slope <= 0:
         raise MeasureError("test-mode tail current does not rise with the code")
+    slope_n, icpt_n = np.polyfit(c, inn, 1)
+    if slope_n <= 0:
+        raise MeasureError("normal-mode tail current does not rise with the code")
     i_u = slope * n_test / n_tail
     p = icpt / slope
-    w = p + c
-    n_norm = n_tail * i_u * np.sum(w * w) / np.sum(inn * w)
-    rel = np.max(np.abs(it / (n_tail / n_test * i_u * w) - 1.0))
-    reln = np.max(np.abs(inn / (n_tail / n_norm * i_u * w) - 1.0))
-    return {"i_u": float(i_u), "p_ped": float(p), "n_norm": float(n_norm),
-            "bias_fit_err_pct": float(100 * max(rel, reln))}
+    p_n = icpt_n / slope_n
+    n_norm = n_tail * i_u / slope_n
+    e_t = np.abs(it / (n_tail / n_test * i_u * (p + c)) - 1.0)
+    e_n = np.abs(inn / (n_tail / n_norm * i_u * (p_n + c)) - 1.0)
+    out = {"i_u": float(i_u), "p_ped": float(p), "n_norm": float(n_norm), "p_norm": float(p_n),
+           "bias_fit_err_pct": float(100 * max(np.max(e_t), np.max(e_n)))}
+    if code_op is not None:
+        k = np.flatnonzero(c == code_op)
+        if k.size != 1:
+            raise MeasureError(f"the operating code {code_op} is not one of the fitted codes")
+        out["bias_fit_err_op_pct"] = float(100 * max(e_t[k[0]], e_n[k[0]]))
+    return out
 
 
 def split_two_port(y11, y21):
@@ -136,6 +148,20 @@ def fixture_params(text):
     out["l_ch"] = spice_number(lch.group(1))
     out["r_ch"] = spice_number(rch.group(1))
     return out
+
+
+def feed_resistance(fx):
+    """DC resistance from the supply to each end of a line (the centre-fed fixture: the choke's
+    loss twice, as each end carries half the pair's current, and the half line's series loss)."""
+    return 2 * fx["r_ch"] + 8 * (2 * np.pi * fx["f_q"] * fx["z0"] * fx["td"] / 16 / fx["q0"])
+
+
+def line_conductance(fx, temp_c):
+    """The fixture line's differential loss conductance at f_q (the model's G_L):
+    pi / (8 z0 q0) (1 + tc (T - 27))."""
+    if not (fx["z0"] > 0 and fx["q0"] > 0):
+        raise MeasureError("the line needs positive z0 and q0")
+    return np.pi / (8 * fx["z0"] * fx["q0"]) * (1 + fx["tc"] * (temp_c - 27.0))
 
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}

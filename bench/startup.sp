@@ -16,9 +16,9 @@ vddc vddc 0 {vdd}
 Xra nba vdda 0 cgm_ref
 Xrb nbb vddb 0 cgm_ref
 Xrc nbc vddc 0 cgm_ref
-Xda ia nba 0 b1a b2a b3a 0 0 dac
-Xdb ib nbb 0 b1b b2b b3b 0 0 dac
-Xdc ic nbc 0 b1c b2c b3c 0 0 dac
+Xda ia nba 0 b1a b2a b3a 0 0 0 dac
+Xdb ib nbb 0 b1b b2b b3b 0 0 0 dac
+Xdc ic nbc 0 b1c b2c b3c 0 0 0 dac
 ra1 vdda b1a 200
 ra2 vdda b2a 200
 ra3 vdda b3a 200

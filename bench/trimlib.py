@@ -367,6 +367,9 @@ def trim_deck(folder, vt, temp_c):
 {core_text()}
 {tester(folder, vt, ports=RECORD["trim_ports"])}
 {step_guard()}
+* 1 Tohm from every node to ground, as in the held decks: the power-up ramp otherwise stopped at
+* 13 ns with its time step too small on one netlist (design notes W11); far below any figure here
+.option rshunt=1e12
 .control
 set noaskquit
 save v(code0_l) v(code1_l) v(code2_l) v(code3_l) v(code4_l) v(flag) v(normal_l)
@@ -579,7 +582,7 @@ def two_port_read(folder, prefix):
 # termination, the reference's rppd and the detector's rhigh gate resistor on a2 (kit resistors
 # in the circuit: they must make noise).
 # The two kit resistors are found by their nets, as the probes are (find_device).
-NOISE_RESISTORS = [("xdut.xcore.xbias.xref", "cgm_ref", "rppd", {"s2", "vss"}),   # XRP
+NOISE_RESISTORS = [("xdut.xcore.xbias.xref", "cgm_ref", "rppd", {"s2", "rh"}),    # XRP
                    ("xdut.xcore.xdet", "peak_det", "rhigh", {"ga", "vb"})]        # XRBA
 
 
@@ -620,6 +623,77 @@ def noise_figure(folder, log, fc_hz, temp_c):
     r["shares"] = {name: float(np.interp(fc_hz, f, v ** 2)) / on2
                    for name, v in (("rp1", osrc), ("termination", oload), ("rppd", orppd), ("rhigh", orhigh))}
     return r
+
+
+# One trial step as the sequencer runs it, with the code held by tie cells in test mode and the
+# step's controls from bench sources through the logic's 300 ohm with 50 ps edges: quench and
+# sample for 40 ns (tails settle, baseline sampled), kick for 20 ns, a 100 ns wait, strobe for
+# 20 ns (bench/det_onset.py; trimmed's quiet margin when the search tried no code below the onset).
+STEP = """vqu quench_l 0 pwl(0 {v} 40n {v} 40.05n 0)
+vsa sample_l 0 pwl(0 {v} 40n {v} 40.05n 0)
+vki kick_l 0 pwl(0 0 40n 0 40.05n {v} 60n {v} 60.05n 0)
+vst strobe_l 0 pwl(0 0 160n 0 160.05n {v} 180n {v} 180.05n 0)"""
+
+STEP_CONTROL = """tran 20p 182n
+let hd = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+meas tran held find hd at=159n
+meas tran qv find v(cmp) at=181n
+let held_mv = held * 1e3
+echo "held_mv = $&held_mv"
+echo "cmp_v = $&qv"
+"""
+
+
+def held_trial(folder, code, vdd, a, temp_c=None):
+    """One trial step at a held code in test mode (STEP): the held level (outp - outn, mV) just
+    before the strobe and the comparator's decision after it. With a (a trim's probe parameters)
+    the run must expand the same die."""
+    b, _ = run_ngspice(
+        folder, f"step_{code}",
+        held_deck(code, 0, vdd, STEP_CONTROL, STEP.format(v=vdd), det_en=1,
+                  driven=("quench", "sample", "kick", "strobe"), temp_c=temp_c))
+    for k in ("held_mv", "cmp_v"):
+        if k not in b:
+            raise BenchError(f"step at code {code} printed no {k}")
+    if a is not None:
+        same_die(a, b)
+    return b["held_mv"], int(b["cmp_v"] > 0.5 * vdd)
+
+
+
+CELL_LINE = re.compile(r"^\* ([A-Za-z0-9_]+), (.+)$")
+
+
+def cells_simulated(run):
+    """What a run simulated, from the header lines of the cells' netlists that the sign-off tool
+    wrote into its folder (cells.spice: '* CELL, extracted by the project', '* CELL, extracted by
+    Magic', or '* CELL' alone before a schematic's .subckt): 'transistors, every leaf extracted
+    (...)', or the cells named by their kind."""
+    path = os.path.join(run, "cells.spice")
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {path}")
+    kinds, seen, prev = {}, set(), None
+    with open(path) as fh:
+        for ln in fh:
+            m = CELL_LINE.match(ln.rstrip())
+            if m:
+                kinds.setdefault(m.group(2), []).append(m.group(1))
+                seen.add(m.group(1))
+            sub = re.match(r"^\.subckt\s+(\S+)", ln, re.I)
+            if sub and prev == f"* {sub.group(1)}" and sub.group(1) not in seen:
+                kinds.setdefault("schematic", []).append(sub.group(1))
+                seen.add(sub.group(1))
+            prev = ln.strip()
+    if not kinds:
+        raise BenchError(f"{path}: no cell header lines")
+    own = kinds.pop("extracted by the project", [])
+    kit = kinds.pop("extracted by Magic", [])
+    if not kinds:
+        return (f"transistors, every leaf extracted ({', '.join(own)}; the kit's "
+                f"{', '.join(kit)} from their layout)")
+    parts = [f"extracted: {', '.join(own + kit)}"] if own or kit else []
+    parts += [f"{k}: {', '.join(v)}" for k, v in kinds.items()]
+    return "transistors; " + "; ".join(parts)
 
 
 def run_bench(name, main):

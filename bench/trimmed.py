@@ -12,7 +12,10 @@ corner's process (bench/trimlib.py). From that one trim:
                          onset (design review G4: a quiet code must not read oscillating), at
                          quiet_code; a trial at the onset code itself may read either way and sits
                          at the threshold by nature, so its level, when it is the last quiet
-                         trial, is printed as last_quiet_mv and is no margin; trip_margin_mv is
+                         trial, is printed as last_quiet_mv and is no margin; when the search tried
+                         no code below the onset, the bench holds the die at onset - 1 in test
+                         mode and runs one trial step there itself (trimlib.held_trial; design
+                         review K3), and prints its decision as quiet_held_cmp; trip_margin_mv is
                          the found code's level above the threshold. None of them with flag 0;
   onset_code,            the small-signal onset at the trim point: the code held in test mode at
   code_error, flip_error the trim supply and temperature (whatever the corner's own), Re Y across
@@ -87,6 +90,15 @@ def main():
     trials = T.trim_trials(folder, vt)
     onset = T.bracket_onset(T.onset_probe(folder, vt, temp_trim, a), code)
     margins = meas.decision_margins(trials, code, onset) if flag == 1 else None
+    held_quiet = None
+    if margins is not None:
+        hold = meas.quiet_code_to_hold(margins, onset)
+        if hold is not None:
+            # the search tried no code below the onset (design review K3): the quiet margin from
+            # one trial step at onset - 1 on the same die held at the trim point
+            h, d = T.held_trial(folder, hold, vt, a, temp_trim)
+            margins.update(quiet_margin=-h, quiet_code=hold)
+            held_quiet = (hold, h, d)
 
     control = f"""option method=gear reltol=1e-4
 ac lin 601 3e9 9e9
@@ -158,11 +170,13 @@ echo "gamma_run = 1"
     if margins is None:
         print("flag 0: the search ended at no code, no decision margins", file=sys.stderr)
     else:
-        if margins["quiet_margin"] is None:
-            print(f"the search tried no code below the onset ({onset}): no quiet margin", file=sys.stderr)
-        else:
-            print(f"quiet_margin_mv = {margins['quiet_margin']:.3f}")
-            print(f"quiet_code = {margins['quiet_code']}")
+        if held_quiet is not None:
+            print(f"the search tried no code below the onset ({onset}): quiet margin from a trial "
+                  f"at code {held_quiet[0]} on the held die, held {held_quiet[1]:+.3f} mV, cmp "
+                  f"{held_quiet[2]}", file=sys.stderr)
+            print(f"quiet_held_cmp = {held_quiet[2]}")
+        print(f"quiet_margin_mv = {margins['quiet_margin']:.3f}")
+        print(f"quiet_code = {margins['quiet_code']}")
         if margins["last_quiet"] is not None:
             print(f"last_quiet_mv = {margins['last_quiet']:.3f}")
         print(f"trip_margin_mv = {margins['trip_margin']:.3f}")

@@ -29,6 +29,8 @@ def use_deck(folder, code, vdd):
 {T.header()}
 {T.core_text()}
 {T.tester(folder, vdd, load_code=code, t_test_ns=10 * T_END_NS, tone_amp=TONE_EMF, t_tone_ns=T_TONE_NS)}
+* 1 Tohm from every node to ground, as in the trim run (design notes W11)
+.option rshunt=1e12
 .control
 set noaskquit
 save v(p2) v(code0_l) v(code1_l) v(code2_l) v(code3_l) v(code4_l)

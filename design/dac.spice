@@ -1,8 +1,13 @@
-* dac: 5-bit binary-weighted nMOS current sink with an always-on pedestal of P = 11 units.
-* Ports: iout (sunk current, 0.3..0.7 V)  nbias (unit gate line from cgm_ref)  b0..b4 (0 / VDD, b0 LSB)  vss
-* I_dac = I_u*(11 + code); each unit MA its own instance (own mismatch draw); one self-cascode
-* MB and one switch MS a group (design notes B3).
-.subckt dac iout nbias b0 b1 b2 b3 b4 vss
+* dac: 5-bit binary-weighted nMOS current sink with an always-on pedestal of 11 units, and 4
+* more pedestal units in normal mode.
+* Ports: iout (sunk current, 0.3..0.7 V)  nbias (unit gate line from cgm_ref)  b0..b4 (0 / VDD, b0 LSB)
+*        normal (0 test, VDD normal)  vss
+* I_dac = I_u*(11 + code) in test mode, I_u*(15 + code) in normal mode: with frac_mirror's 3 and 7
+* diode units the normal-mode fraction is k = (3/7)(15 + code)/(11 + code), 0.51 / 0.49 / 0.48 at
+* codes 10 / 15 / 21, so that the trim code, which carries the process, sets k (design notes B12).
+* Each unit MA its own instance (own mismatch draw); one self-cascode MB and one switch MS a group
+* (design notes B3).
+.subckt dac iout nbias b0 b1 b2 b3 b4 normal vss
 * pedestal: 11 unit(s)
 XMA_pedestal_0 px nbias vss vss sg13_lv_nmos w=4u l=4u  ; pedestal unit 0: L 4 um for matching, own draw
 XMA_pedestal_1 px nbias vss vss sg13_lv_nmos w=4u l=4u  ; pedestal unit 1: L 4 um for matching, own draw
@@ -62,4 +67,11 @@ XMA_b4_14 g4x nbias vss vss sg13_lv_nmos w=4u l=4u  ; b4 unit 14: L 4 um for mat
 XMA_b4_15 g4x nbias vss vss sg13_lv_nmos w=4u l=4u  ; b4 unit 15: L 4 um for matching, own draw
 XMB_b4 u4 nbias g4x vss sg13_lv_nmos w=256u l=1u ng=16  ; b4 self-cascode upper, 16 x 16u: holds the units' drains
 XMS_b4 iout b4 u4 vss sg13_lv_nmos w=32u l=0.13u ng=8  ; b4 switch: Ron < 1 kohm/unit at VGS 0.5 V
+* normal-mode pedestal: 4 unit(s), on when normal is high
+XMA_pn_0 gnx nbias vss vss sg13_lv_nmos w=4u l=4u  ; normal pedestal unit 0: L 4 um for matching, own draw
+XMA_pn_1 gnx nbias vss vss sg13_lv_nmos w=4u l=4u  ; normal pedestal unit 1: L 4 um for matching, own draw
+XMA_pn_2 gnx nbias vss vss sg13_lv_nmos w=4u l=4u  ; normal pedestal unit 2: L 4 um for matching, own draw
+XMA_pn_3 gnx nbias vss vss sg13_lv_nmos w=4u l=4u  ; normal pedestal unit 3: L 4 um for matching, own draw
+XMB_pn un nbias gnx vss sg13_lv_nmos w=64u l=1u ng=4  ; normal pedestal self-cascode upper, 4 x 16u: holds the units' drains
+XMS_pn iout normal un vss sg13_lv_nmos w=8u l=0.13u ng=2  ; normal pedestal switch: Ron < 1 kohm/unit at VGS 0.5 V
 .ends dac

@@ -1,14 +1,14 @@
 * sikar_bias: bias chain cgm_ref -> dac -> frac_mirror (with the tails), and the quench switches.
 * Ports: tail1 tail2 (pair sources)  b0..b4 (DAC code, b0 LSB)  normal  quench (VDD: pairs off)  vdd vss
-* I_tail = 10*I_u*(11 + code) in test mode, 5*I_u*(11 + code) in normal mode.
+* I_tail = 20*I_u*(11 + code) in test mode, (60/7)*I_u*(15 + code) in normal mode (I_u ~5.7 uA at tt).
 .include cgm_ref.spice
 .include dac.spice
 .include frac_mirror.spice
 
 .subckt sikar_bias tail1 tail2 b0 b1 b2 b3 b4 normal quench vdd vss
 Xref  nbias vdd vss cgm_ref                                 ; I_u reference
-Xdac  idac nbias b0 b1 b2 b3 b4 vss dac                     ; I_u*(11 + code)
-Xfm   idac tail1 tail2 normal vdd vss frac_mirror           ; x10 (test) or x5 (normal) into each tail
+Xdac  idac nbias b0 b1 b2 b3 b4 normal vss dac              ; I_u*(11 + code), I_u*(15 + code) in normal mode
+Xfm   idac tail1 tail2 normal vdd vss frac_mirror           ; x20 (test) or x60/7 (normal) into each tail
 * quench: pMOS switches lift both tail nodes, which cuts the pairs off while the tails keep
 * sinking: the gate lines never move, so a trial starts at its code's current
 XMQI  qb quench vss vss sg13_lv_nmos w=2u l=0.13u           ; quench inverter, nMOS

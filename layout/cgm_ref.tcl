@@ -1,6 +1,6 @@
 # cgm_ref layout (IHP SG13G2, Magic Tcl on the kit's device generators).
-# Draws design/cgm_ref.spice: the beta-multiplier constant-gm reference on rppd, its start-up,
-# and the 8-unit replica of the DAC units that drives the nbias line.
+# Draws design/cgm_ref.spice: the beta-multiplier constant-gm reference on rppd and rhigh in
+# series, its start-up, and the 16-unit replica of the DAC units that drives the nbias line.
 #
 # Every device is drawn finger by finger, one single-finger generator cell a finger, in
 # columns: a column is a lower device with its series partner above it (self-cascode or
@@ -23,32 +23,37 @@
 #   the row centre, so the 1 : 1 : 8 mirror (the loop's mirror MP3/MP4 and the output MP5)
 #   is first-order free of gradients; MP3 (5.5 pitches either side of the centre) and MP4
 #   (3.5 pitches) sit inside MP5's spread, so their second moments are close to MP5's.
-# - XRP (rppd, w 1 um, l 25 um) stands between two identical dummy stripes (all ends on vss,
-#   dropped by LVS as shorted dummies), so that its edges see the same etch and poly density.
+# - XRP (rppd, w 1 um, l 21.5 um, lying along x) stands between two identical dummy stripes
+#   (all ends on vss, dropped by LVS as shorted dummies), so that its edges see the same etch
+#   and poly density. XRH (rhigh, w 1 um, l 0.5 um) lies in line with XRP, just past its
+#   rh end; it is the TC trim, not a matched part.
 # - The output replica XMUA/XMUB (tier A) has the DAC's fingers (layout/dac.tcl): one 4u/4u
 #   lower finger a unit and a 16u/1u self-cascode finger (the DAC's MB finger) stacked on
-#   each, eight unit columns between dummy columns, so that each unit sets the current that
+#   each, sixteen unit columns between dummy columns, so that each unit sets the current that
 #   a DAC unit copies; it sits on tier A's nbias line, which is the port's.
 # - Start-up XMS1 (in the n-well's far left), XMS2 and XMS3 (tier B's far left) apart from
 #   the core arrays.
 #
 # Floor plan (y up; x from the left):
 #   y  0.5..3.5    vss bus (M2 + M3) over a p-tap row; port vss (left)
-#   tier A         resistor stripes (x 4..9, 25 um tall), replica columns (x 13.5..64.5):
-#                  lower 5.5..9.5, gap line mu, upper 11.9..27.9; nbias gate bars both sides
+#   tier A         replica columns (x 1.5..92.5): lower 5.5..9.5, gap line mu, upper
+#                  11.9..27.9; nbias gate bars both sides
 #   y 29.3         nbias (M3) to the right edge: port nbias
-#   y 30.6         s2 (M3): XRP's top end to M2's sources
+#   y 30.6         s2 (M3): M2's sources to XRP's s2 end
 #   y 31.9         vss2: p-tap strip and Metal1, tied to the bus by the left Metal2 line
 #   tier B         XMS2, XMS3 (x 4..11), core columns (x 12.5..50.5): lower 33..37
-#                  (gate bar n1 below), gap lines n1 d2 xs, upper 39.4..47.4 (gate bar c1 above)
+#                  (gate bar n1 below), gap lines n1 d2 xs, upper 39.4..47.4 (gate bar c1 above);
+#                  right of the core, the resistors along x at y 37 / 39.5 / 42 (x 52.3..77.2):
+#                  dummy, XRP (s2 at its left end, rh at its right end) then XRH, dummy
 #   y 48.6..51.8   M3 channel: c1, pg (reached from below), c1, pg, nbias (from above)
 #   tier C         n-well: XMS1 (x 2.5..13.2), mirror columns (x 16.5..83): upper 53..61
 #                  (gate bar pg below), gap lines p3 p4 p5, lower 63.4..67.4 (gate bar pg above)
 #   y 68.2..71.2   vdd bus (M2 + M3) over an n-tap row; port vdd (left)
-# nbias runs down a Metal2 line at x 66 from the channel to tier A's line and its gate bars.
+# nbias runs down a Metal2 line at x 94 from the channel to tier A's line and its gate bars.
 # Tier C is drawn upside down (upper band below), so that its drains and tier B's meet in the
-# one channel. Size 84.0 x 70.7 um. Magic's GDS leaves out rppd's EXTBlock (111/0), without
-# which the resistor is not recognised: it is given as the MASKHINTS_EXTBLOCK property.
+# one channel. Size 94.0 x 70.7 um. Magic's GDS leaves out EXTBlock (111/0) over both
+# resistors and nSD (7/0) over the rhigh, without which they are not recognised: they are
+# added to the GDS after writing (KLayout's Python module, $PYTHON_EXE).
 #
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cgm_ref.tcl
@@ -59,7 +64,9 @@ file mkdir build/layout
 
 # ---------------------------------------------------------------- resistor size (um)
 set rp_w 1.0             ;# XRP and its dummies: rppd width
-set rp_l 25.0            ;# XRP and its dummies: rppd length (sets I_u ~ 1/R^2)
+set rp_l 21.5            ;# XRP and its dummies: rppd length (sets I_u ~ 1/R^2)
+set rh_w 1.0             ;# XRH: rhigh width
+set rh_l 0.5             ;# XRH: rhigh length (the kit's minimum, Rhi.f)
 
 # ---------------------------------------------------------------- helpers (all in um)
 source layout/lib/draw.tcl           ;# g R P PTAP NTAP PORT V1 V2
@@ -110,18 +117,19 @@ set cCL  [magic::gencell_makecell $pm w 4 l 2 nf 1 topc 1 botc 0 viasrc 100 viad
 set cCUd [magic::gencell_makecell $pm w 8 l 0.5 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 {*}$off]
 set cCLd [magic::gencell_makecell $pm w 4 l 2 nf 1 topc 0 botc 1 viasrc 100 viadrn 0 {*}$off]
 set cS1  [magic::gencell_makecell $pm w 0.5 l 10 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 {*}$off]
-# resistor: no guard ring, no bar contacts (CntB.h1)
+# resistors: no guard ring, no bar contacts (CntB.h1)
 set cR   [magic::gencell_makecell sg13g2::rppd w $rp_w l $rp_l guard 0 bar 0 doports 0]
+set cH   [magic::gencell_makecell sg13g2::rhigh w $rh_w l $rh_l guard 0 bar 0 doports 0]
 
 load cgm_ref_build
 units microns
 
 # ---------------------------------------------------------------- floor plan (um)
 set xLe 0.5                 ;# left edge
-set xR  84.5                ;# right edge (nbias port)
+set xR  94.5                ;# right edge (nbias port)
 # tier A
 set yAL 5.5  ; set yAU 11.9 ; set ymu 10.7
-set xA0 15.0 ; set PA 5.0   ; set NA 10
+set xA0 3.0  ; set PA 5.0   ; set NA 18
 # lines between tiers A and B
 set ynbA 29.3 ; set ys2 30.6 ; set yv2 31.9
 # tier B
@@ -141,10 +149,10 @@ set xn1  12.0               ;# n1: tier B's lower gate bar to its gap line
 set xc1j 12.5 ; set xpgj 13.5   ;# channel joins c1 low/high and pg low/high
 set xpgs 15.0               ;# pg strap of tier C's gate bars
 set xc1s 49.5               ;# c1 strap of tier B's upper gate bar
-set xnb  66.0               ;# nbias line: tier A's gate bars, tier A's line, the channel
+set xnb  94.0               ;# nbias line: tier A's gate bars, tier A's line, the channel
 
 # ---------------------------------------------------------------- tier A: output replica
-# columns k = 0..9 at xA0 + PA k; 0 and 9 dummies. Lower 4u/4u: drain at x, source x + 4.38;
+# columns k = 0..17 at xA0 + PA k; 0 and 17 dummies. Lower 4u/4u: drain at x, source x + 4.38;
 # upper 16u/1u: source at x, drain x - 1.38.
 set spanA [list 1e9 -1e9]
 for {set k 0} {$k < $NA} {incr k} {
@@ -178,27 +186,6 @@ M2V $xnb [expr {$yAL - 0.415}] [expr {$ynbC + 0.15}]
 V2 $xnb $ynbA
 V2 $xnb $ynbC
 LH m3 [expr {$x1 - 1.38 - 0.3}] $xR $ynbA 0.6
-
-# ---------------------------------------------------------------- tier A: XRP and its dummies
-# three stripes, XRP in the middle; heads at yrc +- (rp_l/2 + 0.27)
-set yrc 16.5
-set xres {4.0 6.5 9.0}
-set ht [expr {$rp_l / 2.0 + 0.24}]           ;# head Metal2 pad centre from the stripe centre
-foreach xr $xres {
-    P $cR $xr $yrc
-    # bottom end down to the vss bus, as wide as the head's pad (no notch against the bus)
-    R m2 [expr {$xr - 0.43}] 3.3 [expr {$xr + 0.43}] [expr {$yrc - $ht + 0.1}]
-}
-# XRP's top end to s2; the dummies' top ends to vss2
-M2V 6.5 [expr {$yrc + $ht - 0.1}] [expr {$ys2 + 0.15}]
-V2 6.5 $ys2
-foreach xr {4.0 9.0} {
-    M2V $xr [expr {$yrc + $ht - 0.1}] [expr {$yv2 + 0.15}]
-    V1 $xr $yv2
-}
-# EXTBlock (111/0) over the stripes, which Magic's GDS omits: as mask hints, after flattening
-set extb [list [expr {[lindex $xres 0] - $rp_w / 2.0 - 0.18}] [expr {$yrc - $rp_l / 2.0 - 0.61}] \
-               [expr {[lindex $xres end] + $rp_w / 2.0 + 0.18}] [expr {$yrc + $rp_l / 2.0 + 0.61}]]
 
 # ---------------------------------------------------------------- tier B: core nMOS
 # columns k = 0..11 at xB0 + PB k; 0 and 11 dummies; i = k - 1 is the position in the row.
@@ -279,10 +266,54 @@ R m1 [expr {$xB0 + 3 * $PB - 2.4}] [expr {$yBU + 8.115}] [expr {$xc1s + 0.15}] [
 V1 $xc1s [expr {$yBU + 8.265}]
 M2V $xc1s [expr {$yBU + 8.115}] [expr {$yc1L + 0.15}]
 V2 $xc1s $yc1L
-# vss2: p-tap strip and Metal1 line under tier B; the s2 line
-PTAP 1.5 [expr {$yv2 - 0.08}] 50.5 [expr {$yv2 + 0.08}]
-LH m1 [expr {$xvss - 0.15}] 50.55 $yv2 0.6
-LH m3 6.35 [expr {$xB0 + $PB * ($NB - 2) + 2.53}] $ys2 0.6
+
+# ---------------------------------------------------------------- tier B: XRP, XRH, dummies
+# three rppd stripes along x right of the core, XRP in the middle; the generator's cells turned
+# a quarter. A stripe's poly ends at xrc +- (rp_l/2 + 0.43); its head pads (Metal2, 0.37 um
+# along x) are centred at xrc +- (rp_l/2 + 0.24). XRH (rhigh) in line past XRP's right end.
+set xrc 63.5                         ;# stripes' centre
+set yres {37.0 39.5 42.0}            ;# dummy, XRP, dummy
+set yrp 39.5
+set hx  [expr {$rp_l / 2.0 + 0.24}]  ;# head pad centre from the stripe centre
+set xlv 51.5 ; set xrv 78.5          ;# vss lines of the dummies' left and right ends
+# XRH's centre: its pSD (the poly grown 0.18 um) 0.8 um from XRP's, well past the 0.31 um at
+# which Magic's GDS joins pSD shapes (rhigh's pSD must equal its nSD, Rhi.b)
+set xrh [expr {$xrc + ($rp_l / 2.0 + 0.61) + 0.8 + ($rh_l / 2.0 + 0.61)}]
+set hh  [expr {$rh_l / 2.0 + 0.24}]  ;# XRH's head pad centre from its centre
+foreach yr $yres { P $cR $xrc $yr 90 }
+P $cH $xrh $yrp 90
+# dummies: both ends out along x (Metal2, as wide as the pads) to the vss lines
+foreach yr [list [lindex $yres 0] [lindex $yres end]] {
+    R m2 [expr {$xlv - 0.15}] [expr {$yr - 0.43}] [expr {$xrc - $hx + 0.1}] [expr {$yr + 0.43}]
+    R m2 [expr {$xrc + $hx - 0.1}] [expr {$yr - 0.43}] [expr {$xrv + 0.15}] [expr {$yr + 0.43}]
+}
+foreach xv [list $xlv $xrv] {
+    M2V $xv [expr {$yv2 - 0.15}] [expr {[lindex $yres end] + 0.43}]
+    V1 $xv $yv2
+}
+# XRP's left end (s2): a Metal2 stub up into the gap, Metal3 down to the s2 line
+set xs2 [expr {$xrc - $hx}]
+R m2 [expr {$xs2 - 0.15}] [expr {$yrp + 0.3}] [expr {$xs2 + 0.15}] [expr {$yrp + 1.15}]
+V2 $xs2 [expr {$yrp + 1.0}]
+R m3 [expr {$xs2 - 0.15}] [expr {$ys2 - 0.3}] [expr {$xs2 + 0.15}] [expr {$yrp + 1.15}]
+# rh: XRP's right end to XRH's left end (Metal2), labelled; XRH's right end to the vss line
+R m2 [expr {$xrc + $hx - 0.1}] [expr {$yrp - 0.43}] [expr {$xrh - $hh + 0.1}] [expr {$yrp + 0.43}]
+box values [g [expr {$xrc + $hx + 0.3}]] [g [expr {$yrp - 0.2}]] [g [expr {$xrh - $hh - 0.3}]] [g [expr {$yrp + 0.2}]]
+label rh c metal2
+R m2 [expr {$xrh + $hh - 0.1}] [expr {$yrp - 0.43}] [expr {$xrv + 0.15}] [expr {$yrp + 0.43}]
+# vss2: p-tap strip and Metal1 line under tier B and the resistors; the s2 line
+PTAP 1.5 [expr {$yv2 - 0.08}] $xrv [expr {$yv2 + 0.08}]
+LH m1 [expr {$xvss - 0.15}] [expr {$xrv + 0.15}] $yv2 0.6
+LH m3 [expr {$xB0 + $PB + 2.08}] [expr {$xs2 + 0.15}] $ys2 0.6
+# resistor marks that Magic's GDS omits, added after writing as {layer x1 y1 x2 y2}: EXTBlock
+# over the three stripes and over XRH, nSD over XRH (each the poly grown 0.18 um, as its pSD)
+set rpx [expr {$rp_l / 2.0 + 0.43 + 0.18}]
+set rhx [expr {$rh_l / 2.0 + 0.43 + 0.18}]
+set rwy [expr {$rp_w / 2.0 + 0.18}]
+set marks [list \
+    [list 111 [expr {$xrc - $rpx}] [expr {[lindex $yres 0] - $rwy}] [expr {$xrc + $rpx}] [expr {[lindex $yres end] + $rwy}]] \
+    [list 111 [expr {$xrh - $rhx}] [expr {$yrp - $rwy}] [expr {$xrh + $rhx}] [expr {$yrp + $rwy}]] \
+    [list 7   [expr {$xrh - $rhx}] [expr {$yrp - $rwy}] [expr {$xrh + $rhx}] [expr {$yrp + $rwy}]]]
 
 # ---------------------------------------------------------------- tier C: pMOS mirror
 # columns k = 0..21 at xC0 + PC k; 0 and 21 dummies. Upper band (8u/0.5u) below: source at x,
@@ -361,12 +392,12 @@ V2 $xpgj $ypgH
 
 # ---------------------------------------------------------------- supply buses
 # vss bus (M2 + M3) over a p-tap row; the left Metal2 line takes it to vss2 and XMS1's gate
-R m2 $xLe 0.5 65.0 3.5
-R m3 $xLe 0.5 65.0 3.5
-R via2 [expr {$xLe + 0.3}] 0.8 64.7 3.2
-PTAP 1.0 1.92 64.5 2.08
-R m1 0.95 1.77 64.55 2.23
-R via1 1.1 1.9 64.4 2.1
+R m2 $xLe 0.5 $xR 3.5
+R m3 $xLe 0.5 $xR 3.5
+R via2 [expr {$xLe + 0.3}] 0.8 [expr {$xR - 0.3}] 3.2
+PTAP 1.0 1.92 [expr {$xR - 0.5}] 2.08
+R m1 0.95 1.77 [expr {$xR - 0.45}] 2.23
+R via1 1.1 1.9 [expr {$xR - 0.6}] 2.1
 M2V $xvss 0.5 [expr {$yS1 - 0.07}]
 V1 $xvss $yv2
 # vdd bus (M2 + M3) over an n-tap row
@@ -385,12 +416,18 @@ PORT vss   metal3 $xLe 0.5 [expr {$xLe + 2.0}] 3.5
 # ---------------------------------------------------------------- write
 flatten cgm_ref
 load cgm_ref
-units internal
-set hint {}
-foreach v $extb { lappend hint [expr {round($v * 200.0)}] }
-property MASKHINTS_EXTBLOCK [join $hint " "]
-units microns
 cd build/layout
 save cgm_ref
 gds write cgm_ref
+# the resistor marks (layer, box in um) into the GDS
+exec $::env(PYTHON_EXE) -c {
+import sys
+import klayout.db as db
+lay = db.Layout(); lay.read("cgm_ref.gds")
+top = lay.top_cell(); dbu = lay.dbu
+for m in sys.argv[1:]:
+    l, x1, y1, x2, y2 = m.split()
+    top.shapes(lay.layer(int(l), 0)).insert(db.Box(*(round(float(v) / dbu) for v in (x1, y1, x2, y2))))
+lay.write("cgm_ref.gds")
+} {*}$marks
 quit -noprompt

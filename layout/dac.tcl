@@ -1,28 +1,41 @@
 # dac: layout of the 5-bit binary-weighted nMOS current sink (design/dac.spice).
 #
-# The 42 current units MA (sg13_lv_nmos 4u/4u, one instance each) sit in a 6 x 7 core,
-# common-centroid by group: every group (pedestal P = 11, b0 = 1, b1 = 2, b2 = 4, b3 = 8,
-# b4 = 16 units) is placed point-symmetric about the array's centre, b2..b4 and 8 of P
-# in quads that are symmetric about both axes, so a linear gradient of VT or oxide
-# across the array moves every group's current by the same fraction and the code steps
-# stay equal. The two odd groups share the central pair: b0 and one P unit sit either
-# side of the centre (b0's centroid is half a pitch, 2.6 um, off; P's 0.2 um).
+# The 46 current units MA (sg13_lv_nmos 4u/4u, one instance each) sit in a 7 x 7 core with
+# three dummy positions, common-centroid by group: every group (pedestal P = 11, b0 = 1,
+# b1 = 2, b2 = 4, b3 = 8, b4 = 16, normal-mode pedestal N = 4 units) has its centroid on
+# the array's centre, so a linear gradient of VT or oxide across the array moves every
+# group's current by the same fraction and the code steps stay equal. b0 sits on the
+# centre; b2, b3, b4, N and 4 of P in quads symmetric about both axes; b1 and 4 more of P
+# in pairs on the centre row. The last 3 of P share the centre column with the 3 dummies
+# (D): P at dy = +1, +2, -3 and D at -1, -2, +3 pitches, so both sums are zero.
+# dx, dy in pitches from the centre (5.2 um):
 #
-#     row 6:  P  b4 b3 b3 b4 P        row 3:  P  b1 b0 P  b1 P
-#     row 5:  b4 b2 b4 b4 b2 b4       rows 2..0 mirror rows 4..6
-#     row 4:  b3 b4 P  P  b4 b3
+#     dy +3:  P  b2 N  D  N  b2 P
+#     dy +2:  b3 b4 b4 P  b4 b4 b3
+#     dy +1:  b4 b4 b3 P  b3 b4 b4
+#     dy  0:  b1 P  P  b0 P  P  b1
+#     dy -1:  b4 b4 b3 D  b3 b4 b4
+#     dy -2:  b3 b4 b4 D  b4 b4 b3
+#     dy -3:  P  b2 N  P  N  b2 P
 #
+# The mean squared distance from the centre, against a curved gradient: b4 7.0, b3 7.5,
+# b1 9, P 8.7, b2 13, N 10 pitches squared (array 8.2).
 # A ring of dummy units (gate, drain and source on vss) gives every core unit the same
-# neighbours; a p+ substrate tap ring ties vss. Each row carries the nbias gate line
-# (Metal2 over the gate contacts), a vss line (Metal1, under the row) and one Metal3
-# track for each group with a unit in that row, which takes the group's drains out of the
-# array to a Metal4 strap per group beside it.
+# neighbours, and the core's dummies are drawn the same way. A p+ substrate tap ring ties
+# vss, with a p+ strip in every gap between rows (the centre unit is 21.4 um from the ring,
+# past LU.b's 20 um), so every unit has the same strips above and below. Each row carries
+# the nbias gate line (Metal2 over the gate contacts), a vss line (Metal1, under the row,
+# over the strip's contacts) and one Metal3 track for each group with a unit in that row
+# (three at most), which takes the group's drains out of the array to a Metal4 strap per
+# group beside it.
 # The cascodes MB (L 1 um) sit to the right in two rows, every one of them in fingers of
 # 16u, one unit's share: the self-cascode's current follows MB's finger width (a 32u
 # finger sinks 1.8 % more than a 16u one in the kit's model), so every group, b0 with its
-# single 16u finger too, has the same finger and the same current per unit. The switches
-# MS (L 0.13 um; 16u fingers at most) sit at the end of the lower row, gates to the bottom.
-# Ports on metal: nbias (M2, top), iout (M3, right), b0..b4 (M2, bottom), vss (M1 ring).
+# single 16u finger too, has the same finger and the same current per unit. Upper row:
+# b4 b2 b1 b0 N (27 fingers); lower row: P b3 (19 fingers), then the switches MS
+# (L 0.13 um; 16u fingers at most), gates to the bottom.
+# Ports on metal: nbias (M2, top), iout (M3, right), b0..b4 and normal (M2, bottom),
+# vss (M1 ring).
 #
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dac.tcl
@@ -62,15 +75,15 @@ set unit  [nmos w 4 l 4 nf 1 topc 1 botc 0 viasrc 0 viadrn 60 viagate 100]
 set dummy [nmos w 4 l 4 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 # cascodes: 16u fingers (16 um per unit, as the schematic), gates joined on top; source and
 # drain vias 97 % of the finger, clear of the gate strip's Metal2
-set units {P 11 b4 16 b3 8 b2 4 b1 2 b0 1}
-foreach g {P b4 b3 b2 b1 b0} {
+set units {P 11 b4 16 b3 8 b2 4 b1 2 b0 1 N 4}
+foreach g {P b4 b3 b2 b1 b0 N} {
     set mbcell($g) [nmos w 16 l 1 nf [dict get $units $g] topc 1 botc 0 conn_gates 1 \
                         viasrc 97 viadrn 97 viagate 100]
 }
 # switches: 2 um per unit, 16u fingers at most, gate contacts at the bottom (the bit line)
-set msw {b4 16 b3 16 b2 8 b1 4 b0 2}
-set msf {b4 2  b3 1  b2 1 b1 1 b0 1}
-foreach g {b4 b3 b2 b1 b0} {
+set msw {b4 16 b3 16 b2 8 b1 4 b0 2 N 8}
+set msf {b4 2  b3 1  b2 1 b1 1 b0 1 N 1}
+foreach g {b4 b3 b2 b1 b0 N} {
     set mscell($g) [nmos w [dict get $msw $g] l 0.13 nf [dict get $msf $g] topc 0 botc 1 \
                         conn_gates 1 viasrc 100 viadrn 100 viagate 100]
 }
@@ -79,42 +92,51 @@ cellname create dac_h
 load dac_h
 units internal                   ;# the kit's via procedures measure the box in internal units
 
-# --- the unit array: columns c = 0..7, rows r = 0..8 (dummies on the edge), pitch 5.2 um
+# --- the unit array: columns c = 0..8, rows r = 0..8 (dummies on the edge), pitch 5.2 um;
+# the map's first line is the top row (r = 7), D a dummy in the core
 set P 5.2
 set map {
-    {P  b4 b3 b3 b4 P }
-    {b4 b2 b4 b4 b2 b4}
-    {b3 b4 P  P  b4 b3}
-    {P  b1 b0 P  b1 P }
-    {b3 b4 P  P  b4 b3}
-    {b4 b2 b4 b4 b2 b4}
-    {P  b4 b3 b3 b4 P }
+    {P  b2 N  D  N  b2 P }
+    {b3 b4 b4 P  b4 b4 b3}
+    {b4 b4 b3 P  b3 b4 b4}
+    {b1 P  P  b0 P  P  b1}
+    {b4 b4 b3 D  b3 b4 b4}
+    {b3 b4 b4 D  b4 b4 b3}
+    {P  b2 N  P  N  b2 P }
 }
 set slot {-0.9 -0.1 0.7}         ;# track offsets from a row's unit origin (over the drain via)
-set xmid [expr {7 * $P + 3.2}]   ;# tap bar between the array and the cascodes
+set xmid [expr {8 * $P + 3.2}]   ;# tap bar between the array and the cascodes
 set ytop 23.85                   ;# tap ring centre lines at +-ytop
 for {set r 0} {$r <= 8} {incr r} {
     set y [expr {($r - 4) * $P}]
-    # vss line under the row, joined to the tap ring on both sides
-    R m1 -3.2 [expr {$y - 2.6}] $xmid [expr {$y - 2.22}]
-    for {set c 0} {$c <= 7} {incr c} {
+    # vss line under the row, joined to the tap ring on both sides; above the first row it
+    # also covers the contacts of the p+ strip below
+    R m1 -3.2 [expr {$y - ($r == 0 ? 2.6 : 2.72)}] $xmid [expr {$y - 2.22}]
+    for {set c 0} {$c <= 8} {incr c} {
         set x [expr {$c * $P}]
-        if {$r == 0 || $r == 8 || $c == 0 || $c == 7} {
+        set g D
+        if {$r > 0 && $r < 8 && $c > 0 && $c < 8} { set g [lindex $map [expr {7 - $r}] [expr {$c - 1}]] }
+        if {$g eq "D"} {
             place $dummy D_${c}_$r [expr {$x - 2.34}] $y 4 1
             R m1 [expr {$x - 2.34}] [expr {$y - 2.6}] [expr {$x + 2.34}] [expr {$y + 2.255}]
             continue
         }
-        set g [lindex $map [expr {$r - 1}] [expr {$c - 1}]]
         place $unit MA_${g}_${c}_$r [expr {$x - 2.34}] $y 4 1
         R m1 [expr {$x + 2.06}] [expr {$y - 2.6}] [expr {$x + 2.32}] [expr {$y - 2.0}]
         lappend drains($g,$r) [expr {$x - 2.19}]
+    }
+    # p+ substrate strip in the gap to the row below, from the ring to the tap bar: pSD 0.315 um
+    # from the gates above (pSD.j), the active 0.175 um from the poly heads below (Gat.d)
+    if {$r > 0} {
+        R psd -3.2 [expr {$y - 2.75}] $xmid [expr {$y - 2.44}]
+        R psc -2.6 [expr {$y - 2.67}] [expr {$xmid - 0.6}] [expr {$y - 2.51}]
     }
     if {$r == 0 || $r == 8} continue
     # nbias along the row's gate contacts, out to the vertical line over the tap bar
     R m2 [expr {$P - 1.89}] [expr {$y + 1.98}] [expr {$xmid + 0.15}] [expr {$y + 2.27}]
     # one Metal3 track per group in the row
     set k 0
-    foreach g {P b4 b3 b2 b1 b0} {
+    foreach g {P b4 b3 b2 b1 b0 N} {
         if {![info exists drains($g,$r)]} continue
         set t [expr {$y + [lindex $slot $k]}]
         lappend tracks($g) [list [expr {[lindex $drains($g,$r) 0] - 0.145}] $t]
@@ -128,16 +150,16 @@ for {set r 0} {$r <= 8} {incr r} {
 # the array's track bands, as they cross the strap zone; u_g joins MB_g's drains to MS_g.
 set yA 11.0
 set yB -9.6
-set feed {b4 6.6 b2 7.4 b1 8.2 b0 11.8 P -7.0 b3 -7.8}
-set lu   {b4 12.6 b2 13.4 b1 14.2 b0 15.0}
-set luB  {b3 -12.8 b4 -13.6 b2 -14.4 b1 -15.2 b0 -16.0}
+set feed {b4 6.6 b2 7.4 b1 8.2 b0 11.8 N 12.6 P -7.0 b3 -7.8}
+set lu   {b4 13.4 b2 14.2 b1 15.0 b0 15.8 N 16.6}
+set luB  {b3 -12.8 b4 -13.6 b2 -14.4 b1 -15.2 b0 -16.0 N -16.8}
 set yo   -12.0                   ;# iout, lower row
 set k 0
-foreach g {P b4 b3 b2 b1 b0} { set xs($g) [expr {$xmid + 1.0 + 0.8 * $k}]; incr k }
-set xB0 [expr {$xmid + 6.0}]
-# upper row: b4 b2 b1 b0; lower row: P b3, then the switches
+foreach g {P b4 b3 b2 b1 b0 N} { set xs($g) [expr {$xmid + 1.0 + 0.8 * $k}]; incr k }
+set xB0 [expr {$xmid + 6.8}]
+# upper row: b4 b2 b1 b0 N; lower row: P b3, then the switches
 set x $xB0
-foreach {row groups} [list $yA {b4 b2 b1 b0} $yB {P b3}] {
+foreach {row groups} [list $yA {b4 b2 b1 b0 N} $yB {P b3}] {
     set x $xB0
     foreach g $groups {
         set nf [dict get $units $g]
@@ -149,7 +171,7 @@ foreach {row groups} [list $yA {b4 b2 b1 b0} $yB {P b3}] {
     # nbias along the row's gate strips, from the vertical line over the tap bar
     R m2 [expr {$xmid - 0.15}] [expr {$row + 7.98}] [expr {$x - 0.8}] [expr {$row + 8.27}]
 }
-foreach g {b3 b4 b2 b1 b0} {
+foreach g {b3 b4 b2 b1 b0 N} {
     set w [dict get $msw $g]
     set nf [dict get $msf $g]
     set yc [expr {$yB - 8.0 + $w / 2.0}]            ;# bottoms level with the 16u fingers'
@@ -161,10 +183,10 @@ foreach g {b3 b4 b2 b1 b0} {
     set pin($g) [list [expr {$xg - 0.1}] [expr {-$ytop - 1.2}] [expr {$xg + 0.1}] [expr {-$ytop - 0.9}]]
     set x [expr {$x + ($nf - 1) * 0.51 + 0.81 + 0.8}]
 }
-set xr [expr {max($x, $xe(b0) + 0.8) + 0.4}]     ;# right side of the tap ring
+set xr [expr {max($x, $xe(N) + 0.8) + 0.4}]     ;# right side of the tap ring
 
 # group straps (Metal4) beside the array: the row tracks and the feeder of each group
-foreach g {P b4 b3 b2 b1 b0} {
+foreach g {P b4 b3 b2 b1 b0 N} {
     set f [dict get $feed $g]
     set ys [list $f]
     foreach tr $tracks($g) {
@@ -185,7 +207,7 @@ proc mscol {x yc L} {
 }
 # cascode drains: the pedestal's to iout, b3's to its switch in the lower row; the upper
 # row's to Metal4 lines down to their switches
-foreach g {P b3 b4 b2 b1 b0} {
+foreach g {P b3 b4 b2 b1 b0 N} {
     set L [expr {$g eq "P" ? $yo : ($g eq "b3" ? [dict get $luB b3] : [dict get $lu $g])}]
     for {set k 0} {$k < [llength $cols($g)]} {incr k 2} { V 2 [lindex $cols($g) $k] $L }
     if {$g eq "P"} continue
@@ -241,8 +263,8 @@ proc pin {name layer x1 y1 x2 y2 n} {
 pin iout  m3 [expr {$xr + 0.6}] [expr {$yo - 0.3}] [expr {$xr + 1.2}] [expr {$yo + 0.3}] 1
 pin nbias m2 [expr {$xmid - 0.15}] [expr {$ytop + 0.9}] [expr {$xmid + 0.15}] [expr {$ytop + 1.2}] 2
 set n 3
-foreach g {b0 b1 b2 b3 b4} { pin $g m2 {*}$pin($g) $n; incr n }
-pin vss m1 -3.45 -1.0 -2.95 1.0 8
+foreach {g name} {b0 b0 b1 b1 b2 b2 b3 b3 b4 b4 N normal} { pin $name m2 {*}$pin($g) $n; incr n }
+pin vss m1 -3.45 -1.0 -2.95 1.0 9
 
 # --- one flat cell, so that the .mag stands alone
 select clear

@@ -1,29 +1,31 @@
 # frac_mirror layout (IHP SG13G2, Magic Tcl on the kit's device generators).
-# Draws design/frac_mirror.spice: the DAC current turned into the two pair tails, k = 3/6.
+# Draws design/frac_mirror.spice: the DAC current turned into the two pair tails through a 1:2
+# pMOS mirror, 3/7 of the test-mode gain in normal mode.
 #
 # nMOS array, one row of 69 columns at 2.9 um: a column is one unit, MT (60u/0.5u, one finger)
 # with its MC (2 x 60u/0.5u) above it; every column is the same way round, and a p-tap strip
 # between columns ties the substrate (LU.b) and takes MT's source. Order by signed position s
-# from the centre column (s = 0), which is a shorted dummy: D0 (test, 3 units) at s = -3, +1, +2
-# and D1 (normal, 3 units) at s = -2, -1, +3, i.e. D0 D1 D1 dummy D0 D0 D1. Six units next to
-# each other cannot centre two groups of three (their offsets are half pitches, and three odd
-# halves never add up to zero: the best, e.g. D1 D0 D1 D0 D0 D1, leaves each group 1/6 pitch =
-# 0.48 um off the centre, 0.97 um apart); with the dummy at s = 0 both groups sum to zero, so
-# D0, D1 and both tails share one centroid (offset 0 um), and D0 and D1 also have equal second
-# moments (9 + 1 + 4 = 14 pitch^2 each), at the cost of one column (2.9 um).
+# from the centre column (s = 0): D0 (test, 3 units) at s = -3, +1, +2 and D1 (normal, 4 units)
+# at s = -2, -1, 0, +3, i.e. D0 D1 D1 D1 D0 D0 D1. Seven units on whole pitches about s = 0:
+# D0's positions sum to zero, so D1's (the rest) do too, and D0, D1 and both tails share one
+# centroid with no dummy (offsets 0 um, 0 um). Second moments 9 + 1 + 4 = 14 pitch^2 for D0 and
+# 4 + 1 + 0 + 9 = 14 for D1 (4.7 and 3.5 a unit, against 4.0 for all seven; the other zero-sum
+# choices for D0, this one's mirror image aside, give 2.7/5.0 or worse).
 # Tails at |s| = 4..33 mirrored about the centre, k = |s| - 3 = 1, 2, 3, 4, ... as T1 T2 T2 T1
 # (ABBA): 30 T1 and 30 T2, both centred on the diode units. A shorted dummy column closes each end.
 # Tail drains leave upwards to 8 um M3 + M4 buses (1 to 5 mA each); MT sources go down to a
 # 9.5 um M2 + M3 vss bus over a p-tap row. Each group's inner drains (xt1, xt2, x0, x1) are joined
 # by an M2 line in the 3 um gap between MT and MC, as in the schematic.
 #
-# pMOS mirror, one row of 20 columns at 3.4 um in one n-well: a column is one unit, the lower
+# pMOS mirror, one row of 30 columns at 3.4 um in one n-well: a column is one unit, the lower
 # device (50u/1u, one finger, source on vdd) with its upper device (50u/0.5u) above it; 8 input,
-# 8 output and 2 cascode-bias units. Order I O O I I O O I B B I O O I I O O I (I input, O output,
-# B the cascode-bias units): each half is I O O I I O O I, so I and O share their centroid in
-# each half and over the row, with B at the centre; a shorted dummy at each end, an n-tap strip
-# between columns. MB and MX sit between the two arrays next to the nMOS array's end tap; the
-# inverter and pass gate sit under the pMOS row.
+# 16 output and 4 cascode-bias units. Order (I input, O output, B the cascode-bias units)
+#   O I O O I O O I O O I O B B | B B O I O O I O O I O O I O
+# mirror-symmetric about the centre; in each half I sits at places 1, 4, 7, 10 of the twelve
+# I/O columns (0..11), so I and O share their centroid (5.5) in each half and over the row,
+# with B at the centre: I, O and B all centred, offsets 0 um. A shorted dummy at each end, an
+# n-tap strip between columns. MB and MX sit between the two arrays next to the nMOS array's
+# end tap; the inverter and pass gate sit under the pMOS row.
 #
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/frac_mirror.tcl
@@ -78,7 +80,7 @@ set Ltcas {136.0 136.6} ; set Ltcs {137.1 137.7} ; set Liin {137.1 137.7}
 set Ltg {138.2 139.4}   ; set Lt1 {140.0 148.0} ; set Lt2 {150.0 158.0}
 proc mid {l} { return [expr {([lindex $l 0] + [lindex $l 1]) / 2.0}] }
 # everything right of the pMOS row (channel straps, MB and MX, nMOS array) sits DX to the right
-set DX 19.6
+set DX 53.6
 set xLe 2.5                          ;# left edge (iin, vdd, normal ports)
 
 # nMOS columns
@@ -89,9 +91,8 @@ set xR [expr {[xc [expr {$NC - 1}]] + 3.8}]   ;# right edge (tail and vss ports)
 proc nrole {c} {
     if {$c == 0 || $c == $::NC - 1} { return dum }
     set s [expr {$c - ($::NC - 1) / 2}]
-    if {$s == 0} { return dum }
     if {$s == -3 || $s == 1 || $s == 2} { return D0 }
-    if {$s == -2 || $s == -1 || $s == 3} { return D1 }
+    if {$s == -2 || $s == -1 || $s == 0 || $s == 3} { return D1 }
     set k [expr {abs($s) - 3}]
     if {(($k - 1) % 4) == 0 || (($k - 1) % 4) == 3} { return T1 }
     return T2
@@ -99,10 +100,11 @@ proc nrole {c} {
 # pMOS columns
 # a column's lower gate spans x+0.19..x+1.19, its drain at x, its source at x+1.38 and the
 # n-tap strip at x+1.95; the upper device's drain at x-0.88, its source at x
-set PP 3.4 ; set xp0 6.0 ; set NP 20
+set PP 3.4 ; set xp0 6.0 ; set NP 30
 proc xp {k} { return [expr {$::xp0 + $::PP * $k}] }
-set prole {dum I O O I I O O I B B I O O I I O O I dum}
-set kI 18 ; set kO 2 ; set kB 9      ;# last input, first output, first bias column
+set prole {dum O I O O I O O I O O I O B B B B O I O O I O O I O O I O dum}
+set kI 28 ; set kO 1 ; set kB 13     ;# last active, first output, first bias column
+set nB 4                             ;# bias units
 
 # ---------------------------------------------------------------- nMOS array
 set span [dict create]          ;# x extent of each gap line
@@ -209,10 +211,9 @@ for {set k 0} {$k < $NP} {incr k} {
     set r [lindex $prole $k]
     if {$r eq "I" || $r eq "O"} { V1 [xp $k] [dict get $pgy $r] }
 }
-# pb: the two bias units' inner nodes joined (one device pair in the schematic)
-R m2 [expr {[xp $kB] - 0.3}] 84.1 [expr {[xp [expr {$kB + 1}]] + 0.3}] 84.4
-V1 [xp $kB] 84.25
-V1 [xp [expr {$kB + 1}]] 84.25
+# pb: the four bias units' inner nodes joined (one device pair in the schematic)
+R m2 [expr {[xp $kB] - 0.3}] 84.1 [expr {[xp [expr {$kB + $nB - 1}]] + 0.3}] 84.4
+for {set k $kB} {$k < $kB + $nB} {incr k} { V1 [xp $k] 84.25 }
 # gate rows (iin): lower gates below, upper gates above, joined by an M2 strap at the left edge
 set xsI 3.0
 R m1 [expr {$xsI - 0.15}] [expr {$yL - 0.415}] [expr {[xp $kI] + 1.2}] [expr {$yL - 0.115}]

@@ -53,7 +53,7 @@ module sikar_model (
   localparam real R_PORT = 50.0;
 
   // --- parameters (read_params); names as in the parameter file
-  real temp_c, i_u, p_ped, n_tail, n_test, n_norm;
+  real temp_c, i_u, p_ped, n_tail, n_test, n_norm, p_norm;
   real g_1, n_g, a_g, f_r, c_d0, c_d1, g_c1, n_c, c_c0, c_c1;
   real z0, td, q0, f_q, tc, l_ch, r_ch;
   real c01, c01_b, c12, c12_b, c23, c23_b;            // series C, bottom-plate shunt C
@@ -107,8 +107,11 @@ module sikar_model (
   endfunction
 
   // --- equations
+  // test mode: the DAC's pedestal p_ped and n_test diode units; normal mode: its pedestal p_norm
+  // and n_norm units, so that the fraction k = (n_test / n_norm) (p_norm + c) / (p_ped + c) falls
+  // with the code, which carries the process
   function automatic real i_tail(input int c, input bit nrm);
-    return n_tail / (nrm ? n_norm : n_test) * i_u * (p_ped + c);
+    return n_tail / (nrm ? n_norm : n_test) * i_u * ((nrm ? p_norm : p_ped) + c);
   endfunction
 
   function automatic real g_neg(input real i, input real f);
@@ -340,7 +343,7 @@ module sikar_model (
   always @(posedge strobe) cmp = det_en && kicked && !quench && unstable(int'(code), normal);
 
   // --- parameters: one "name value" a line, '#' comments; every name once, none unknown
-  localparam int N_PARAMS = 35;
+  localparam int N_PARAMS = 36;
   task automatic read_params(input string fname);
     int fd, n, k;
     string line, name;
@@ -390,6 +393,7 @@ module sikar_model (
         else if (name == "c_d11") begin c_d11 = v; k = 32; end
         else if (name == "g_d12") begin g_d12 = v; k = 33; end
         else if (name == "c_d12") begin c_d12 = v; k = 34; end
+        else if (name == "p_norm") begin p_norm = v; k = 35; end
         else $fatal(1, "sikar_model: unknown parameter %s in %s", name, fname);
         if (seen[k]) $fatal(1, "sikar_model: %s given twice in %s", name, fname);
         seen[k] = 1'b1;

@@ -275,6 +275,26 @@ def test_decision_margins_no_trial_below_the_onset():
     assert m["quiet_margin"] is None and m["last_quiet"] == pytest.approx(-0.3)
 
 
+def test_quiet_margin_never_empty_when_the_first_trial_is_the_onset():
+    # design review K3: a held-out sample at tt, onset 16: its first trial (16) read quiet at
+    # -3.67 mV and every later one (24, 20, 18, 17) above the onset; trimmed to 17
+    tr = trials((16, -3.67, 0), (24, 33.0, 1), (20, 21.0, 1), (18, 10.0, 1), (17, 4.2, 1))
+    m = meas.decision_margins(tr, 17, 16)
+    assert m["quiet_margin"] is None                       # no trial below the onset
+    assert m["last_quiet"] == pytest.approx(-3.67)          # the onset's own trial: no margin
+    assert m["trip_margin"] == pytest.approx(4.2)
+    assert meas.quiet_code_to_hold(m, 16) == 15             # the bench measures onset - 1 itself
+    # a search that did try a code below the onset needs no held run
+    tr = trials((16, 12.0, 1), (8, -6.9, 0), (12, -6.8, 0), (14, -6.9, 0), (15, -0.2, 0))
+    assert meas.quiet_code_to_hold(meas.decision_margins(tr, 16, 16), 16) is None
+
+
+def test_quiet_code_to_hold_at_onset_zero_fails():
+    tr = trials((16, 30.0, 1), (8, 25.0, 1), (4, 20.0, 1), (2, 15.0, 1), (1, 9.0, 1), (0, 4.0, 1))
+    with pytest.raises(meas.MeasureError):
+        meas.quiet_code_to_hold(meas.decision_margins(tr, 0, 0), 0)
+
+
 def test_decision_margins_at_code_zero_has_no_quiet_trial():
     tr = trials((16, 30.0, 1), (8, 25.0, 1), (4, 20.0, 1), (2, 15.0, 1), (1, 9.0, 1), (0, 4.0, 1))
     m = meas.decision_margins(tr, 0, 0)
@@ -294,3 +314,89 @@ def test_decision_margins_at_code_zero_has_no_quiet_trial():
 def test_decision_margins_rejects_inconsistent_trials(tr, found):
     with pytest.raises(meas.MeasureError):
         meas.decision_margins(tr, found, 15)
+
+
+# -- the spread of x after the trim (meas.spread_parts, meas.x_spread) --
+
+def spread_run(itail, idac, iideal, g_chain, g_fixed, g_step, gl):
+    return dict(itail=itail, idac=idac, iideal=iideal, g_chain=g_chain, g_fixed=g_fixed,
+                g_step=g_step, gl=gl)
+
+
+def spread_runs():
+    # trim point: x = 2.0 / 2.0 = 1
+    trim = spread_run(1.0, 0.2, 0.2, 2.0e-3, 2.0e-3, 2.04e-3, 2.0e-3)
+    # hot: the line's conductance +10 %, the pair's -G at I0 -10 %, the chain's -G 0.9 of the
+    # fixed current's; the tail current -10 % (reference -5 %, DAC headroom 0.18 / 0.19)
+    temp = spread_run(0.9, 0.18, 0.19, 1.62e-3, 1.8e-3, 1.84e-3, 2.2e-3)
+    # low supply: the chain's -G -5 %, with the pair at I0 unchanged, slope 0.5 at the corner
+    corner = spread_run(0.855, 0.171, 0.19, 1.539e-3, 1.8e-3, 1.8e-3 * 1.02 ** 0.5, 2.2e-3)
+    return trim, temp, corner
+
+
+def test_spread_parts_known_answer_and_signs():
+    r = meas.spread_parts(*spread_runs())
+    assert r["x_trim"] == pytest.approx(1.0)
+    assert r["x_temp"] == pytest.approx(1.62 / 2.2)
+    assert r["x"] == pytest.approx(1.539 / 2.2)
+    assert r["drift_pct"] == pytest.approx(100 * (1.539 / 2.2 - 1))
+    assert r["temp_line_pct"] == pytest.approx(100 * (1 / 1.1 - 1))     # more loss lowers x
+    assert r["temp_pair_pct"] == pytest.approx(-10.0)
+    assert r["temp_tail_pct"] == pytest.approx(-10.0)
+    assert r["temp_itail_pct"] == pytest.approx(-10.0)
+    assert r["temp_iref_pct"] == pytest.approx(-5.0)
+    assert r["temp_idac_pct"] == pytest.approx(100 * (0.18 / 0.19 - 1))
+    assert r["temp_imirror_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert r["supply_pct"] == pytest.approx(-5.0)
+    assert r["supply_line_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert r["supply_tail_pct"] == pytest.approx(-5.0)
+    assert r["supply_idac_pct"] == pytest.approx(100 * (0.171 / 0.18 - 1))
+    assert r["pair_slope"] == pytest.approx(0.5, rel=1e-6)
+    # the parts multiply to the whole drift
+    tot = (1 + r["temp_pct"] / 100) * (1 + r["supply_pct"] / 100)
+    assert tot == pytest.approx(1 + r["drift_pct"] / 100)
+    t = (1 + r["temp_line_pct"] / 100) * (1 + r["temp_pair_pct"] / 100) * (1 + r["temp_tail_pct"] / 100)
+    assert t == pytest.approx(1 + r["temp_pct"] / 100)
+
+
+def test_spread_parts_steps_not_swapped():
+    trim, temp, corner = spread_runs()
+    r = meas.spread_parts(trim, corner, temp)     # supply step taken first: its signs flip
+    assert r["supply_pct"] == pytest.approx(100 * (1 / 0.95 - 1))
+    assert r["x"] == pytest.approx(1.62 / 2.2)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda rs: rs[0].pop("g_fixed"),
+    lambda rs: rs[1].update(gl=float("nan")),
+    lambda rs: rs[2].update(g_chain=-1e-3),
+    lambda rs: rs[2].update(itail="1.0"),
+    lambda rs: rs[1].update(idac=0.0),
+])
+def test_spread_parts_rejects_bad_input(damage):
+    rs = list(spread_runs())
+    damage(rs)
+    with pytest.raises(meas.MeasureError):
+        meas.spread_parts(*rs)
+
+
+def test_spread_parts_rejects_a_step_of_one():
+    with pytest.raises(meas.MeasureError):
+        meas.spread_parts(*spread_runs(), step=1.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_x_spread_picks_both_ends_in_either_order(order):
+    items = [("slow_hot", 0.92), ("tt", 0.98), ("slow_cold", 1.02), ("fast_cold", 0.96)]
+    if order:
+        items.reverse()
+    ratio, hi, lo = meas.x_spread(dict(items))
+    assert ratio == pytest.approx(1.02 / 0.92)
+    assert (hi, lo) == ("slow_cold", "slow_hot")
+
+
+@pytest.mark.parametrize("xs", [{}, {"tt": 1.0}, {"tt": 1.0, "ss": 0.0},
+                                {"tt": 1.0, "ss": float("inf")}, {"tt": 1.0, "ss": None}])
+def test_x_spread_rejects_bad_input(xs):
+    with pytest.raises(meas.MeasureError):
+        meas.x_spread(xs)

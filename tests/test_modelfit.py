@@ -36,6 +36,41 @@ def test_bias_fit_error_seen():
     assert F.fit_bias(c, it, inn, 30, 3)["bias_fit_err_pct"] > 1.0
 
 
+def test_bias_normal_pedestal_known_answer():
+    # the normal-mode law with its own pedestal: 16 units and 7 diode units against 11 and 3
+    c = np.arange(32)
+    it = 30 / 3 * 6e-6 * (11 + c)
+    inn = 30 / 7 * 6e-6 * (16 + c)
+    r = F.fit_bias(c, it, inn, 30, 3, code_op=15)
+    assert r["p_ped"] == pytest.approx(11.0, rel=1e-9)
+    assert r["p_norm"] == pytest.approx(16.0, rel=1e-9)
+    assert r["n_norm"] == pytest.approx(7.0, rel=1e-9)
+    assert r["i_u"] == pytest.approx(6e-6, rel=1e-9)
+    assert r["bias_fit_err_op_pct"] < 1e-6
+
+
+@pytest.mark.parametrize("mode", ["test", "normal"])
+def test_bias_error_at_the_operating_code(mode):
+    c = np.arange(32)
+    it = 30 / 3 * 6e-6 * (11 + c)
+    inn = 30 / 7 * 6e-6 * (16 + c)
+    bump = 1 + 0.04 * (c == 20)                   # one point 4 % high, in either mode
+    if mode == "test":
+        it = it * bump
+    else:
+        inn = inn * bump
+    at = F.fit_bias(c, it, inn, 30, 3, code_op=20)["bias_fit_err_op_pct"]
+    away = F.fit_bias(c, it, inn, 30, 3, code_op=5)["bias_fit_err_op_pct"]
+    assert 3.0 < at < 4.0
+    assert away < 0.5
+
+
+def test_bias_operating_code_not_fitted():
+    c, it, inn = bias_lines()
+    with pytest.raises(F.MeasureError):
+        F.fit_bias(c, it, inn, 30, 3, code_op=40)
+
+
 @pytest.mark.parametrize("bad", ["nan", "short", "empty", "falling"])
 def test_bias_bad_input(bad):
     c, it, inn = bias_lines()

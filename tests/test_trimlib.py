@@ -274,7 +274,32 @@ def test_find_device_refuses_two_candidates():
 
 
 def test_noise_vectors_name_the_found_resistors():
-    net = NET + ".subckt cgm_ref nbias vdd vss\nX2 vss s2 vss rppd w=1u l=25u\n.ends cgm_ref\n"
+    net = NET + (".subckt cgm_ref nbias vdd vss\nX2 rh s2 vss rppd w=1u l=21.5u\n"
+                 "X3 rh vss vss rhigh w=1u l=0.5u\n.ends cgm_ref\n")
     v = T.noise_vectors(net)
     assert len(v) == T.N_NOISE_VECTORS
     assert v[-2:] == ["onoise_n.xdut.xcore.xbias.xref.x2.nr1", "onoise_n.xdut.xcore.xdet.x7.nr1"]
+
+
+def _cells(tmp_path, text):
+    (tmp_path / "cells.spice").write_text(text)
+    return str(tmp_path)
+
+
+def test_cells_simulated_extracted_and_schematic(tmp_path):
+    ext = ("* The cells of bench trimmed\n* pair, extracted by the project\n* pair\n.subckt pair a b\n"
+           ".ends pair\n* sg13g2_buf_1, extracted by Magic\n.subckt sg13g2_buf_1 A X\n.ends\n")
+    assert T.cells_simulated(_cells(tmp_path, ext)) == \
+        "transistors, every leaf extracted (pair; the kit's sg13g2_buf_1 from their layout)"
+    sch = "* The cells of bench trimmed\n* pair\n.subckt pair a b\n.ends pair\n* dac\n.subckt dac i n\n.ends\n"
+    assert T.cells_simulated(_cells(tmp_path, sch)) == "transistors; schematic: pair, dac"
+    mixed = ext + "* dac\n.subckt dac i n\n.ends\n"
+    assert T.cells_simulated(_cells(tmp_path, mixed)) == \
+        "transistors; extracted: pair, sg13g2_buf_1; schematic: dac"
+
+
+@pytest.mark.parametrize("text", [None, "* nothing here\n.subckt x a\n.ends\n"])
+def test_cells_simulated_missing_or_garbled_fails(tmp_path, text):
+    run = str(tmp_path) if text is None else _cells(tmp_path, text)
+    with pytest.raises(T.BenchError):
+        T.cells_simulated(run)

@@ -2,7 +2,7 @@
 # Record runs outside CI: runs `signoff sim` on signoff/records/records.toml for each bench and
 # corner of a record, in parallel (one run folder and one thread a run), and writes the figures
 # that each run printed, or its failure, to doc/records/RECORD.md (a generated file).
-#   tools/records.sh crossings | r4 | r6 | loss_law | ktable | trim_own | model | datasheet | detector | step | drawn
+#   tools/records.sh crossings | r4 | r6 | loss_law | ktable | trim_own | model | datasheet | detector | step | drawn | spread
 set -uo pipefail
 cd "$(dirname "$0")/.."
 rec=${1:?record name}
@@ -23,6 +23,33 @@ if [ "$rec" = step ]; then
   wait
   python3 tools/side_by_side.py step "$out" > doc/records/step_limit.md || exit 1
   echo "wrote doc/records/step_limit.md"
+  exit 0
+fi
+if [ "$rec" = spread ]; then
+  # the spread of x after the one trim (design review K2, K8, K9): bench/spread.py (block runs at
+  # the held code, no trim run) at the four corners, the crossings and tt and ff hot at high
+  # supply and the temperature table's points (ss 1.08 V, tt 1.2 V, ff 1.32 V at -40, 27, 105 C);
+  # then the trimmed die at the four corners, the crossings where it is trimmed and those points,
+  # and bias_vdd at the four corners, for the goals;
+  # tools/spread_record.py writes the record
+  out=build/records/spread
+  rm -rf "$out"; mkdir -p "$out"
+  runs=""
+  for c in tt slow_hot slow_cold fast_cold fast_hot_low slow_cold_high ss_passives_bcs ff_passives_wcs \
+           tt_hot_high ff_hot_high ss_mid_low tt_cold tt_hot ff_mid_high; do runs+="spread:$c "; done
+  for c in tt slow_hot slow_cold fast_cold fast_hot_low slow_cold_high tt_hot_high ff_hot_high \
+           ss_mid_low tt_cold tt_hot ff_mid_high; do
+    runs+="trimmed:$c "
+  done
+  for c in tt slow_hot slow_cold fast_cold; do runs+="bias_vdd:$c "; done
+  for r in $runs; do
+    b=${r%%:*}; c=${r##*:}
+    while [ "$(jobs -rp | wc -l)" -ge "$jobs_max" ]; do sleep 2; done
+    signoff sim "$cfg" "$b" --corner "$c" --samples 0 -j 1 --out "$out/$b.$c" > "$out/$b.$c.log" 2>&1 &
+  done
+  wait
+  python3 tools/spread_record.py "$out" > doc/records/spread.md || exit 1
+  echo "wrote doc/records/spread.md"
   exit 0
 fi
 if [ "$rec" = drawn ]; then

@@ -8,6 +8,9 @@ Usage: python3 doc/plots/datasheet_plots.py [--root build] [--out doc/img]
   model_temperature.png     the model's loss and bandwidth over temperature after the 27 °C trim
   stability_corners.png     mu and the stable |Gamma| against frequency after the trim, four corners
                             (the same runs as s21_trimmed_corners)
+  temperature_x.png         x, the loss and the stable region against temperature at ss / tt / ff,
+                            this design against the one before it (doc/records/spread.md and
+                            spread_before.md, make spread-record)
 A plot whose data file is missing or garbled is not drawn; the script names it and exits 1.
 """
 import argparse
@@ -26,7 +29,6 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import meas  # noqa: E402  (the benches' wrdata reader and the stability measurements)
 import trimlib  # noqa: E402  (the two-port files' reader)
-TRANSISTORS = "transistors, extracted pair/DAC/mirror"
 TEMPS = (-40, -20, 0, 27, 50, 75, 105)
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -66,6 +68,14 @@ def figures(path, names):
         return {n: float(figs[n]) for n in names}
     except (KeyError, ValueError) as e:  # a figure missing, or not a number
         raise DataError(f"garbled {path}: figure missing or not a number: {e}") from None
+
+
+def netlists(run):
+    """What the run simulated (trimlib.cells_simulated)."""
+    try:
+        return trimlib.cells_simulated(run)
+    except trimlib.BenchError as e:
+        raise DataError(str(e)) from None
 
 
 def source(kind, record, runs, path):
@@ -127,7 +137,7 @@ def s21_trimmed(root, png):
     ax.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", xlim=(3, 9))
     ax.legend(loc="lower center", fontsize=8)
     finish(fig, [ax], "S21 after the trim (27 °C, 1.2 V), measured at each corner",
-           source(TRANSISTORS, "datasheet", "trimmed_wave.tt, trimmed.*", paths[0]), png)
+           source(netlists(os.path.dirname(paths[0])), "datasheet", "trimmed_wave.tt, trimmed.*", paths[0]), png)
 
 
 def trim_waveform(root, png, t0_ns=550.0):
@@ -155,7 +165,7 @@ def trim_waveform(root, png, t0_ns=550.0):
     for a in axs:
         a.legend(loc="upper left", fontsize=7, ncol=3)
     finish(fig, axs, "One trim at tt by the sequencer: code, detector outputs, comparator",
-           source(TRANSISTORS, "datasheet", "trimmed_wave.tt", path), png)
+           source(netlists(os.path.dirname(path)), "datasheet", "trimmed_wave.tt", path), png)
 
 
 def model_temperature(root, png):
@@ -181,6 +191,64 @@ def model_temperature(root, png):
            source("model", "model", "model_temps.*", log), png)
 
 
+def temperature_table(path):
+    """The spread record's table against temperature (tools/spread_record.py): {process:
+    {quantity: [values at -40, 27, 105 C]}} for x, the insertion loss and stable_gamma, and the
+    record's first lines (what was simulated)."""
+    if not os.path.isfile(path):
+        raise DataError(f"missing {path}")
+    with open(path) as fh:
+        text = fh.read()
+    if "## Against temperature" not in text:
+        raise DataError(f"garbled {path}: no table against temperature")
+    sec = text.split("## Against temperature", 1)[1].split("\n## ", 1)[0]
+    out = {}
+    for ln in sec.splitlines():
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if len(cells) != 5 or not re.match(r"^(ss|tt|ff), ", cells[0]):
+            continue
+        try:
+            vals = [float(v) for v in cells[2:]]
+        except ValueError:
+            raise DataError(f"garbled {path}: {ln.strip()}") from None
+        out.setdefault(cells[0].split(",")[0], {})[cells[1]] = vals
+    for proc in ("ss", "tt", "ff"):
+        for q in ("x", "insertion loss dB", "stable_gamma"):
+            if q not in out.get(proc, {}):
+                raise DataError(f"garbled {path}: no {q} row for {proc}")
+    return out, text.split("\n\n", 2)[1]
+
+
+def temperature(root, png):
+    """x, the loss and the stable region against temperature at ss / tt / ff, the design against
+    the one before it (doc/records/spread.md and spread_before.md, make spread-record)."""
+    recs = os.path.join(ROOT, "doc", "records")
+    after, head = temperature_table(os.path.join(recs, "spread.md"))
+    before, head_b = temperature_table(os.path.join(recs, "spread_before.md"))
+    m = re.search(r"These runs are of ([^.]+)\.", open(os.path.join(recs, "spread_before.md")).read())
+    if not m:
+        raise DataError("garbled doc/records/spread_before.md: it does not name its design")
+    temps = (-40, 27, 105)
+    fig, axs = plt.subplots(3, 1, sharex=True, figsize=(8, 7))
+    rows = (("x", "x = -Re Y / G_L"), ("insertion loss dB", "insertion loss (dB)"),
+            ("stable_gamma", "stable |Gamma| at both ports"))
+    axs[1].axhline(3.3, color="0.5", ls="--", lw=0.8, label="goal 3.3 dB")
+    axs[2].axhline(0.85, color="0.5", ls="--", lw=0.8, label="goal 0.85")
+    for k, (proc, vdd) in enumerate((("ss", "1.08 V"), ("tt", "1.2 V"), ("ff", "1.32 V"))):
+        for a, (q, lab) in zip(axs, rows):
+            a.plot(temps, after[proc][q], "o-", color=f"C{k}", ms=4, label=f"{proc}, {vdd}")
+            a.plot(temps, before[proc][q], "s--", color=f"C{k}", ms=3, lw=0.9, alpha=0.7,
+                   label=f"{proc}, before" if q == "x" else None)
+            a.set(ylabel=lab)
+    for a in axs:
+        a.axvline(27, color="0.3", lw=0.8, ls=":")
+        a.legend(loc="best", fontsize=7, ncol=3)
+    axs[2].set(xlabel="temperature (°C), trim at 27 °C and 1.2 V", xlim=(-50, 115))
+    finish(fig, axs, "After the one trim: x, the loss and the stable region against temperature",
+           f"source: records spread (this design, solid) and spread_before ({m.group(1)}, dashed), "
+           f"make spread-record; {head.split('Netlists: ', 1)[-1].split(chr(10))[0] if 'Netlists: ' in head else 'netlists not named'}", png)
+
+
 def stability(root, png):
     curves = []
     for c in CORNERS:
@@ -203,7 +271,8 @@ def stability(root, png):
     axs[0].legend(loc="upper left", fontsize=7, ncol=3)
     axs[1].legend(loc="upper left", fontsize=7, ncol=2)
     finish(fig, axs, "Stability with other terminations after the trim (27 °C, 1.2 V), at each corner",
-           source(TRANSISTORS, "datasheet", "trimmed_wave.tt, trimmed.*",
+           source(netlists(run_dir(root, "datasheet", "trimmed_wave", "tt")), "datasheet",
+                  "trimmed_wave.tt, trimmed.*",
                   os.path.join(run_dir(root, "datasheet", "trimmed_wave", "tt"), "sp_fwd.txt")), png)
 
 
@@ -216,13 +285,13 @@ def main():
     failed = 0
     for name, plot in (("s21_vs_code_tt", s21_vs_code), ("s21_trimmed_corners", s21_trimmed),
                        ("trim_waveform_tt", trim_waveform), ("model_temperature", model_temperature),
-                       ("stability_corners", stability)):
+                       ("stability_corners", stability), ("temperature_x", temperature)):
         try:
             plot(args.root, os.path.join(args.out, name + ".png"))
         except DataError as e:
             print(f"{name}.png not drawn: {e}", file=sys.stderr)
             failed += 1
-    print(f"datasheet_plots: {5 - failed} of 5 plots drawn", file=sys.stderr if failed else sys.stdout)
+    print(f"datasheet_plots: {6 - failed} of 6 plots drawn", file=sys.stderr if failed else sys.stdout)
     return 1 if failed else 0
 
 

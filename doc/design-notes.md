@@ -145,6 +145,15 @@ an entry says otherwise.
   -6.65 mV in the single step), and the smallest margin can be a lower code's (code 12 at tt,
   -6.79 mV). Why the single step reads 0.2 mV higher was not traced further.
 
+### W11. A trim run stopped at 13 ns with its time step too small
+- Seen: with the DAC's normal-mode pedestal at 15 units (B12), `trimmed` at tt and tt_hot_high
+  (the same trim) failed: the power-up ramp stopped at 13.2 ns ("Timestep too small"); the same
+  deck with 16 units, or with `method=gear`, or with every node given 1 Tohm to ground, ran.
+- Cause: a node without a DC path while the supply ramps through 0.8 V (the trim deck, unlike the
+  held decks, had no shunt); which netlist trips it is numerical luck.
+- Fix: `.option rshunt=1e12` in the trim deck and in `whole`'s deck, as the held decks have had
+  (bench/trimlib.py, bench/whole.py); 1 Tohm is far below any figure.
+
 ## Pair, resonator and inverters
 
 ### P1. Fixture bench read Z0 = 37.2 ohm and Q = 2.69
@@ -256,6 +265,53 @@ an entry says otherwise.
   kit's model depends on the finger width.
 - Fix: the schematic's cascodes and the reference's replica (MUB) in 16 um fingers (ng), as
   drawn.
+
+### B12. The normal-mode fraction follows the trim code (design review K6)
+- Seen: the spread record on the drawn leaves of 6a947e0 (`make spread-record`, bench/spread.py,
+  doc/records/spread_before.md: x on transistors at the onset code, held in normal mode at the
+  trim point): x = 1.053 at ss (code 21), 0.987 at tt (15), 0.955 at ff (10). At the passives
+  crossings, where the resistor corner moves the code and the MOS process does not follow it,
+  x went with the code: 0.965 for ss MOS at code 10 (res bcs), 1.025 for ff MOS at code 20 (res
+  wcs). About +0.9 % of x a code, whatever set the code.
+- Cause: k = 3/6 is the same fraction of the onset current at every code, while x after the trim
+  rises with the current level at which the onset falls.
+- Fix: a normal-mode pedestal in the DAC: 4 more units switched on by `normal` (15 in normal mode,
+  11 in test mode) and 7 diode units in normal mode instead of 6: k = (3/7)(15 + code)/(11 + code),
+  0.51 / 0.49 / 0.48 at codes 10 / 15 / 21. Test mode, the trim point and the search are
+  unchanged. New rows: dac_normal_pedestal (signoff/dac.toml, 15 units within half an LSB);
+  frac_mirror's k_ratio window re-derived for 3/7 (signoff/frac_mirror.toml).
+- The DAC's normal-mode pedestal was chosen between 16 and 15 units from schematic runs of
+  `trimmed` at the four corners and four crossings (T8).
+
+### B13. The DAC ran out of headroom at 1.08 V when hot (design review K7, R8)
+- Seen: the spread record of 6a947e0 at slow_hot: the step from 1.2 to 1.08 V cut the tail
+  current 8.2 %, of which the DAC's headroom 4.6 %, the reference 3.0 % and the mirror 0.8 %; iin
+  sat at 0.285 V, where the DAC sinks 6 % less than at 0.6 V (a DC sweep of the DAC alone).
+- Cause: the pMOS diode's VSG (0.8 V at ss and 105 C with W/L 400) and the DAC units' own Vdsat at
+  I_u ~ 13 uA (B10).
+- Fix: the DAC sinks half the current. cgm_ref's replica is 16 DAC units fed 8 I_ref (I_u =
+  I_ref / 2), and frac_mirror's pMOS mirror is 1:2 (16 output units against 8 input, the cascode
+  branch 4 units), so the tails carry what they did. The input's VSG falls and the units' Vdsat
+  with it: iin 0.348 V at slow_hot, where the DAC's part of the supply step is -0.6 %. bias_supply
+  on the schematic: 2.58 / 4.52 / 3.25 / 2.46 % at tt / slow_hot / slow_cold / fast_cold (2.70 /
+  6.46 / 3.45 / 2.57 % before, CI run of 7d77f3b); the rest at slow_hot is the reference's own
+  (its cascode MC2 leaves saturation at 1.08 V and 105 C), not touched here.
+- Not taken: DAC units at W/L 4 (8u/2u) kept the current at 0.285 V within 4 % but lost output
+  resistance (-1.4 % from 1.32 to 1.2 V at tt), which would break bias_supply at tt and fast_cold;
+  a level-shifted pMOS diode (a source follower from iin to the mirror's gate) puts a second pole
+  on a gate line of about 10 pF, unstable without some 60 pF of compensation.
+
+### B14. A temperature term in the reference (design review K6, K8)
+- Seen: with B12 and B13 alone (schematic spread runs), x at the onset code was 1.050 at slow_cold
+  and 0.989 at slow_hot: the same die, 6 % apart, from its temperature step (the reference's I_u
+  rises 35 % from 27 to 105 C, the lines' loss 14 % and the pair's -G at a fixed current falls
+  11 %).
+- Fix: 8 % of the reference's R in rhigh (0.6 kohm, w 1 um, l 0.5 um, the kit's shortest, -2300
+  ppm/K) in series with rppd (21.5 um), so that I_u rises faster with temperature: 4.17 / 5.75 /
+  8.08 uA at -40 / 27 / 105 C at tt (4.31 / 5.75 / 7.78 before), the same 5.75 uA at 27 C. It acts
+  in both modes and is zero at the trim point; rhigh's own corner spread (+-25 %) moves the onset
+  code at ff from 10 to 9, which B12's fraction follows. Design notes T3 had tried 10 % in rhigh
+  without B12, when the onset code's move at ff cost loss.
 
 ## Detector, comparator and kick
 
@@ -477,6 +533,16 @@ from four causes:
   level 6.6 % higher than at Cc = 60 fF where 10 % was expected, L8), its quiet level by under
   0.7 mV.
 
+### L10. The DAC's wider array broke the latch-up rule
+- Seen: the DAC drawn with its normal-mode pedestal (B12: 46 units, a 7 x 7 core in a 9 x 9 ring
+  of dummies) failed the kit's LU.b: the centre unit's n+ lay 21.4 um from the nearest substrate
+  tie (at most 20 um).
+- Fix: a p+ tie strip in every gap between rows, from the ring to the tap bar, under each row's
+  vss line; every unit still has the same strips above and below it (layout/dac.tcl).
+  `signoff run signoff/dac.toml` then ended SIGNOFF PASS: DNL 0.100 / 0.077 / 0.127 LSB worst
+  over 30 mismatch samples at tt / slow_hot / fast_cold, the normal-mode pedestal 14.90 to 15.07
+  LSB; without mismatch the extracted DNL is within 0.003 LSB of the schematic's.
+
 ## Noise and compression benches
 
 ### N1. Gear integration read the transient gain 0.17 dB high
@@ -497,6 +563,12 @@ from four causes:
   onoise_n.xdut.xcore.xbias.xref.xrh.nr1"): its check that kit resistors make noise in .noise
   read the reference's rhigh, which B7 removed.
 - Fix: the check reads the reference's rppd and the detector's rhigh gate resistor on a2.
+
+### N5. The noise figure could not find the reference's resistor
+- Seen: every `trimmed` run failed after its trim: "0 devices rppd on {'s2', 'vss'} in cgm_ref".
+- Cause: B14 split the reference's R; the rppd now runs from s2 to rh.
+- Fix: the noise bench finds it on s2 and rh (bench/trimlib.py NOISE_RESISTORS); the extracted
+  reference keeps the label rh.
 
 ## Model
 
@@ -697,6 +769,49 @@ the insertion loss at most 5 dB (3 dB as the goal), centre and bandwidth in thei
   code's current, through the quench switches). Runs: `signoff sim signoff/sikar.toml idle
   --corner C` on the design of commit 21686fc.
 
+### T8. The spread of x after the one trim, and its goals (design review K2, K6 to K9)
+- Seen: the spread record of 6a947e0 (doc/records/spread_before.md, every leaf extracted): x at
+  the onset code 0.987 / 0.954 / 1.051 / 0.956 at tt / slow_hot / slow_cold / fast_cold, a spread
+  of 1.10. Its parts: process at the trim point +6.7 % at ss and -3.2 % at ff (the code, B12);
+  temperature at ss -5.0 % hot and +1.3 % cold (at tt -1.7 % hot, at ff +1.3 %); the supply step
+  to 1.08 V at slow_hot -4.6 % (the DAC's headroom -4.6 % and the reference -3.0 % of tail
+  current, B13). The trimmed die: loss 3.84 dB at slow_hot and 3.36 dB at fast_cold, stable_gamma
+  0.831 at slow_cold, the noise figure 13.10 dB at slow_hot, stable_gamma 0.795 at ss / 1.32 V /
+  -40 C.
+- Goals, in one run: spread at most 1.05 over the four corners, loss at most 3.3 dB, stable_gamma
+  at least 0.85 and the noise figure at most 13 dB at every corner; stable_gamma at least 0.8 at
+  every crossing where the die is trimmed; bias_supply no worse.
+- What binds: stable_gamma is not a function of x alone. Over the runs below, at the same loss the
+  hot dice have about 0.03 less stable region than the cold ones: for 0.85 a cold die needs about
+  2.1 dB of loss, a die at 27 C 2.5 dB and a hot one 3.1 dB. At slow_hot the window between 3.1
+  and 3.3 dB is about 1.5 % of x, less than one code (about 2 % of x at code 21), and the trim
+  lands at the onset or one code above it (decision_at_onset): no fraction holds both goals there
+  on every die. A flat x (spread 1.0) is not what the stable region wants: x should fall by about
+  4 % from -40 to 105 C.
+- Attempt 1 (B12 with a normal-mode pedestal of 16 units, B13, B14; schematic runs of
+  `signoff sim signoff/records/records.toml trimmed --corner C --schematic` and of `spread`):
+  x at the onset code 1.009 / 1.000 / 1.013 / 0.968 (spread 1.046); the trimmed die (codes 15 /
+  22 / 22 / 10, one above the onset at ss and ff): loss 2.75 / 2.76 / 2.28 / 2.87 dB,
+  stable_gamma 0.865 / 0.828 / 0.860 / 0.903, noise figure 11.47 / 12.94 / 9.32 / 10.08 dB; at
+  the crossings stable_gamma 0.830 (slow_cold_high), 0.772 (fast_hot_low), 0.739 (ff_hot_high),
+  0.806 (tt_hot_high): the hot dice over-cancelled, most at ff (design review K8), where the
+  mirror's normal-mode gain rises 8 % from 27 to 105 C (below).
+- Attempt 2 (the pedestal at 15 units, the design; the same schematic runs): x at the onset code
+  0.987 / 0.984 / 0.995 / 0.941 (spread 1.057); the trimmed die (codes 15 / 22 / 22 / 10): loss
+  3.15 / 3.08 / 2.54 / 3.32 dB, stable_gamma 0.889 / 0.848 / 0.878 / 0.926, noise figure 11.57 /
+  13.02 / 9.38 / 10.19 dB; crossings 0.852 / 0.817 / 0.790 / 0.837. Every goal within 0.02 of its
+  bound or met, three just missed (slow_hot's stable region and noise figure, fast_cold's loss)
+  and the crossing ff_hot_high.
+- Attempt 3: the same design with every leaf drawn and extracted (the CI run; figures in the
+  spread record, doc/records/spread.md, and in signoff/pending for what stays missed).
+- Left: the ff die's hot over-cancellation is frac_mirror's normal-mode gain, +13.6 % over 60/7 at
+  ff and 105 C against +2.9 % at tt and 27 C (a DC run of the chain at code 9): the normal-mode
+  diode units sit at VGS 0.14 V there (weak inversion, L 0.5 um), below the y + Vdsat their
+  cascodes need, so the diode units' drains sit at 0.13 V against the tails' 0.23 V. Curing it
+  needs units in moderate inversion (about 16 times the density: narrower or longer units),
+  which costs the tails' headroom at slow_hot (tail_margin_normal 59 mV on the schematic); not
+  tried here.
+
 ## Logic checks and records
 
 ### S1. CI's Icarus check stopped CI on a good Icarus
@@ -710,3 +825,10 @@ the insertion loss at most 5 dB (3 dB as the goal), centre and bandwidth in thei
 - Cause: the plot asked for strictly rising time, and ngspice writes a time point twice at a
   source's breakpoint.
 - Fix: time must not fall; the common-time and strobe checks stay (doc/plots/datasheet_plots.py).
+
+### S3. The spread bench's DAC bits shorted the probe pair's drains
+- Seen: the first spread runs read the pair's -Re Y as -0.29 mS on the chain's tail and +3.3 mS
+  on a fixed one at the same current.
+- Cause: the DAC's bit sources were named b1 ... b4, the same nodes as the probe pairs' drains, so
+  three drains sat on DC sources.
+- Fix: the bits are c0 ... c4 (bench/spread.py).

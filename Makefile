@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JINV    := build/extracted/jinv387.spice build/extracted/jinv204.spice
 REDUCED := $(patsubst layout/%.tcl,build/extracted/reduced/%.spice,$(filter-out layout/jinv%,$(wildcard layout/*.tcl)))
 
-.PHONY: spread-record drawn-record crossings review-r4 review-r6 loss-law k-tradeoff trim-own detector-sweep step-limit stability-attempts model-records model-params datasheet
+.PHONY: spread-record absorber-record drawn-record crossings review-r4 review-r6 loss-law k-tradeoff trim-own detector-sweep step-limit stability-attempts model-records model-params datasheet
 .PHONY: all rtl layout extracted whole test test-own test-meas test-rtl signoff runtimes pending clean
 
 all: whole
@@ -101,6 +101,10 @@ k-tradeoff: rtl layout extracted
 # tt and ff hot at high supply (bench/spread.py, block runs), and the goals from the trimmed die
 spread-record: rtl layout extracted
 	tools/records.sh spread
+# the port absorber at each port (design notes T5), the mu >= 1 attempt that came closest, rerun on
+# this design: its loss at slow_hot and mu at the four corners (doc/records/absorber.md)
+absorber-record: rtl layout extracted
+	tools/records.sh absorber
 
 # the full detector sweep on the whole die (design review R1: codes onset-2 ... onset+4, one trial
 # step each), and the step limits of the trim run against 20 ps throughout (design notes W9)

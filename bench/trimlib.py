@@ -171,7 +171,16 @@ def header(temp_c=None):
 #   --meas-tmax PS              the measurement run's step limit in ps in place of the bench's
 #                               own (the step-limit record compares the former limits with these)
 RECORD = {"trim_ports": "50", "line_tc": None, "line_law": "flat", "wave": False, "trim_tmax_ps": None,
-          "meas_tmax_ps": None}
+          "meas_tmax_ps": None, "port_absorber": False}
+# The port absorber of design notes T5 (attempt 3 at mu >= 1, a record, not the design): a series
+# cap_cmim (11.5 um square, ~230 fF) into rppd (49.9 ohm) to ground at each port, in the trim run
+# and the measurement alike
+PORT_ABSORBER = """* port absorber (record option --port-absorber; design notes T5)
+xabc1 p1 pab1 cap_cmim w=11.5u l=11.5u
+xabr1 pab1 0 0 rppd w=4u l=0.5u
+xabc2 p2 pab2 cap_cmim w=11.5u l=11.5u
+xabr2 pab2 0 0 rppd w=4u l=0.5u
+"""
 LINE_LAWS = ("flat", "sqrtf", "constq")
 TMAX_OPTIONS = {"--trim-tmax": "trim_tmax_ps", "--meas-tmax": "meas_tmax_ps"}
 
@@ -183,6 +192,9 @@ def parse_record_args(argv):
         key = args.pop(0)
         if key == "--wave":
             RECORD["wave"] = True
+            continue
+        if key == "--port-absorber":
+            RECORD["port_absorber"] = True
             continue
         if key not in ("--trim-ports", "--line-tc", "--line-law", *TMAX_OPTIONS) or not args:
             raise BenchError(f"unknown or incomplete option {key!r}")
@@ -223,7 +235,8 @@ def core_text():
                              fixture, flags=re.I)
         if n != 1:
             raise BenchError("the resonator's tc parameter was not found")
-    return net + "\n" + fixture + inline(os.path.join(ROOT, "fixture", "port50.spice"), cells)
+    extra = PORT_ABSORBER if RECORD["port_absorber"] else ""
+    return net + "\n" + fixture + inline(os.path.join(ROOT, "fixture", "port50.spice"), cells) + extra
 
 
 def swap_line_law(text, law, cells):

@@ -135,11 +135,13 @@ def test_record_args_set_ports_and_tc():
     try:
         T.parse_record_args(["--trim-ports", "open1", "--line-tc", "0.00353"])
         assert T.RECORD == {"trim_ports": "open1", "line_tc": 0.00353, "line_law": "flat", "wave": False,
-                            "trim_tmax_ps": None, "meas_tmax_ps": None}
+                            "trim_tmax_ps": None, "meas_tmax_ps": None, "port_absorber": False}
         assert T.trim_tmax_ps() == T.TRIM_TMAX_PS and T.meas_tmax_ps(10) == 10
         T.parse_record_args(["--wave", "--trim-tmax", "20", "--meas-tmax", "5"])
         assert T.RECORD["wave"] is True
         assert T.trim_tmax_ps() == 20.0 and T.meas_tmax_ps(10) == 5.0
+        T.parse_record_args(["--port-absorber"])
+        assert T.RECORD["port_absorber"] is True
     finally:
         T.RECORD.update(saved)
 

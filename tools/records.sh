@@ -2,7 +2,7 @@
 # Record runs outside CI: runs `signoff sim` on signoff/records/records.toml for each bench and
 # corner of a record, in parallel (one run folder and one thread a run), and writes the figures
 # that each run printed, or its failure, to doc/records/RECORD.md (a generated file).
-#   tools/records.sh crossings | r4 | r6 | loss_law | ktable | trim_own | model | datasheet | detector | step | drawn | spread
+#   tools/records.sh crossings | r4 | r6 | loss_law | ktable | trim_own | model | datasheet | detector | step | drawn | spread | absorber
 set -uo pipefail
 cd "$(dirname "$0")/.."
 rec=${1:?record name}
@@ -96,8 +96,10 @@ case $rec in
     # the whole filter after its trim where the budgets bind: fast and hot at low supply
     # (design review G3) and slow and cold at high supply (stability)
     runs+="trimmed:fast_hot_low trimmed:slow_cold_high"
+    # and hot at high supply (design review K8), where a hot-side term would over-correct
+    runs+=" trimmed:tt_hot_high trimmed:ff_hot_high"
     target=crossings
-    what="Each block's shortest bench once at the crossings that the specification's ranges allow: slow and cold (slow_cold, ss 1.08 V -40 C), fast and hot at low supply (fast_hot_low, ff 1.08 V 105 C), and passives against transistors at the trim point (ss_passives_bcs: ss MOS with res and cap bcs; ff_passives_wcs: ff MOS with res and cap wcs); then the trimmed filter at fast_hot_low and at slow_cold_high (ss 1.32 V -40 C)." ;;
+    what="Each block's shortest bench once at the crossings that the specification's ranges allow: slow and cold (slow_cold, ss 1.08 V -40 C), fast and hot at low supply (fast_hot_low, ff 1.08 V 105 C), and passives against transistors at the trim point (ss_passives_bcs: ss MOS with res and cap bcs; ff_passives_wcs: ff MOS with res and cap wcs); then the trimmed filter at fast_hot_low, at slow_cold_high (ss 1.32 V -40 C), and at tt and ff at 105 C and 1.32 V (tt_hot_high, ff_hot_high: design review K8)." ;;
   r4)
     runs="trimmed:tt trimmed:slow_hot r4_open1:tt r4_open1:slow_hot r4_open:tt r4_open:slow_hot"
     target=review-r4
@@ -106,6 +108,10 @@ case $rec in
     runs="trimmed:slow_hot trimmed:fast_cold r6_tc0:slow_hot r6_tc0:fast_cold r6_tc353:slow_hot r6_tc353:fast_cold"
     target=review-r6
     what="Design review R6: the resonators' loss temperature coefficient at +0.18 %/K (the design, trimmed), 0 (r6_tc0) and +0.353 %/K (r6_tc353), trimmed at 27 C and measured at the corner." ;;
+  absorber)  # design notes T5: the port absorber, the mu >= 1 attempt that came closest
+    runs="absorber:tt absorber:slow_hot absorber:slow_cold absorber:fast_cold"
+    target=absorber-record
+    what="Design notes T5, attempt 3 at mu >= 1 on this design: a series cap_cmim (11.5 um square) into rppd (49.9 ohm) to ground at each port, present in the trim at 27 C and 1.2 V and in the measurement at the corner (bench/trimmed.py --port-absorber): code, loss, bandwidth, mu_min and the stable region." ;;
   loss_law)  # design review H6: the trimmed die on three loss laws of the line, and the lines alone
     runs="fixture_law_flat:tt fixture_law_sqrtf:tt fixture_law_constq:tt"
     for c in tt slow_cold slow_hot fast_cold; do

@@ -22,7 +22,7 @@ doc/datasheet.md.
             |             |     |             |
             +--[pair1]----+     +--[pair2]----+--- peak_det --- strongarm --> cmp
                  | tail1             | tail2
- kick switch on a1      tails <- frac_mirror (x10 test, x5 normal) <- dac I_u(11+code) <- cgm_ref (rppd)
+ kick switch on a1      tails <- frac_mirror (x20 test, x60/7 normal) <- dac I_u(11+code), I_u(15+code) normal <- cgm_ref
                         quench: tail current steered off the pairs
  sequencer (rtl/sikar_seq.sv): code[4:0] normal quench kick det_en sample strobe flag
 ```
@@ -170,8 +170,9 @@ is on the pending list.
   transistors), then `signoff run` on each configuration in `signoff/` (`sikar.toml`, kind
   models; `pair.toml`, `dac.toml`, `frac_mirror.toml`, `cgm_ref.toml`, `peak_det.toml`,
   `strongarm.toml`, `kick.toml` and `jinv.toml`, kind analog), the simulation's cost (`make runtimes`,
-  `tools/runcost.py`: each run's wall time and time points, the trim-class runs and the
-  core-minutes, held to design review H5's budgets) and the pending list.
+  `tools/runcost.py`: each run's time points and the trim-class runs, held to design review H5's
+  budgets, which are counts; each run's wall time and the core-minutes are printed as
+  information, machines differ in speed) and the pending list.
 - `make layout`: the drawn blocks (Magic Tcl on the kit's generators) into build/layout/;
   `make extracted`: each block's LVS match and C-only extraction (`signoff extract`), reduced by
   `layout/reduce.py` (parallel fingers merged, dummies dropped) for the whole-circuit runs.
@@ -187,7 +188,11 @@ is on the pending list.
   `make k-tradeoff` (the normal-mode fraction k against loss, bandwidth, mu and the stable
   region at the four corners), `make loss-law` (the lines with R' constant, as sqrt(f) and as f,
   each with Q 3.4 at 6.53 GHz, and the trimmed die on each), `make stability-attempts` (the
-  attempts at mu >= 1 on ideal elements, `bench/stability_ideal.py`).
+  attempts at mu >= 1 on ideal elements, `bench/stability_ideal.py`), `make absorber-record`
+  (the port absorber, the attempt that came closest, on the die), and for the trimmed Q over
+  temperature (design review K2): `make spread-record` (`bench/spread.py`: x on transistors at
+  the held code and the parts of its drift from the trim point, at the four corners, the
+  crossings and -40 / 27 / 105 C at each process, with the goals, `tools/spread_record.py`).
 - `make datasheet`: the datasheet's record runs (the trimmed S21 at each corner, a trim
   waveform), then its plots (`doc/plots/datasheet_plots.py`, matplotlib) and the layout pictures
   (`doc/plots/layout_png.py`, run with `$PYTHON_EXE`, which has the klayout module) into doc/img/;
@@ -215,13 +220,15 @@ is on the pending list.
 - `bench/`: plain ngspice decks (block benches, `whole_own.sp`), the command benches (`whole.py`,
   `trimmed.py`, `idle.py`, `compression.py`, `model.py`, and the design benches `onset.py`,
   `det_onset.py`, `noise.py`, which no row uses; the record benches `k_tradeoff.py`,
-  `stability_ideal.py`, `fixture_law_*.sp`), their shared `trimlib.py`, the measurements `meas.py`
-  (passband, decay, onset, trials, and the two-port stability: mu, the stable |Gamma|),
+  `spread.py`, `stability_ideal.py`, `fixture_law_*.sp`), their shared `trimlib.py`, the
+  measurements `meas.py` (passband, decay, onset, trials, the spread of x and its parts, and the
+  two-port stability: mu, the stable |Gamma|),
   the noise figure and the tone's amplitude `meas_nf_tone.py`, the model's fits `modelfit.py`,
   the logic's benches (`sequencer.py` around the model, `reset_test.py`); `tester.spice` is the
   test set-up shared by the trim runs.
 - `tools/`: reports that are not benches: the cost report `runcost.py`, the record runner
-  `records.sh` and the side-by-side records' writer `side_by_side.py`.
+  `records.sh`, the side-by-side records' writer `side_by_side.py` and the spread record's
+  writer `spread_record.py`.
 - `tests/`: tests of the measurement code, the model's fits, the benches' own checks and log
   readers, the flow's report reader, the netlist reduction and the sequencer's edge cases;
   `tests/rtl/`: the sequencer's benches (edge cases, around the model, reset);

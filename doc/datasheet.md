@@ -8,8 +8,9 @@ coupled to each other and to 50 ohm ports by cap_cmim J-inverters (C01 = C23 = 3
 204 fF), form the filter; an nMOS
 cross-coupled pair across each line cancels most of its loss. A production test mode trims each
 die without RF equipment: a successive-approximation sequencer finds the tail current at which the
-filter starts to oscillate, and in normal mode the tails carry 3/6 of the current of that code,
-a fixed margin below the onset. The tester reads a flag and a 5-bit code, and the code is stored
+filter starts to oscillate, and in normal mode the tails carry a fraction of the current of that
+code that falls gently with the code, k = (3/7)(15 + code)/(11 + code), 0.51 to 0.48 (the code
+carries the process: design notes B12), a margin below the onset. The tester reads a flag and a 5-bit code, and the code is stored
 (fuses) and loaded at every power-up.
 
 | feature | value (tt unless named) | source |
@@ -40,7 +41,7 @@ layout, extracted. "CI" is the CI run named in section 8.
             |             |     |             |
             +--[pair1]----+     +--[pair2]----+--- peak_det --- strongarm --> cmp
                  | tail1             | tail2
- kick switch on a1      tails <- frac_mirror (x10 test, x5 normal) <- dac I_u(11+code) <- cgm_ref (rppd)
+ kick switch on a1      tails <- frac_mirror (x20 test, x60/7 normal) <- dac I_u(11+code), I_u(15+code) normal <- cgm_ref
                         quench: tail current steered off the pairs
 
  tester: clk rst_n test_en load code_in[4:0]  -->  sikar_seq  -->  code[4:0] normal quench kick
@@ -51,9 +52,9 @@ layout, extracted. "CI" is the CI run named in section 8.
 |---|---|---|
 | pair (x2) | design/pair.spice | 2 x sg13_lv_nmos 32 um / 0.13 um, cross-coupled: the negative conductance (drawn) |
 | jinv387 (x2), jinv204 | design/jinv387.spice, jinv204.spice | the J-inverters C01 = C23 = 387 fF and C12 = 204 fF, cap_cmim with their stubs, bottom plates on the ports and on a2 (drawn) |
-| cgm_ref | design/cgm_ref.spice | constant-gm beta multiplier on rppd (6.5 kohm), with start-up: I_u = 9.8 / 11.2 / 13.1 uA at ss / tt / ff, 27 C (model fit, CI) (drawn) |
-| dac | design/dac.spice | 5-bit binary nMOS current DAC, pedestal of 11 units: I_u (11 + code) (drawn, 42-unit common-centroid array) |
-| frac_mirror | design/frac_mirror.spice | pMOS 1:1 mirror, nMOS diode array of 3 units (test) or 6 (normal), two tails of 30 cascoded units: I_tail = (30/N) I_dac (drawn) |
+| cgm_ref | design/cgm_ref.spice | constant-gm beta multiplier on rppd (5.6 kohm) and rhigh (0.6 kohm) in series, with start-up; a 16-unit replica sets I_u = I_ref / 2: I_u = 4.95 / 5.75 / 6.79 uA at ss / tt / ff, 27 C (cgm_iu, sch) (drawn) |
+| dac | design/dac.spice | 5-bit binary nMOS current DAC, pedestal of 11 units and 4 more in normal mode: I_u (11 + code) in test mode, I_u (15 + code) in normal mode (drawn, 46-unit common-centroid array) |
+| frac_mirror | design/frac_mirror.spice | pMOS 1:2 mirror, nMOS diode array of 3 units (test) or 7 (normal), two tails of 30 cascoded units: I_tail = 2 (30/N) I_dac (drawn) |
 | kick | design/kick.spice | nMOS switch and rppd: a 0.33 mA step into a1 to start a trial (drawn) |
 | peak_det | design/peak_det.spice | AC-coupled source followers on a2/b2, hold node, baseline sampled each quench, threshold I_b R_d ~ 6 mV (drawn) |
 | strongarm | design/strongarm.spice | latched comparator with SR latch, clocked by strobe (drawn) |
@@ -70,7 +71,7 @@ Analog die (`sikar_core` in design/sikar.spice; `sikar` adds the two lines):
 | p2 | RF out | port 2, into a 50 ohm load (the LNA input on chip), AC-coupled through C23 |
 | a1, b1, a2, b2 | analog | the two lambda/2 lines' ends (line 1: a1-b1, line 2: a2-b2); each line's centre is fed from vdd through its RF choke |
 | code0..code4 | in | DAC bits (b0 LSB), from the sequencer through sg13g2_buf_1 |
-| normal | in | 1: normal-mode fraction (6 diode units), 0: test mode (3 units) |
+| normal | in | 1: normal mode (the DAC's 4 normal-mode pedestal units on, 7 diode units in the fraction mirror), 0: test mode (3 units) |
 | quench, kick, det_en, sample, strobe | in | test-mode controls: tails off, kick, detector bias, baseline sample, comparator clock |
 | cmp | out | comparator, 1 = the filter oscillates; to the sequencer through sg13g2_buf_1 |
 | vdd, vss | supply | 1.08 to 1.32 V; vss the ground plane of the lines |

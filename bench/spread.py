@@ -19,8 +19,9 @@ run's temperature), and beside them:
 x = -Re(Y) / G_L at f_q, Y the admittance that a differential probe across pair 1's drains sees
 (the pair and its shunts, as the model's x), G_L = pi / (8 z0 q0) (1 + tc (T - 27)) the fixture
 line's conductance at f_q (bench/modelfit.py reads z0, q0, f_q and tc from fixture/resonator.spice).
-Prints code, x_trim, x_temp, x (the corner), the tail current and tail node at each run, and the
-parts of the drift (bench/meas.py spread_parts), each in %: temperature and supply steps, and within
+Prints code, x_trim, x_temp, x (the corner), the tail current and tail node at each run, x_p1 (x at
+the corner one code above the onset, where the trim may land: decision_at_onset), and the parts of
+the drift (bench/meas.py spread_parts), each in %: temperature and supply steps, and within
 each the lines' loss, the pair's -G at a fixed tail current and the tail current; the tail current's
 own split into the reference (I_u), the DAC's headroom and the mirror, in % of current. The process
 part at the trim point is x_trim against tt's x_trim (the record, tools/spread_record.py).
@@ -141,6 +142,10 @@ def main():
     i0 = trim["i0"]
     tmp = run_point(folder, "temp", code, temp, vt, fx, i0)
     cor = run_point(folder, "corner", code, temp, vdd, fx, i0)
+    # the trim lands at the onset or one code above it (decision_at_onset): x at onset + 1 too
+    if code >= 31:
+        raise T.BenchError(f"onset code {code}: no code above it in the DAC")
+    p1 = run_point(folder, "corner_p1", code + 1, temp, vdd, fx, i0)
     parts = meas.spread_parts(trim, tmp, cor, I_STEP)
     print(f"code = {code}")
     for tag, p in (("trim", trim), ("temp", tmp), ("corner", cor)):
@@ -152,6 +157,8 @@ def main():
         print(f"g_{tag}_ms = {p['g_chain'] * 1e3:.4f}")
     for k, v in parts.items():
         print(f"{k} = {v:.4f}")
+    print(f"itail_p1_ma = {p1['itail'] * 1e3:.4f}")
+    print(f"x_p1 = {p1['g_chain'] / p1['gl']:.4f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@ Sikar: design review table
 The project's one table of review findings: the architecture review (R1 to R10), the second
 review of the plan (C1 to C4), the review of the first whole circuit (F1 to F6), the review of
 the revised bias chain (G1 to G5), the review of the signed-off second order and of the plan for
-the third-order mode (H1 to H6) and the review of the single-trim sign-off (J1 to J3). Each row
+the third-order mode (H1 to H6), the review of the single-trim sign-off (J1 to J3) and the
+review of the trimmed Q over temperature (K1 to K10). Each row
 gives the failing case, its severity (high: a specification row or the trim fails; medium: a
 budget or a corner loses its margin; low: a document or a minor figure), the fix or the reason
 for none, the test or run that covers it, and its result today.
@@ -54,9 +55,10 @@ The figures are those of the runs named in the README's results table.
      - high
      - A pMOS 1:1 self-cascode mirror sources the DAC current into the diode array.
      - ``bias_dc`` (codes 0 to 31, both modes; rows bias_ratio, bias_monotonic)
-     - Monotonic at every corner. Ratio error 3.3 % (tt), 2.9 % (slow_cold), 3.0 %
-       (fast_cold) against 2 %: unmet after three attempts (design notes B1, B3/B4, B10),
-       listed in signoff/pending
+     - Monotonic at every corner. Ratio error 2.74 % (tt), 2.62 % (slow_cold), 2.55 %
+       (fast_cold) against 2 % with the 1:2 mirror and the normal-mode pedestal (3.19 / 2.89 /
+       2.98 % before; design notes B13): unmet after the attempts B1, B3/B4, B10, B13, listed in
+       signoff/pending
    * - R4
      - The trim depends on the port terminations: open pads lower the onset.
      - medium
@@ -88,12 +90,11 @@ The figures are those of the runs named in the README's results table.
        3/6 since design review H6 (design notes T1, T2).
      - ``trimmed`` at slow_hot and fast_cold (rows insertion_loss, bandwidth, stability);
        ``make review-r6`` (record, doc/records/r6.md): TC 0 and +0.353 %/K
-     - With k = 3/6: IL 3.97 dB at slow_hot, 2.96 dB at fast_cold (TC +0.18 %/K). Bracket
-       (record, rerun with k = 3/6): TC 0 gives IL 1.35 / 5.37 dB at slow_hot / fast_cold and
-       stable_gamma 0.753 at slow_hot; TC +0.353 %/K gives IL 6.25 dB at slow_hot and
-       stable_gamma 0.717 at fast_cold (at k = 3/5 the only miss was a bandwidth of 0.76 GHz at
-       fast_cold, now 1.05 GHz): the line's TC moves x after the 27 C trim as the corners' own
-       drift does; listed (signoff/pending review_r6_bracket)
+     - With the held trim (K2, CI run of 68ef20a): IL 3.00 dB at slow_hot, 3.13 dB at fast_cold
+       (TC +0.18 %/K). Bracket (record, rerun on 68ef20a): TC 0 gives IL 0.23 / 5.51 dB at
+       slow_hot / fast_cold and stable_gamma 0.662 at slow_hot; TC +0.353 %/K gives IL 5.36 dB at
+       slow_hot and stable_gamma 0.748 at fast_cold: the line's TC moves x after the 27 C trim as
+       the corners' own drift does; listed (signoff/pending review_r6_bracket)
    * - R7
      - The operating-point budget left out the pair's own loss and the MIM corner.
      - medium
@@ -114,21 +115,20 @@ The figures are those of the runs named in the README's results table.
      - medium
      - Mirrors L >= 0.5 um with cascodes, the reference's drains equalised.
      - ``bias_vdd`` (VDD 1.08 to 1.32 V at code 14; row bias_supply)
-     - 2.7 % at tt, 2.6 % at fast_cold; 3.5 % at slow_cold and 6.4 % at slow_hot (the DAC's
-       headroom at 1.08 V): unmet after three attempts (B5, B9, B10), listed in signoff/pending
+     - 2.65 % at tt, 2.54 % at fast_cold; 3.40 % at slow_cold and 4.56 % at slow_hot (6.46 %
+       before the DAC ran at half its current, design notes B13; the rest at slow_hot is the
+       reference's cascode at 1.08 V and 105 C): unmet after the attempts B5, B9, B10, B13,
+       listed in signoff/pending
    * - R9
      - CI time counted one trim where the rows need about 33.
      - medium
      - One ``trimmed`` run a corner serves five rows; the extracted netlists are reduced
        (parallel fingers merged, dummies dropped) so that the drawn blocks cost no more than
-       their schematics.
-     - Per-run times and time points printed by CI (``make runtimes``, ``tools/runcost.py``) and
-       the CI time
-     - In the CI run of 7f38ba3 the sign-off ran 17 trim-class runs of 2.8 to 5.5 minutes and
-       CI took 16 min 3 s on 8 cores (85.1 core-minutes of simulation), with the model, the
-       sequencer bench, the flow and four planted faults; the 30 minutes are met, the 5 minutes a
-       run not at fast_cold (5.0 and 5.1) and in sample 1 (5.5): listed in signoff/pending, answered
-       by H5's counts
+       their schematics. The budget is H5's counts, not minutes (K4): machines differ in speed.
+     - The count of trim-class runs and each trim run's time points, printed by CI (``make
+       runtimes``, ``tools/runcost.py``, which prints wall times and core-minutes as information)
+     - Answered by H5's counts (K4): 17 trim-class runs in the CI run of 68ef20a; the time points
+       a trim run are H5's row
    * - R10
      - P1dB (stretch) short at gm/Id 10.
      - low
@@ -298,9 +298,11 @@ The figures are those of the runs named in the README's results table.
        43 before), 2.8 to 5.5 minutes each; CI 16 min 3 s on 8 cores, 85.1 core-minutes of
        simulation (34 min 48 s and 434 core-minutes before, by the review's count). Every
        code, onset and decision equals the 20 ps runs' and the former benches'
-       (doc/records/step_limit.md, doc/records/one_trim.md). A trim run writes 38,655 to 91,187
-       time points (47,429 at tt; 113,312 before): the budget of 60,000 is missed at slow_hot,
-       slow_cold, fast_cold and sample 1, listed in signoff/pending (design notes W9). The
+       (doc/records/step_limit.md, doc/records/one_trim.md). A trim run writes 34,142 to 100,093
+       time points in the CI run of 68ef20a (53,436 at tt; about 20,000 to 29,000 an oscillating
+       trial, so a search with four oscillating trials, sample 1 at tt, writes the most): the
+       budget of 60,000 is missed at slow_hot, slow_cold, fast_cold and samples 1 and 3, listed in
+       signoff/pending (design notes W9). The
        comparator fault is caught in 5 to 6 s a corner (comparator_offset); ``det_transfer``,
        ``det_hold`` and ``cmp_offset`` write about 39,000, 27,600 and 12,000 points (410,000,
        206,000, 201,000 before; design notes D8), more than the few thousand asked
@@ -317,14 +319,14 @@ The figures are those of the runs named in the README's results table.
      - Rows stable_gamma (corners and 8 samples), gamma_kick, idle_open_kick, open_ports_kick
        and the stretch row mu_min, all from ``trimmed``'s held die and ``idle``;
        ``make stability-attempts``, ``make k-tradeoff``, ``make loss-law`` (records)
-     - Partly met (CI run of 7d77f3b, every leaf extracted): stable_gamma 0.882 / 0.892 / 0.831 /
-       0.929 at tt / slow_hot / slow_cold / fast_cold and 0.860 to 0.878 over 8 samples (0.633
-       before H6; 0.858 / 0.896 / 0.835 / 0.907 in the CI run of 21686fc, before the leaves were
-       drawn); the kick at ``|Gamma|`` = 0.8 with the worst phases settles in 3.6 to 4.5 ns; idle
-       with both ports open 1.65 to 1.90 ns. Cost: insertion loss 1.88 to 3.84 dB (was -0.25 to
-       1.77 at k = 3/5), noise figure 13.10 dB at slow_hot (stretch 13). Not met: mu_min -0.12 to
-       -0.33 (stretch), the both-ports-open kick rings on at tt and slow_cold, and the crossing
-       ss / 1.32 V / -40 C reads stable_gamma 0.7954 (record); all listed in signoff/pending
+     - Partly met (CI run of 68ef20a, every leaf extracted, with the held trim of K2):
+       stable_gamma 0.882 / 0.844 / 0.871 / 0.918 at tt / slow_hot / slow_cold / fast_cold and
+       0.855 to 0.890 over 8 samples (0.882 / 0.892 / 0.831 / 0.929 in the CI run of 7d77f3b);
+       the kick at ``|Gamma|`` = 0.8 with the worst phases settles in 3.8 to 5.8 ns; idle with
+       both ports open 1.65 to 1.90 ns. Insertion loss 2.42 to 3.13 dB, noise figure at most
+       12.90 dB (K2). Not met: mu_min -0.20 to -0.35 (stretch), the both-ports-open kick rings on
+       at tt, slow_hot and slow_cold (it settled at slow_hot before K2's higher x there); the
+       crossings in the crossings record; all listed in signoff/pending
    * - J1
      - No whole-die row is met on a drawn die: four leaves and the kit's cells ran from SPICE,
        the J-inverters carried an estimated 10 % bottom-plate load.
@@ -359,7 +361,104 @@ The figures are those of the runs named in the README's results table.
      - medium
      - Stays pending with its attempts (design notes W9); the budget is not eased.
      - Time points of each trim run, printed by CI (``make runtimes``)
-     - Open: see signoff/pending review_h5_points for the counts of the last CI run; the
-       drawn leaves' cost budget (1.3 times 98.8 core-minutes) was met in the CI run of 7d77f3b
-       (114.2) and of 84ac624 (103.6), and missed in a run of 47ae7a7 (131.2), the same
-       circuits and time points: review_j1_cost
+     - Open: see signoff/pending review_h5_points for the counts of the last CI run. The drawn
+       leaves' cost budget in core-minutes left the pending list with K4: the same circuits
+       measured 91.1 to 131.2 core-minutes on machines of one kind
+   * - K1
+     - The stable region cost selectivity: S21 4.5 GHz 12.0 to 17.1 dB and 7.5 GHz 7.8 to 9.7 dB
+       below its peak.
+     - high
+     - The third-order mode ``sikar3`` with a zero on each side (architecture section 6).
+     - The rejection and zero rows of ``sikar3``
+     - Open: ``sikar3`` is not built yet (signoff/pending review_h1_h4); this row belongs to it
+   * - K2
+     - The spread of x after the one trim caps every trade in both modes (x 1.10 from slow_hot to
+       slow_cold on transistors, doc/records/spread_before.md).
+     - high
+     - Decomposed by ``bench/spread.py`` (``make spread-record``); its largest parts cut in
+       normal mode only: the fraction follows the trim code (design notes B12), the DAC runs at
+       half its current (B13), a temperature term in the reference (B14); the trim point, test
+       mode, the codes and the search unchanged (onset codes 21 / 15 / 9; ff moved from 10 by
+       rhigh's corner).
+     - The spread record (doc/records/spread.md) and ``trimmed`` at the four corners in the CI
+       run of 68ef20a
+     - Partly met (design notes T8, three attempts): loss 3.01 / 3.00 / 2.42 / 3.13 dB at tt /
+       slow_hot / slow_cold / fast_cold (at most 3.3: met; 3.84 at slow_hot and 3.36 at
+       fast_cold before), noise figure 11.42 / 12.90 / 9.25 / 10.02 dB (at most 13: met, the
+       stretch row off the pending list), stable_gamma 0.882 / 0.844 / 0.871 / 0.918 (0.85 missed
+       at slow_hot, where the window is narrower than a code); x's spread over the four corners
+       1.046 at the trimmed dice's codes (1.057 at the onset codes; 1.10 before); crossings 0.784
+       to 0.844 (0.784 at ff / 1.32 V / 105 C missed); what stays missed is listed in
+       signoff/pending (review_k2_goals, review_h6_crossing)
+   * - K3
+     - A die whose onset is the first trial's code had no quiet-margin figure.
+     - high
+     - When the search tried no code below the onset, ``trimmed`` runs one trial step at
+       onset - 1 on the same die held at the trim point (``trimlib.held_trial``) and takes its
+       margin; an onset at code 0 is an error, never an empty figure.
+     - ``tests/test_meas.py`` (the trial reader with the held-out sample's trial list: 16 quiet,
+       then 24, 20, 18, 17); quiet_margin_mismatch over 8 samples
+     - Done: in the CI run of 68ef20a sample 1 at tt is such a die (onset 16, first trial 16
+       quiet, trimmed to 17): its margin, measured at code 15, is 6.24 mV; 6.24 to 7.09 mV over
+       the 8 samples (at least 4)
+   * - K4
+     - Two cost budgets were limits by seconds.
+     - medium
+     - Budgets are counts only: at most 17 trim-class runs and 60,000 time points a trim run
+       (H5); review_j1_cost and review_r9 left the pending list. CI still prints wall times and
+       core-minutes, as information.
+     - ``make runtimes`` (``tools/runcost.py``), printed by CI
+     - Done: 17 trim-class runs in the CI run of 68ef20a; the time points stay open
+       (review_h5_points)
+   * - K5
+     - The datasheet plots named an older netlist.
+     - low
+     - Each plot's source line is read from its run's netlists (``trimlib.cells_simulated``:
+       the cells' header lines that the sign-off tool writes), and the spread record names them
+       too.
+     - ``tests/test_trimlib.py`` (extracted, schematic, mixed, missing); the regenerated plots
+     - Done: the plots of ``make datasheet`` on 68ef20a read "every leaf extracted" with the
+       cells named
+   * - K6
+     - At -40 C the spread is process, which no temperature or supply term sees.
+     - high
+     - A normal-mode pedestal: k = (3/7)(15 + code)/(11 + code), from the trim code (design
+       notes B12); checked at the passives crossings, where the resistor corner moves the code.
+     - The spread record at the four corners and the crossings
+     - Done in normal mode: x at the trim point on transistors 1.023 / 0.987 / 0.966 at ss / tt /
+       ff (1.053 / 0.987 / 0.955 before); at the passives crossings 0.974 (code 9) and 0.999
+       (code 20), 0.965 and 1.025 before (spread record)
+   * - K7
+     - The supply lever breaks rows that hold today.
+     - high
+     - No supply term; the DAC's headroom fixed (half its current, B13) in the same change as the
+       cold-side lever of K6; bias_supply judged in the same run.
+     - bias_supply at every corner, stable_gamma at slow_cold and at ss / 1.32 V / -40 C
+     - Met: bias_supply 2.65 / 4.56 / 3.40 / 2.54 % (no worse at any corner than 2.70 / 6.46 /
+       3.45 / 2.57 %); stable_gamma 0.871 at slow_cold and 0.844 at ss / 1.32 V / -40 C (0.831 and
+       0.795 before; crossings record)
+   * - K8
+     - A hot-side term sized on slow_hot over-corrects tt and ff when hot.
+     - high
+     - tt and ff at 105 C / 1.32 V in the crossings and spread records; the hot correction is the
+       DAC's headroom at low supply (B13); the temperature term (B14) is small, acts cold too,
+       and was sized with the crossings in view (T8).
+     - The crossings record and the spread record
+     - Partly met: the over-correction at ff and 105 C is frac_mirror's normal-mode gain there
+       (+13.6 % over 60/7, design notes T8), not cured; figures in the records, listed in
+       signoff/pending (review_k2_goals)
+   * - K9
+     - The spread was judged on a model fit whose error was as large as the goal.
+     - medium
+     - x measured on transistors at the held code (``bench/spread.py``); the model's bias law has
+       the normal-mode pedestal P_norm, and its fit error at the operating code is printed.
+     - The spread record; the model bench's bias_fit_err_code_op_pct
+     - Met: fit error at the operating code 0.18 / 1.53 / 0.07 / 0.13 % at tt / slow_hot /
+       slow_cold / fast_cold (at most 2; over every code 5.57 % at slow_hot, 8.90 before);
+       model_agreement 0.029 to 0.199 dB
+   * - K10
+     - The ``sikar3`` bound leaves out the code step and the die's extra loss per resonator.
+     - medium
+     - The bound recomputed with +-1 code and the die's loss per resonator before building.
+     - The recomputed bound in the design notes; the rows of ``sikar3``
+     - Open: belongs to the third-order mode, not built yet (review_h1_h4)

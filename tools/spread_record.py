@@ -85,6 +85,23 @@ def need(figs, key, what):
     return figs[key]
 
 
+def held_x(spread, trimmed, points, missing):
+    """x at the trimmed die's held code: the onset's, or one code up's where the trim landed
+    there (decision_at_onset); a trim elsewhere, or one code up not run, is listed as missing."""
+    held = {}
+    for c in points:
+        if c in spread and c in trimmed:
+            step = int(round(trimmed[c]["code"] - spread[c]["code"]))
+            if step == 0:
+                held[c] = spread[c]["x"]
+            elif step == 1 and "x_p1" in spread[c]:
+                held[c] = spread[c]["x_p1"]
+            else:
+                missing.append(f"trimmed at {c} holds code {trimmed[c]['code']:.0f}, not the onset "
+                               f"{spread[c]['code']:.0f} or one above where x was run: x not measured there")
+    return held
+
+
 def fmt(v, nd=2):
     return f"{v:+.{nd}f}"
 
@@ -138,16 +155,20 @@ def main(argv):
     w("## x on transistors at the held code")
     w("")
     w("| point | process, supply, temperature | code | tail current mA, trim point / here | "
-      "tail node V here | -Re Y mS | G_L mS | x at the trim point | x here |")
-    w("|---|---|---|---|---|---|---|---|---|")
+      "tail node V here | -Re Y mS | G_L mS | x at the trim point | x here | x here, one code up |")
+    w("|---|---|---|---|---|---|---|---|---|---|")
     for c in CORNERS + CROSSINGS:
         f = spread.get(c)
         if f is None:
-            w(f"| {c} | {ABOUT[c]} | missing | | | | | | |")
+            w(f"| {c} | {ABOUT[c]} | missing | | | | | | | |")
             continue
         w(f"| {c} | {ABOUT[c]} | {f['code']:.0f} | {f['itail_trim_ma']:.3f} / "
           f"{f['itail_corner_ma']:.3f} | {f['vtail_corner_v']:.3f} | {f['g_corner_ms']:.3f} | "
-          f"{f['gl_corner_ms']:.3f} | {f['x_trim']:.4f} | {f['x']:.4f} |")
+          f"{f['gl_corner_ms']:.3f} | {f['x_trim']:.4f} | {f['x']:.4f} | "
+          f"{f['x_p1']:.4f} |" if 'x_p1' in f else
+          f"| {c} | {ABOUT[c]} | {f['code']:.0f} | {f['itail_trim_ma']:.3f} / "
+          f"{f['itail_corner_ma']:.3f} | {f['vtail_corner_v']:.3f} | {f['g_corner_ms']:.3f} | "
+          f"{f['gl_corner_ms']:.3f} | {f['x_trim']:.4f} | {f['x']:.4f} | not run |")
     w("")
     w("## The drift from the trim point, in %")
     w("")
@@ -204,10 +225,19 @@ def main(argv):
     xs = {c: spread[c]["x"] for c in CORNERS if c in spread}
     if len(xs) == len(CORNERS):
         ratio, hi, lo = meas.x_spread(xs)
-        goal(f"x's spread over the four corners at most {SPREAD_MAX}",
+        goal(f"x's spread over the four corners at most {SPREAD_MAX}, at the onset code",
              f"{ratio:.4f} ({hi} {xs[hi]:.4f} over {lo} {xs[lo]:.4f})", ratio <= SPREAD_MAX)
     else:
-        goal(f"x's spread over the four corners at most {SPREAD_MAX}", "not measured: a corner is missing", False)
+        goal(f"x's spread over the four corners at most {SPREAD_MAX}, at the onset code",
+             "not measured: a corner is missing", False)
+    held = held_x(spread, trimmed, CORNERS, missing)
+    if len(held) == len(CORNERS):
+        ratio, hi, lo = meas.x_spread(held)
+        goal(f"x's spread over the four corners at most {SPREAD_MAX}, at the trimmed dice's codes",
+             f"{ratio:.4f} ({hi} {held[hi]:.4f} over {lo} {held[lo]:.4f})", ratio <= SPREAD_MAX)
+    else:
+        goal(f"x's spread over the four corners at most {SPREAD_MAX}, at the trimmed dice's codes",
+             "not measured: a corner is missing", False)
     for c in CORNERS:
         f = trimmed.get(c)
         if f is None:
@@ -251,8 +281,9 @@ def main(argv):
     w("")
     w("| process, supply | quantity | " + " | ".join(f"{t} C" for t in GRID_TEMPS) + " |")
     w("|---|---|" + "---|" * len(GRID_TEMPS))
+    xheld = {c: {"x": v} for c, v in held_x(spread, trimmed, [p for g in GRID for p in g[2]], []).items()}
     for proc, vdd, pts in GRID:
-        for label, src, key, nd in (("x", spread, "x", 4), ("insertion loss dB", trimmed, "il_db", 2),
+        for label, src, key, nd in (("x", xheld, "x", 4), ("insertion loss dB", trimmed, "il_db", 2),
                                     ("stable_gamma", trimmed, "stable_gamma", 3)):
             cells = [f"{src[c][key]:.{nd}f}" if c in src else "missing" for c in pts]
             w(f"| {proc}, {vdd:g} V | {label} | " + " | ".join(cells) + " |")

@@ -225,9 +225,13 @@ def temperature(root, png):
     recs = os.path.join(ROOT, "doc", "records")
     after, head = temperature_table(os.path.join(recs, "spread.md"))
     before, head_b = temperature_table(os.path.join(recs, "spread_before.md"))
-    m = re.search(r"These runs are of ([^.]+)\.", open(os.path.join(recs, "spread_before.md")).read())
+    m = re.search(r"These runs are of the design of commit ([0-9a-f]+)",
+                  open(os.path.join(recs, "spread_before.md")).read())
     if not m:
         raise DataError("garbled doc/records/spread_before.md: it does not name its design")
+    net = re.search(r"^Netlists: (transistors[^(;]*)", open(os.path.join(recs, "spread.md")).read(), re.M)
+    if not net:
+        raise DataError("garbled doc/records/spread.md: it does not name its netlists")
     temps = (-40, 27, 105)
     fig, axs = plt.subplots(3, 1, sharex=True, figsize=(8, 7))
     rows = (("x", "x = -Re Y / G_L"), ("insertion loss dB", "insertion loss (dB)"),
@@ -245,8 +249,8 @@ def temperature(root, png):
         a.legend(loc="best", fontsize=7, ncol=3)
     axs[2].set(xlabel="temperature (°C), trim at 27 °C and 1.2 V", xlim=(-50, 115))
     finish(fig, axs, "After the one trim: x, the loss and the stable region against temperature",
-           f"source: records spread (this design, solid) and spread_before ({m.group(1)}, dashed), "
-           f"make spread-record; {head.split('Netlists: ', 1)[-1].split(chr(10))[0] if 'Netlists: ' in head else 'netlists not named'}", png)
+           f"source: {net.group(1).strip()}; records spread (solid) and spread_before "
+           f"(design of {m.group(1)}, dashed)", png)
 
 
 def stability(root, png):

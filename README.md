@@ -37,42 +37,41 @@ their own layout, extracted (`parasitics = "c"`); only the top level, which plac
 and the resonator fixture are netlists. **Schematic** means every block as its schematic. **Model**
 is the real-number model (`model/sikar_model.sv`) fitted from block runs at the corner.
 
-Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 7d77f3b,
+Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 68ef20a,
 2026-12-24: `signoff run signoff/sikar.toml`, extracted), except the schematic lines of the
-passband rows, which come from the drawn-leaves record (`make drawn-record`,
-doc/records/drawn.md: the same circuits with every leaf from its schematic). One trim a die serves every figure of that die: `trimmed` prints
-the passband, decay, current, noise figure, the onset at the trim point, the decision's margins
-from its own trial steps and the stability with other terminations (two-port S from 1 to 14 GHz,
-the stable |Gamma| region, mu, kicks at |Gamma| = 0.8 and with both ports open). The
-normal-mode fraction is k = 3/6 (design notes T1, T2). Drawing the leaves moved the figures that
-the strays set (the inverters' loads at the line ends, the detector's decision): the design was
-re-centred, C01 = C23 = 387 fF and the detector's coupling ratio restored (design
-notes L6 to L9). The datasheet (doc/datasheet.md) has the full tables and plots.
+passband rows, which come from schematic runs of `trimmed` on the same circuits (design notes T8,
+attempt 2). One trim a die serves every figure of that die: `trimmed` prints the passband, decay,
+current, noise figure, the onset at the trim point, the decision's margins from its own trial
+steps and the stability with other terminations (two-port S from 1 to 14 GHz, the stable |Gamma|
+region, mu, kicks at |Gamma| = 0.8 and with both ports open). The trimmed Q is held over
+temperature (design review K2): in normal mode the fraction follows the trim code, k = (3/7)(15 +
+code)/(11 + code), the DAC runs at half its current for headroom at 1.08 V, and the reference has
+a small temperature term (design notes B12 to B14, T8; the spread record, doc/records/spread.md).
+The datasheet (doc/datasheet.md) has the full tables and plots.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
 | function_tt: whole.gain_db | >= -8 dB | -3.19 (code 15, flag 1) | | | | extracted | met |
-| function: whole.gain_db (trim at 27 C, code loaded at the corner) | >= -8 dB | -3.19 | -3.99 (code 21) | -2.26 (code 21) | -3.70 (code 10) | extracted | met |
-| centre: trimmed.fc_ghz | 5.7 to 6.3 GHz | 6.132 | 6.096 | 6.123 | 6.173 | extracted | met |
-| | | 6.103 | 6.069 | 6.098 | 6.141 | schematic | |
-| insertion_loss: trimmed.il_db | <= 5 dB | 3.02 | 3.84 | 1.88 | 3.36 | extracted | met |
-| | | 2.71 | 3.64 | 1.68 | 3.55 | schematic | |
-| bandwidth: trimmed.bw_ghz | 0.8 to 1.6 GHz | 1.279 | 1.426 | 1.346 | 1.208 | extracted | met |
-| | | 1.240 | 1.397 | 1.316 | 1.198 | schematic | |
-| stability: trimmed.decay_ns (1 mA kick) | <= 200 ns | 1.63 | 1.13 | 1.64 | 1.36 | extracted | met |
-| | | 1.72 | 1.14 | 1.73 | 1.37 | schematic | |
-| stability_mismatch: 8 samples at tt | <= 200 ns | 1.63 to 1.72 | | | | extracted | met |
-| insertion_loss_mismatch: 8 samples at tt | <= 5 dB | 2.64 to 2.94 (codes 15 to 16) | | | | extracted | met |
-| trim_accuracy: trimmed.code_error (onset at 27 C, 1.2 V) | <= 1 code | 0 (15 against 15) | 0 (21 against 21) | 0 (= slow_hot) | 0 (10 against 10) | extracted | met |
-| dac_span: trimmed.onset_code (27 C, 1.2 V) | 4 to 27 | 15 | 21 | 21 | 10 | extracted | met |
-| supply_current: trimmed.idd_ma | <= 13 mA | 3.81 | | | | extracted | met |
+| function: whole.gain_db (trim at 27 C, code loaded at the corner) | >= -8 dB | -3.19 | -3.15 (code 22) | -2.78 (code 22) | -3.48 (code 10) | extracted | met |
+| centre: trimmed.fc_ghz | 5.7 to 6.3 GHz | 6.132 | 6.089 | 6.124 | 6.172 | extracted | met |
+| | | 6.105 | 6.064 | 6.099 | 6.140 | schematic | |
+| insertion_loss: trimmed.il_db | <= 5 dB | 3.01 | 3.00 | 2.42 | 3.13 | extracted | met |
+| | | 3.15 | 3.08 | 2.54 | 3.32 | schematic | |
+| bandwidth: trimmed.bw_ghz | 0.8 to 1.6 GHz | 1.279 | 1.352 | 1.390 | 1.194 | extracted | met |
+| | | 1.273 | 1.348 | 1.384 | 1.185 | schematic | |
+| stability: trimmed.decay_ns (1 mA kick) | <= 200 ns | 1.63 | 1.49 | 1.55 | 1.78 | extracted | met |
+| stability_mismatch: 8 samples at tt | <= 200 ns | 1.55 to 1.73 | | | | extracted | met |
+| insertion_loss_mismatch: 8 samples at tt | <= 5 dB | 2.57 to 3.16 (codes 15 to 17) | | | | extracted | met |
+| trim_accuracy: trimmed.code_error (onset at 27 C, 1.2 V) | <= 1 code | 0 (15 against 15) | 1 (22 against 21) | 1 (= slow_hot) | 1 (10 against 9) | extracted | met |
+| dac_span: trimmed.onset_code (27 C, 1.2 V) | 4 to 27 | 15 | 21 | 21 | 9 | extracted | met |
+| supply_current: trimmed.idd_ma | <= 13 mA | 3.75 | | | | extracted | met |
 | startup: startup.iref_ratio | >= 0.98 | 1.000 | 1.000 | 1.000 | 1.000 | extracted | met |
-| model_agreement: model.s21_error_db (model against transistors at the model's code) | <= 1 dB | 0.063 | 0.274 | 0.074 | 0.064 | model; extracted | met |
+| model_agreement: model.s21_error_db (model against transistors at the model's code) | <= 1 dB | 0.029 | 0.199 | 0.041 | 0.093 | model; extracted | met |
 | sequencer_bench: sequencer.failures (26 cases around the model) | 0 | 0 | | | | model, RTL | met |
 | sequencer_reset: reset.unknowns (Icarus) | 0 | 0 | | | | RTL | met |
 | flow_violations: flow.violations (stock OpenROAD flow) | 0 | 0 | | | | routed | met |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate, 100 MHz) | >= 0 ns | setup 2.651, hold 0.129 | | | | routed | met |
-| noise_figure (stretch): trimmed.nf_db, estimated from .noise at the held code | <= 13 dB | 11.42 | 13.10 | 9.13 | 10.08 | extracted | missed at slow_hot (stretch; listed) |
+| noise_figure (stretch): trimmed.nf_db, estimated from .noise at the held code | <= 13 dB | 11.42 | 12.90 | 9.25 | 10.02 | extracted | met (stretch) |
 | compression (stretch): compression.ip1db_dbm | >= -18 dBm | -13.7 | | | | extracted | met |
 
 The project's own rows (design review; the same CI run):
@@ -80,21 +79,21 @@ The project's own rows (design review; the same CI run):
 | row | limit | tt | slow_hot | slow_cold | fast_cold | status |
 |---|---|---|---|---|---|---|
 | trim_accuracy_mismatch: trimmed.code_error, 8 samples (F4) | <= 1 code | 0 to 1 | | | | met |
-| quiet_margin_mismatch: trimmed.quiet_margin_mv, the trim's trials below the onset, 8 samples (G4) | >= 4 mV | 6.57 to 7.50 | | | | met |
-| decision_at_onset: trimmed.flip_error (R1, whole die) | 0 to 1 code | 0 | 0 | 0 | 0 | met |
+| quiet_margin_mismatch: trimmed.quiet_margin_mv, the trim's trials below the onset, 8 samples (G4, K3) | >= 4 mV | 6.24 to 7.09 | | | | met |
+| decision_at_onset: trimmed.flip_error (R1, whole die) | 0 to 1 code | 0 | 1 | 1 | 1 | met |
 | comparator_offset: cmp_offset.os_mv (R1 offset budget) | -3 to 3 mV | -0.02 | 0.23 | 0.23 | -0.02 | met |
-| stable_gamma: trimmed.stable_gamma, the largest \|Gamma\| both ports may present at once, 1 to 14 GHz (H6) | >= 0.8 | 0.882 | 0.892 | 0.831 | 0.929 | met |
-| stable_gamma_mismatch: the same, 8 samples (H6) | >= 0.8 | 0.860 to 0.878 | | | | met |
-| gamma_kick: trimmed.gamma_decay_ns, both ports at \|Gamma\| = 0.8, worst phases (H6) | <= 40 ns | 4.46 | 4.08 | 4.43 | 3.55 | met |
-| mu_min (stretch): trimmed.mu_min, Edwards-Sinsky, 1 to 14 GHz (H6) | >= 1 | -0.30 | -0.12 | -0.33 | -0.14 | missed (stretch; listed) |
-| open_ports_kick: trimmed.open_decay_ns, both ports open (H6) | <= 20 ns | never settles | 17.43 | never settles | 9.22 | open (pending) |
+| stable_gamma: trimmed.stable_gamma, the largest \|Gamma\| both ports may present at once, 1 to 14 GHz (H6) | >= 0.8 | 0.882 | 0.844 | 0.871 | 0.918 | met |
+| stable_gamma_mismatch: the same, 8 samples (H6) | >= 0.8 | 0.855 to 0.890 | | | | met |
+| gamma_kick: trimmed.gamma_decay_ns, both ports at \|Gamma\| = 0.8, worst phases (H6) | <= 40 ns | 4.53 | 5.76 | 5.12 | 3.81 | met |
+| mu_min (stretch): trimmed.mu_min, Edwards-Sinsky, 1 to 14 GHz (H6) | >= 1 | -0.30 | -0.35 | -0.20 | -0.23 | missed (stretch; listed) |
+| open_ports_kick: trimmed.open_decay_ns, both ports open (H6) | <= 20 ns | never settles | never settles | never settles | 11.38 | open (pending) |
 | idle_open_kick: idle.idle_decay_ns, `idle` = 1, both ports open, code 31 (H6) | <= 20 ns | 1.86 | 1.65 | 1.90 | 1.87 | met |
-| tail_margin_normal: tail_margin.margin_normal_mv (G2) | >= 0 mV | 226 | 87 | 185 | 298 | met |
-| tail_margin_test: tail_margin.margin_test_mv, 27 C 1.2 V (G2) | >= 0 mV | 157 | 141 | | 175 | met |
-| model_x_window: model.x_norm, loss cancelled in normal mode (R7, model) | 0.72 to 1.30 | 0.984 | 0.921 | 1.024 | 0.961 | met |
+| tail_margin_normal: tail_margin.margin_normal_mv (G2) | >= 0 mV | 227 | 68 | 191 | 302 | met |
+| tail_margin_test: tail_margin.margin_test_mv, 27 C 1.2 V (G2) | >= 0 mV | 156 | 142 | | 170 | met |
+| model_x_window: model.x_norm, loss cancelled in normal mode (R7, model) | 0.72 to 1.30 | 0.987 | 0.971 | 0.993 | 0.950 | met |
 | bias_monotonic (R3) | 1 | 1 | | 1 | 1 | met |
-| bias_ratio: bias_dc.ratio_err_pct (R3) | <= 2 % | 3.19 | | 2.89 | 2.98 | open (pending) |
-| bias_supply: bias_vdd.itail_vdd_pct (R8) | <= 3 % | 2.70 | 6.46 | 3.45 | 2.57 | open (pending) |
+| bias_ratio: bias_dc.ratio_err_pct (R3) | <= 2 % | 2.74 | | 2.62 | 2.55 | open (pending) |
+| bias_supply: bias_vdd.itail_vdd_pct (R8) | <= 3 % | 2.65 | 4.56 | 3.40 | 2.54 | open (pending) |
 | detector_trip: det_transfer.trip_mv (R1, block level) | 20 to 35 mV | 46.7 | 42.2 | 21.8 | 52.5 | open (pending) |
 | detector_dc_step, hold_forgets (R1, R2) | 0 | 0 | 0 | 0 | 0 | met |
 | fixture_z0, fixture_q, fixture_f_half (f(lambda/2) = 1/(2 td)) | 33.9 to 34.6 ohm; 3.33 to 3.47; 7.9 to 8.1 GHz | 34.32; 3.379; 7.995 | | | | met |
@@ -104,9 +103,10 @@ Each drawn block's own row (its configuration, the block alone; SIGNOFF PASS in 
 | block: row | limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
 | pair: -Re Y at 6 GHz, 2.5 mA | >= 3.38 mS | 4.73 | 4.23 | 5.08 |
-| dac: DNL over 30 mismatch samples a corner (worst of the three corners 0.108 LSB), monotonic | <= 0.5 LSB | met | met | met |
-| frac_mirror: k, normal over test mode | 0.475 to 0.52 | 0.502 | 0.510 | 0.500 |
-| cgm_ref: reference current I_u at 27 C, 1.2 V | 8.45 to 18.44 uA | 11.43 | 10.03 | 13.18 |
+| dac: DNL over 30 mismatch samples a corner, monotonic | <= 0.5 LSB | 0.100 | 0.077 | 0.127 |
+| dac: normal-mode pedestal, 30 mismatch samples a corner | 14.5 to 15.5 LSB | 14.92 to 15.06 | 14.95 to 15.06 | 14.90 to 15.07 |
+| frac_mirror: the mirror's share of k, normal over test mode | 0.36 to 0.451 | 0.431 | 0.441 | 0.429 |
+| cgm_ref: reference current I_u at 27 C, 1.2 V | 4.17 to 9.04 uA | 5.747 | 4.951 | 6.786 |
 | peak_det: quiet level outp - outn, no tone | -9 to -4 mV | -6.99 | -6.01 | -8.13 |
 | strongarm: input offset | -3 to 3 mV | -0.02 | 0.23 | -0.02 |
 | kick: current step at 27 C, 1.2 V | 0.11 to 1.0 mA | 0.335 | 0.284 | 0.397 |
@@ -118,19 +118,23 @@ unterminated), costs 289 standard cells and 3856 um2 of sg13g2_stdcell area, in 
 
 With other terminations (design review H6): the trimmed die is stable with any passive
 terminations whose |Gamma| stays within 0.8 (VSWR 9:1) at both ports at once, at every corner
-and mismatch sample, and a kick at that |Gamma| with the worst phases settles in about 5 ns; it
-is not unconditionally stable (mu_min -0.17 to -0.45 near 7.7 to 7.8 GHz), and with both ports
-open it rings on at tt and slow_cold. Three attempts at mu >= 1 are recorded (design notes T5;
-`make stability-attempts`): a port absorber reaches it on transistors but costs 5.2 dB of loss at
-slow_hot. The product's answer for a port that may be left open is the `idle` input (the pairs
-quenched: 1.6 to 1.9 ns ring-down with both ports open). At the crossing ss / 1.32 V / -40 C the
-stable region is 0.7997, listed (record).
+and mismatch sample (0.844 to 0.918), and a kick at that |Gamma| with the worst phases settles in
+about 6 ns; it is not unconditionally stable (mu_min -0.20 to -0.35 near 7.7 to 7.8 GHz), and with
+both ports open it rings on at tt, slow_hot and slow_cold. Three attempts at mu >= 1 are recorded
+(design notes T5; `make stability-attempts`, and `make absorber-record` for the port absorber on
+this design: mu 1.02 to 1.04 at every corner, but 5.8 to 6.6 dB of loss, over the 5 dB row). The product's answer for a port that may be left open is the `idle` input (the
+pairs quenched: 1.6 to 1.9 ns ring-down with both ports open).
+
+Over temperature (design review K2; `make spread-record`, doc/records/spread.md, and the
+datasheet's section 6.6): x, the loss cancelled after the one trim at 27 C, measured on
+transistors at the held code, its spread over the four corners, and its parts; the goals that
+stay missed are listed in `signoff/pending`.
 
 Four planted faults are [[fault]] entries that the sign-off catches, each on a short bench: two
 in circuits (the comparator's inputs swapped in its schematic and its layout alike, so that LVS
 still matches, caught by comparator_offset on the comparator's own bench in seconds; the fraction
-mirror's mode pin on the quench net, which moves the model's fitted N_norm from 6 to 3 and x to
-about 1.56, caught by model_x_window), one in the layout (a cross-over strap of the pair on the
+mirror's mode pin on the quench net, which moves the model's fitted N_norm from 7 to 3 and x
+above 1.3, caught by model_x_window), one in the layout (a cross-over strap of the pair on the
 wrong track, caught by LVS in `signoff/pair.toml`) and one in the logic (the search keeps the
 wrong bit, caught by sequencer_bench).
 
@@ -140,17 +144,15 @@ same run: `pair`, `dac`, `frac_mirror`, `cgm_ref`, `peak_det`, `strongarm`, `kic
 two J-inverter cells). Their areas and pictures are in the datasheet (section 9). Records outside
 CI (the drawn leaves against their schematics, crossings, open ports during the trim, the
 line-loss TC bracket, the model's sweeps, the datasheet's curves; the older ones name their
-netlists) are in doc/records/, and their findings in doc/design_review.rst. In the CI run of
-7d77f3b, with the machine to itself, CI took 22 min 21 s on 8 cores and 114.2 core-minutes of
-simulation (110.8 of them for `sikar`; 98.8 in the CI run of 20b141d, before the leaves
-were drawn: a budget of 128.4 at 1.3 times); two more clean-clone CI runs on the same machine gave the
-same figures and time points in 25 min 42 s and 131.2 core-minutes (47ae7a7), over that budget,
-and in 21 min 28 s and 103.6 core-minutes (84ac624): run times differ by up to 30 % between runs
-(listed in `signoff/pending`), with 17 trim-class runs (`whole` 4, `trimmed` 12,
-`compression` 1) of 4.4 to 6.6 minutes each (`make runtimes`, which prints each run's time and
-time points). A trim run writes 34,569 to 75,847 (48,737 at tt) time points: the budget of 60,000 (design review H5)
-is met at tt and in all eight samples (34,569 to 58,597), not at slow_hot and slow_cold (65,200) and fast_cold (75,847), whose oscillating trials are stepped at 5 to 6 ps (pending, design notes W9). Open
-items (unmet rows) are listed in `signoff/pending`, which CI prints.
+netlists) are in doc/records/, and their findings in doc/design_review.rst. The simulation's
+budgets are counts, not minutes (design review H5, K4): the CI run of 68ef20a ran 17
+trim-class runs (`whole` 4, `trimmed` 12, `compression` 1; `make runtimes` prints each run's time
+points, and its wall time and the core-minutes as information: 45 min 21 s on 8 cores, 270.5 core-minutes, while record runs shared the machine). A trim
+run writes 34,142 to 100,093 time points (53,436 at tt), about 20,000 to 29,000 for each
+oscillating trial: the budget of 60,000 is met at tt and in six of the eight samples, not at
+slow_hot and slow_cold (61,404), fast_cold (87,124) and samples 3 and 1 (65,199 and 100,093, a
+search with four oscillating trials) (pending, design notes W9). Open items (unmet rows) are
+listed in `signoff/pending`, which CI prints.
 
 ## Use
 

@@ -15,13 +15,13 @@ carries the process: design notes B12), a margin below the onset. The tester rea
 
 | feature | value (tt unless named) | source |
 |---|---|---|
-| passband centre after the trim | 6.10 to 6.17 GHz over the four corners | extracted, CI |
-| insertion loss at the centre | 1.88 to 3.84 dB over the four corners (max 5 dB) | extracted, CI |
-| 3 dB bandwidth | 1.21 to 1.43 GHz (0.8 to 1.6 GHz) | extracted, CI |
-| kick decay to 1 % | 1.1 to 1.7 ns (max 200 ns) | extracted, CI |
-| stable with other terminations | any passive termination within \|Gamma\| <= 0.8 at both ports at once (0.831 to 0.929 over the four corners); not unconditionally stable; `idle` for an open port | extracted, CI |
-| supply current, normal mode | 3.81 mA at tt (max 13 mA) | extracted, CI |
-| noise figure at the centre (estimate, .noise) | 9.1 to 13.1 dB | extracted, CI |
+| passband centre after the trim | 6.09 to 6.17 GHz over the four corners | extracted, CI |
+| insertion loss at the centre | 2.42 to 3.13 dB over the four corners (max 5 dB) | extracted, CI |
+| 3 dB bandwidth | 1.19 to 1.39 GHz (0.8 to 1.6 GHz) | extracted, CI |
+| kick decay to 1 % | 1.5 to 1.8 ns (max 200 ns) | extracted, CI |
+| stable with other terminations | any passive termination within \|Gamma\| <= 0.8 at both ports at once (0.844 to 0.918 over the four corners); not unconditionally stable; `idle` for an open port | extracted, CI |
+| supply current, normal mode | 3.75 mA at tt (max 13 mA) | extracted, CI |
+| noise figure at the centre (estimate, .noise) | 9.3 to 12.9 dB | extracted, CI |
 | input 1 dB compression | -13.7 dBm at tt | extracted, CI |
 | supply, temperature | 1.08 to 1.32 V, -40 to 105 C | specification |
 | trim | 5 bits, at 27 C and 1.2 V; 0.98 us (1.14 us with the code-0 trial) at 50 MHz | RTL |
@@ -139,7 +139,7 @@ the first strobe its latch holds its power-up state).
 - **Ports at 50 ohm during the trim** (design review R4): port 2 sees the LNA input on chip, and
   port 1 must be terminated on the probe card. An open port lowers the onset: the trim then
   lands low, never at oscillation. Record `make review-r4` (doc/records/r4.md, transistors with every
-  leaf extracted, k = 3/6): with port 1 open or both ports open, the held code gives 7.5 to
+  leaf extracted, on the design before the held trim, k = 3/6): with port 1 open or both ports open, the held code gives 7.5 to
   10.2 dB of insertion loss at tt and slow_hot, against 3.02 and 3.84 dB after a trim at 50 ohm.
 - **Trim at 27 C and 1.2 V** (design review G1). A trim at a corner's own supply and
   temperature also worked in the record `make trim-own` (doc/records/trim_own.md), but only the
@@ -166,33 +166,33 @@ res/cap bcs, 1.32 V, -40 C).
 
 Source column: **ext** = transistors with every leaf extracted (section 1); **sch** = every block
 its schematic; **model** = the real-number model. Runs: **CI** = `signoff run signoff/sikar.toml`
-in the CI run of 7d77f3b (section 8); **rec drawn** = the drawn-leaves record (`make drawn-record`,
-doc/records/drawn.md), whose schematic side is `signoff sim ... trimmed --schematic` on the same
-circuits; **rec** = the record named.
+in the CI run of 68ef20a (section 8); **sch T8** = `signoff sim signoff/records/records.toml
+trimmed --corner C --schematic` on the same circuits (design notes T8, attempt 2); **rec** = the
+record named.
 
 ### 6.1 Passband after the trim (specification rows)
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| trim code, flag | | 15, 1 | 21, 1 | 21, 1 | 10, 1 | ext | CI (trimmed) |
-| | | 16, 1 | 22, 1 | 22, 1 | 10, 1 | sch | rec drawn |
-| centre frequency (GHz) | 5.7 to 6.3 | 6.132 | 6.096 | 6.123 | 6.173 | ext | CI (trimmed) |
-| | | 6.103 | 6.069 | 6.098 | 6.141 | sch | rec drawn |
-| insertion loss at the centre (dB) | <= 5 | 3.02 | 3.84 | 1.88 | 3.36 | ext | CI (trimmed) |
-| | | 2.71 | 3.64 | 1.68 | 3.55 | sch | rec drawn |
-| 3 dB bandwidth (GHz) | 0.8 to 1.6 | 1.279 | 1.426 | 1.346 | 1.208 | ext | CI (trimmed) |
-| | | 1.240 | 1.397 | 1.316 | 1.198 | sch | rec drawn |
-| kick decay to 1 % of peak, 1 mA kick (ns) | <= 200 | 1.63 | 1.13 | 1.64 | 1.36 | ext | CI (trimmed) |
-| whole circuit: 6.0 GHz tone gain, fused code loaded, clock stopped (dB) | >= -8 | -3.19 | -3.99 | -2.26 | -3.70 | ext | CI (whole) |
-| small-signal onset code at the trim point | 4 to 27 | 15 | 21 | 21 (= slow_hot) | 10 | ext | CI (trimmed) |
-| trim code minus onset code | <= 1 | 0 | 0 | 0 | 0 | ext | CI (trimmed) |
+| trim code, flag | | 15, 1 | 22, 1 | 22, 1 | 10, 1 | ext | CI (trimmed) |
+| | | 15, 1 | 22, 1 | 22, 1 | 10, 1 | sch | sch T8 |
+| centre frequency (GHz) | 5.7 to 6.3 | 6.132 | 6.089 | 6.124 | 6.172 | ext | CI (trimmed) |
+| | | 6.105 | 6.064 | 6.099 | 6.140 | sch | sch T8 |
+| insertion loss at the centre (dB) | <= 5 | 3.01 | 3.00 | 2.42 | 3.13 | ext | CI (trimmed) |
+| | | 3.15 | 3.08 | 2.54 | 3.32 | sch | sch T8 |
+| 3 dB bandwidth (GHz) | 0.8 to 1.6 | 1.279 | 1.352 | 1.390 | 1.194 | ext | CI (trimmed) |
+| | | 1.273 | 1.348 | 1.384 | 1.185 | sch | sch T8 |
+| kick decay to 1 % of peak, 1 mA kick (ns) | <= 200 | 1.63 | 1.49 | 1.55 | 1.78 | ext | CI (trimmed) |
+| whole circuit: 6.0 GHz tone gain, fused code loaded, clock stopped (dB) | >= -8 | -3.19 | -3.15 | -2.78 | -3.48 | ext | CI (whole) |
+| small-signal onset code at the trim point | 4 to 27 | 15 | 21 | 21 (= slow_hot) | 9 | ext | CI (trimmed) |
+| trim code minus onset code | <= 1 | 0 | 1 | 1 | 1 | ext | CI (trimmed) |
 
-With 8 fixed-seed mismatch samples at tt (CI, ext): insertion loss 2.64 to 2.94 dB (codes 15 to
-16), kick decay 1.63 to 1.72 ns, trim code minus onset 0 to 1, the trim's trials below the onset at
-least 6.57 to 7.50 mV below the decision threshold (at least 4 mV; read from each die's own trim,
-design notes W10). The schematic lines (sch) are the same circuits with every leaf from its
-schematic: drawing moved fc by +25 to +32 MHz and trims one code lower at tt and the slow
-corners (design notes L9).
+With 8 fixed-seed mismatch samples at tt (CI, ext): insertion loss 2.57 to 3.16 dB (codes 15 to
+17), kick decay 1.55 to 1.73 ns, trim code minus onset 0 to 1, the trim's trials below the onset at
+least 6.24 to 7.09 mV below the decision threshold (at least 4 mV; read from each die's own trim,
+design notes W10; sample 1, whose search tried no code below its onset, from one trial step at
+onset - 1 on the held die, design review K3). The schematic lines (sch) are the same circuits with
+every leaf from its schematic.
 
 S21 after the trim at each corner (record `make datasheet`, doc/records/datasheet.md, ext; the
 same figures as the CI run):
@@ -203,10 +203,10 @@ same figures as the CI run):
 
 | mode | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|
-| normal, at the trimmed code (mA; limit 13 at tt) | 3.81 | 5.05 | 2.94 | 2.76 | ext | CI (trimmed) |
-| bias chain alone, code 14 (mA) | 0.76 | | 0.49 | 0.67 | ext | CI (bias_dc, ichain) |
-| test mode, one tail at code 14 (mA) | 2.90 | | 1.83 | 2.59 | ext | CI (bias_dc, itail_test_c14) |
-| test mode during a trial at the onset code, estimate (mA) | 6.8 | | | | | 2 x 3.00 mA (model bench, itail_test_ma at code 15) + 0.76 mA (bias_dc) |
+| normal, at the trimmed code (mA; limit 13 at tt) | 3.75 | 5.33 | 2.74 | 2.77 | ext | CI (trimmed) |
+| bias chain alone, code 14, test mode (mA) | 0.62 | | 0.38 | 0.54 | ext | CI (bias_dc, ichain_test_c14) |
+| test mode, one tail at code 14 (mA) | 2.93 | | 1.75 | 2.60 | ext | CI (bias_dc, itail_test_c14) |
+| test mode during a trial at the onset code, estimate (mA) | 6.7 | | | | | 2 x 3.03 mA (model bench, itail_test_ma at code 15) + 0.62 mA (bias_dc) |
 
 The test-mode figure is an estimate from block runs, not a whole-circuit measurement; the
 detector and comparator add tens of microamperes. The sequencer's own current was not simulated;
@@ -217,12 +217,12 @@ the quench switches.
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| noise figure at the centre (dB), estimated from .noise at the held code | <= 13 (stretch) | 11.42 | 13.10 | 9.13 | 10.08 | ext | CI (trimmed) |
-| input 1 dB compression (dBm), tone at 6.0 GHz | >= -18 (stretch) | -14.3 | | | | ext | CI (compression) |
+| noise figure at the centre (dB), estimated from .noise at the held code | <= 13 (stretch) | 11.42 | 12.90 | 9.25 | 10.02 | ext | CI (trimmed) |
+| input 1 dB compression (dBm), tone at 6.0 GHz | >= -18 (stretch) | -13.7 | | | | ext | CI (compression) |
 
-The noise figure's stretch limit is missed at slow_hot (13.10 dB, listed in signoff/pending): the
-normal-mode fraction k = 3/6 leaves more of the lines' loss than 3/5 did (12.55 dB), the price of
-the stable region (6.5). ngspice has no periodic noise analysis and its devices are silent in transient: the noise figure is
+The noise figure's stretch limit is met at every corner (12.90 dB at slow_hot, 13.10 dB before the
+trimmed Q was held over temperature, section 6.6); it is set mostly by the temperature (13.1 to
+13.3 dB at the hot crossings, doc/records/spread.md). ngspice has no periodic noise analysis and its devices are silent in transient: the noise figure is
 the small-signal noise of the die with the code held in normal mode (a linear estimate), not a
 measurement of the clocked circuit.
 
@@ -234,7 +234,9 @@ its schematic in doc/records/drawn.md):
 
 | block, row | limit | tt | slow_hot | slow_cold | fast_cold | schematic (tt) |
 |---|---|---|---|---|---|---|
-| cgm_ref, reference current I_u at 27 C and 1.2 V (uA) | 8.45 to 18.44 | 11.43 | 10.03 | | 13.18 | 11.43 |
+| cgm_ref, reference current I_u at 27 C and 1.2 V (uA) | 4.17 to 9.04 | 5.747 | 4.951 | | 6.786 | 5.75 |
+| frac_mirror, the mirror's share of k, normal over test mode | 0.36 to 0.451 | 0.431 | 0.441 | | 0.429 | 0.430 |
+| dac, DNL over 30 mismatch samples (LSB); normal-mode pedestal (LSB) | <= 0.5; 14.5 to 15.5 | 0.100; 14.92 to 15.06 | 0.077; 14.95 to 15.06 | | 0.127; 14.90 to 15.07 | |
 | peak_det, quiet level outp - outn, no tone (mV) | -9 to -4 | -6.99 | -6.01 | | -8.13 | -6.94 |
 | strongarm, input offset (mV) | -3 to 3 | -0.017 | 0.233 | | -0.017 | -0.017 |
 | kick, current step at 27 C and 1.2 V (mA) | 0.11 to 1.0 | 0.335 | 0.284 | | 0.397 | 0.335 |
@@ -245,12 +247,12 @@ its schematic in doc/records/drawn.md):
 
 | parameter | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|
-| reference settling after a 10 ns supply ramp (ns) | 573 | 745 | 756 | 461 | ext | CI (startup) |
+| reference settling after a 10 ns supply ramp (ns) | 567 | 735 | 754 | 456 | ext | CI (startup) |
 | reference current, ramp against forced start (ratio; >= 0.98) | 1.000 | 1.000 | 1.000 | 1.000 | ext | CI (startup) |
-| tail node margin, normal mode, code 24 (mV; >= 0) | 226 | 87 | 185 | 298 | ext | CI (tail_margin) |
-| tail node margin, test mode at 27 C / 1.2 V (mV; >= 0) | 157 | 141 | | 175 | ext | CI (tail_margin) |
-| tail current against the design ratio (%; 2 % asked, open) | 3.19 | | 2.89 | 2.98 | ext | CI (bias_dc) |
-| tail current over VDD 1.08 to 1.32 V (%; 3 % asked, open) | 2.70 | 6.46 | 3.45 | 2.57 | ext | CI (bias_vdd) |
+| tail node margin, normal mode, code 24 (mV; >= 0) | 227 | 68 | 191 | 302 | ext | CI (tail_margin) |
+| tail node margin, test mode at 27 C / 1.2 V (mV; >= 0) | 156 | 142 | | 170 | ext | CI (tail_margin) |
+| tail current against the design ratio (%; 2 % asked, open) | 2.74 | | 2.62 | 2.55 | ext | CI (bias_dc) |
+| tail current over VDD 1.08 to 1.32 V (%; 3 % asked, open) | 2.65 | 4.56 | 3.40 | 2.54 | ext | CI (bias_vdd) |
 
 ### 6.5 Stability with other terminations (design review H6)
 
@@ -261,14 +263,14 @@ below are from the two-port S of the trimmed die held at its code in normal mode
 
 | parameter | limit | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| stable region: largest \|Gamma\| that both ports may present at once, any phase, 1 to 14 GHz (where it binds) | >= 0.8 | 0.882 (7.16 GHz) | 0.892 (7.29) | 0.831 (6.97) | 0.929 (7.37) | ext | CI (trimmed) |
-| 1 mA kick, both ports at \|Gamma\| = 0.8 with the worst phases: decay to 1 % (ns) | <= 40 | 4.46 | 4.08 | 4.43 | 3.55 | ext | CI (trimmed) |
-| Edwards-Sinsky mu, smallest from 1 to 14 GHz (where) | >= 1 (stretch) | -0.30 (7.77 GHz) | -0.12 (7.68) | -0.33 (7.81) | -0.14 (7.79) | ext | CI (trimmed) |
-| 1 mA kick, both ports open: decay to 1 % (ns), peak-to-peak on line 1 after 30 ns (mV) | <= 20 (open) | never settles, 1.5 mV | 17.4, 0.3 mV | never settles, 432 mV | 9.2, 0 mV | ext | CI (trimmed) |
+| stable region: largest \|Gamma\| that both ports may present at once, any phase, 1 to 14 GHz (where it binds) | >= 0.8 | 0.882 (7.16 GHz) | 0.844 (7.05) | 0.871 (7.13) | 0.918 (7.28) | ext | CI (trimmed) |
+| 1 mA kick, both ports at \|Gamma\| = 0.8 with the worst phases: decay to 1 % (ns) | <= 40 | 4.53 | 5.76 | 5.12 | 3.81 | ext | CI (trimmed) |
+| Edwards-Sinsky mu, smallest from 1 to 14 GHz (where) | >= 1 (stretch) | -0.30 (7.77 GHz) | -0.35 (7.73) | -0.20 (7.77) | -0.23 (7.80) | ext | CI (trimmed) |
+| 1 mA kick, both ports open: decay to 1 % (ns), peak-to-peak on line 1 after 30 ns (mV) | <= 20 (open) | never settles, 1.6 mV | never settles, 544 mV | never settles, 3.9 mV | 11.4, 0 mV | ext | CI (trimmed) |
 | idle (`idle` = 1, pairs quenched, code 31), both ports open: kick decay (ns) | <= 20 | 1.86 | 1.65 | 1.90 | 1.87 | ext | CI (idle) |
-| supply current in idle, code 31 (mA) | | 6.11 | 6.41 | 3.88 | 5.42 | ext | CI (idle) |
+| supply current in idle, code 31 (mA) | | 5.73 | 6.67 | 3.44 | 5.03 | ext | CI (idle) |
 
-With 8 fixed-seed mismatch samples at tt (CI, ext): stable region 0.860 to 0.878 (trim codes 15 to 16).
+With 8 fixed-seed mismatch samples at tt (CI, ext): stable region 0.855 to 0.890 (trim codes 15 to 17).
 
 ![Stability after the trim](img/stability_corners.png)
 
@@ -287,6 +289,44 @@ With 8 fixed-seed mismatch samples at tt (CI, ext): stable region 0.860 to 0.878
   tails keep sinking their current through the quench switches.
 - During the trim both ports must be at 50 ohm (5.2).
 
+### 6.6 Over temperature after the one trim (design review K2)
+
+The die is trimmed once, at 27 C and 1.2 V; the trim's code then serves from -40 to 105 C and from
+1.08 to 1.32 V. What moves is x = -Re Y_pair / G_L, the share of the lines' loss that the pairs
+cancel. In normal mode the fraction of the onset current follows the trim code, k = (3/7)(15 +
+code)/(11 + code), because the code carries the process (design notes B12); the DAC runs at half
+its current so that it keeps its headroom at 1.08 V when hot (B13); the reference has a small
+temperature term, zero at 27 C (B14). Test mode, the trim point and the search are unchanged.
+
+x on transistors at the trimmed die's held code (`bench/spread.py`: the chain and the pairs as
+the die composes them, block runs; rec spread, ext), and the trimmed die's loss and stable region
+(`trimmed`, rec spread, ext), at each process at its corners' supply:
+
+| process, supply | quantity | -40 C | 27 C | 105 C | before: -40 / 27 / 105 C |
+|---|---|---|---|---|---|
+| ss, 1.08 V | x | 1.015 | 1.027 | 0.998 | 1.051 / 1.036 / 0.954 |
+| ss, 1.08 V | insertion loss (dB) | 2.42 | 2.34 | 3.00 | 1.88 / 2.18 / 3.84 |
+| ss, 1.08 V | stable region | 0.871 | 0.835 | 0.844 | 0.831 / 0.823 / 0.892 |
+| tt, 1.2 V | x | 0.965 | 0.987 | 1.002 | 0.989 / 0.987 / 0.970 |
+| tt, 1.2 V | insertion loss (dB) | 3.16 | 3.01 | 2.89 | 2.79 / 3.02 / 3.56 |
+| tt, 1.2 V | stable region | 0.918 | 0.882 | 0.842 | 0.898 / 0.882 / 0.880 |
+| ff, 1.32 V | x | 0.970 | 0.998 | 1.039 | 0.956 / 0.959 / 0.972 |
+| ff, 1.32 V | insertion loss (dB) | 3.13 | 2.81 | 1.93 | 3.36 / 3.56 / 3.54 |
+| ff, 1.32 V | stable region | 0.918 | 0.873 | 0.784 | 0.929 / 0.913 / 0.881 |
+
+"Before" is the design of 6a947e0 (k = 3/6, the DAC at I_ref, the reference on rppd alone; rec
+spread, doc/records/spread_before.md). x's spread over the four corners at the trimmed dice's
+codes is 1.046 (1.10 before); at the onset codes, where a die that lands at its onset would sit,
+1.057. The goals of the change (design notes T8), in the CI run of 68ef20a: insertion loss at
+most 3.3 dB at every corner (met: 2.42 to 3.13 dB), the noise figure at most 13 dB (met: 12.90 dB
+at slow_hot), stable_gamma at least 0.85 at every corner (missed at slow_hot: 0.844) and at least
+0.8 at every crossing where the die is trimmed (missed at ff / 1.32 V / 105 C: 0.784, where the
+ff die is over-cancelled when hot). Both misses and their attempts are listed in signoff/pending.
+The stable region is not a function of x alone: a hot die needs more loss for the same region
+(design notes T8).
+
+![x, loss and the stable region against temperature](img/temperature_x.png)
+
 ## 7. Model and logic
 
 ### 7.1 Real-number model (model/sikar_model.sv)
@@ -302,27 +342,27 @@ S21 in normal mode at the corner with the transistors' (ext) held at the same co
 
 | figure | tt | slow_hot | slow_cold | fast_cold | source | run |
 |---|---|---|---|---|---|---|
-| model's trim code, flag | 15, 1 | 20, 1 | 20, 1 | 10, 1 | model | CI (model) |
-| model's onset code at the trim point | 15 | 20 | 20 | 10 | model | CI (model) |
-| S21 at the transistors' centre, model against transistors (dB; <= 1) | 0.063 | 0.274 | 0.074 | 0.064 | model, ext | CI (model) |
-| insertion loss at the held code: model / transistors (dB) | 3.00 / 3.02 | 4.37 / 4.15 | 2.20 / 2.20 | 3.21 / 3.36 | model, ext | CI (model) |
-| bandwidth: model / transistors (GHz) | 1.280 / 1.279 | 1.480 / 1.453 | 1.380 / 1.372 | 1.201 / 1.208 | model, ext | CI (model) |
-| loss cancelled in normal mode, x (design review R7: 0.72 to 1.30) | 0.984 | 0.921 | 1.024 | 0.961 | model | CI (model) |
-| x at the onset, test mode | 1.559 | 1.598 | 1.598 | 1.509 | model | CI (model) |
-| filter's loaded Q, f_c / BW | 4.82 | 4.15 | 4.46 | 5.16 | model | CI (model) |
-| fitted I_u at the trim point (uA) | 11.25 | 9.78 | 9.78 | 13.08 | model fit | CI (model) |
-| fitted pedestal P | 11.65 | 11.66 | 11.66 | 11.58 | model fit | CI (model) |
-| fitted N_norm at the corner (diode units, normal mode; design 6) | 5.95 | 5.76 | 5.95 | 5.99 | model fit | CI (model) |
-| pair g_1 at 1 mA (mS), exponent n_g (trim point) | 5.25, 0.640 | 5.35, 0.627 | 5.35, 0.627 | 5.33, 0.631 | model fit | CI (model) |
+| model's trim code, flag | 15, 1 | 21, 1 | 21, 1 | 9, 1 | model | CI (model) |
+| model's onset code at the trim point | 15 | 21 | 21 | 9 | model | CI (model) |
+| S21 at the transistors' centre, model against transistors (dB; <= 1) | 0.029 | 0.199 | 0.041 | 0.093 | model, ext | CI (model) |
+| insertion loss at the held code: model / transistors (dB) | 2.96 / 3.01 | 3.46 / 3.32 | 2.65 / 2.68 | 3.40 / 3.57 | model, ext | CI (model) |
+| bandwidth: model / transistors (GHz) | 1.276 / 1.279 | 1.398 / 1.380 | 1.417 / 1.410 | 1.213 / 1.221 | model, ext | CI (model) |
+| loss cancelled in normal mode, x (design review R7: 0.72 to 1.30) | 0.987 | 0.971 | 0.993 | 0.950 | model | CI (model) |
+| x at the onset, test mode | 1.569 | 1.622 | 1.622 | 1.494 | model | CI (model) |
+| filter's loaded Q, f_c / BW | 4.83 | 4.38 | 4.34 | 5.12 | model | CI (model) |
+| fitted I_u at the trim point (uA; the pMOS mirror's 2 included) | 11.41 | 9.74 | 9.74 | 13.58 | model fit | CI (model) |
+| fitted pedestals, test / normal mode (design 11 / 15) | 11.57 / 15.52 | 11.59 / 15.78 | 11.59 / 15.46 | 11.48 / 15.42 | model fit | CI (model) |
+| fitted N_norm at the corner (diode units, normal mode; design 7) | 6.91 | 6.33 | 6.92 | 6.96 | model fit | CI (model) |
+| bias law's error at the operating code (%; design review K9: at most 2) | 0.18 | 1.53 | 0.07 | 0.13 | model fit | CI (model) |
+| pair g_1 at 1 mA (mS), exponent n_g (trim point) | 5.28, 0.634 | 5.36, 0.622 | 5.36, 0.622 | 5.38, 0.622 | model fit | CI (model) |
 
 The model's code is the onset code itself (it decides at the small-signal onset); the die's
-detector trips at the onset or one code above (design review R1; at the onset at every corner in
-the CI run), so the
-transistors in this comparison hold the model's code. The model's onset is the transistors'
-small-signal onset at tt and ff (15, 10) and one code below it at ss (20 against 21, CI onset).
-At slow_hot the bias fit's worst point is
-9 % off the straight line (the DAC's headroom at 1.08 V and 105 C, design notes B10); the
-agreement there is still 0.27 dB.
+detector trips at the onset or one code above (design review R1; one above at slow_hot, slow_cold
+and fast_cold in the CI run), so the transistors in this comparison hold the model's code, and
+their loss here differs from section 6.1's at those corners. The model's onset equals the
+transistors' small-signal onset at every corner (15, 21, 9). The bias law has a pedestal of its
+own in normal mode (design review K9); at slow_hot its worst point over every code is 5.6 % off
+the straight line (8.9 % before the DAC ran at half its current), 1.5 % at the operating code.
 
 Records from the model (`make model-records`, doc/records/model.md):
 
@@ -330,10 +370,9 @@ Records from the model (`make model-records`, doc/records/model.md):
 
 ![The trimmed die over temperature, model](img/model_temperature.png)
 
-Trimmed at 27 C and 1.2 V, then used from -40 to 105 C at the corner's supply (model, k = 3/6):
-insertion loss 2.74 to 3.64 dB at tt, 2.20 to 4.37 dB at slow_hot's process and supply, 3.21 to
-3.59 dB at fast_cold's; bandwidth 1.15 to 1.48 GHz; stable with both ports at 50 ohm at every
-temperature (the model's own check; it does not compute the stable region).
+Trimmed at 27 C and 1.2 V, then used from -40 to 105 C at the corner's supply: the figures are in
+doc/records/model.md (model); the die's own, on transistors, are in section 6.6. The model checks
+stability with both ports at 50 ohm; it does not compute the stable region.
 
 ### 7.2 Sequencer
 
@@ -355,12 +394,14 @@ routed database and its parasitics (`flow/flow.py`).
 
 | run | what | netlists |
 |---|---|---|
-| CI of 7d77f3b | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on the drawn blocks' configurations pair, dac, frac_mirror, cgm_ref, peak_det, strongarm, kick and jinv (SIGNOFF PASS), in 22 min 21 s (114.2 core-minutes of simulation; two more clean-clone runs, the same figures: 47ae7a7 in 25 min 42 s and 131.2 core-minutes, 84ac624 in 21 min 28 s and 103.6); one trim a die serves every figure of `trimmed`, including the stability with other terminations; k = 3/6 | every leaf extracted, the kit's cells from their layout |
-| rec drawn | `make drawn-record` (doc/records/drawn.md): `trimmed` at the four corners and 8 samples, each drawn block's row and the detector benches, once with every leaf from its schematic (`--schematic`) and once drawn | schematic and extracted, side by side |
-| rec datasheet | `make datasheet` (doc/records/datasheet.md): trimmed at the four corners, the trim waveform at tt | extracted as CI |
-| rec model | `make model-records` (doc/records/model.md): the model's S21 against the code, and over temperature | model fitted from extracted-as-CI block runs |
-| rec crossings, r6, r4 | `make crossings`, `make review-r6`, `make review-r4` (doc/records/), rerun on the drawn leaves | extracted as CI |
-| rec trim_own, detector, step, ktable, loss_law, stability_attempts | `make trim-own`, `make detector-sweep`, `make step-limit`, `make k-tradeoff`, `make loss-law` (doc/records/): not rerun on the drawn leaves; they were made with the pair, DAC array and fraction mirror extracted and the other blocks schematic (detector and step also before k = 3/6); `make stability-attempts` is on ideal elements | as named in each record |
+| CI of 68ef20a | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on the drawn blocks' configurations pair, dac, frac_mirror, cgm_ref, peak_det, strongarm, kick and jinv (SIGNOFF PASS), 45 min 21 s on 8 cores, 270.5 core-minutes, while record runs shared the machine; 17 trim-class runs (budgets are counts: design review H5, K4); one trim a die serves every figure of `trimmed`, including the stability with other terminations | every leaf extracted, the kit's cells from their layout |
+| sch T8 | `signoff sim signoff/records/records.toml trimmed --corner C --schematic` on the circuits of 68ef20a (design notes T8, attempt 2; at slow_hot, slow_cold and fast_cold the trim deck did not yet have its 1 Tohm shunts, design notes W11) | every leaf from its schematic |
+| rec spread | `make spread-record` (doc/records/spread.md): `bench/spread.py` (x on transistors at the held code, block runs) and `trimmed` at the four corners, the crossings and -40 / 27 / 105 C at each process; doc/records/spread_before.md, the same runs on the design of 6a947e0 | extracted as CI |
+| rec datasheet | `make datasheet` (doc/records/datasheet.md) on 68ef20a: trimmed at the four corners, the trim waveform at tt | extracted as CI |
+| rec model | `make model-records` (doc/records/model.md) on 68ef20a: the model's S21 against the code, and over temperature | model fitted from extracted-as-CI block runs |
+| rec crossings, r6, ktable, absorber | `make crossings`, `make review-r6`, `make k-tradeoff`, `make absorber-record` (doc/records/), rerun on the design of 68ef20a | extracted as CI |
+| rec r4, drawn | `make review-r4`, `make drawn-record` (doc/records/; the drawn-leaves record sets `trimmed` at the four corners and 8 samples and each drawn block's row once on schematics and once drawn): on the design before the held trim (k = 3/6), not rerun | as named in each record |
+| rec trim_own, detector, step, loss_law, stability_attempts | `make trim-own`, `make detector-sweep`, `make step-limit`, `make loss-law` (doc/records/): not rerun on the drawn leaves or on this design; they were made with the pair, DAC array and fraction mirror extracted and the other blocks schematic (detector and step also before k = 3/6); `make stability-attempts` is on ideal elements | as named in each record |
 
 ## 9. Layout
 
@@ -374,25 +415,24 @@ buffers and the sequencer (11532 um2 of core, section 7.2), which no script plac
 | block | what | width x height (um) | area (um2) | instances | on the die (um2) | picture |
 |---|---|---|---|---|---|---|
 | pair | the cross-coupled pair (two instances) | 19.92 x 4.66 | 93 | 2 | 186 | ![pair](img/layout_pair.png) |
-| dac | the 5-bit DAC array | 87.66 x 50.10 | 4392 | 1 | 4392 | ![dac](img/layout_dac.png) |
-| frac_mirror | the fraction mirror with both tails | 278.90 x 156.50 | 43648 | 1 | 43648 | ![frac_mirror](img/layout_frac_mirror.png) |
-| cgm_ref | the constant-gm reference | 84.00 x 70.70 | 5939 | 1 | 5939 | ![cgm_ref](img/layout_cgm_ref.png) |
+| dac | the 5-bit DAC array with its normal-mode pedestal | 99.44 x 50.10 | 4982 | 1 | 4982 | ![dac](img/layout_dac.png) |
+| frac_mirror | the fraction mirror with both tails | 312.90 x 156.50 | 48969 | 1 | 48969 | ![frac_mirror](img/layout_frac_mirror.png) |
+| cgm_ref | the constant-gm reference | 94.00 x 70.70 | 6646 | 1 | 6646 | ![cgm_ref](img/layout_cgm_ref.png) |
 | peak_det | the peak detector | 42.00 x 66.00 | 2772 | 1 | 2772 | ![peak_det](img/layout_peak_det.png) |
 | strongarm | the StrongARM comparator | 28.75 x 22.85 | 657 | 1 | 657 | ![strongarm](img/layout_strongarm.png) |
 | kick | the kick switch | 4.78 x 11.18 | 53 | 1 | 53 | ![kick](img/layout_kick.png) |
 | jinv387 | C01 and C23, 387 fF (two instances) | 31.50 x 20.80 | 655 | 2 | 1310 | ![jinv387](img/layout_jinv387.png) |
 | jinv204 | C12, 204 fF | 27.10 x 16.40 | 444 | 1 | 444 | ![jinv204](img/layout_jinv204.png) |
-| sum | | | | 11 | 59401 | |
+| sum | | | | 11 | 66019 | |
 
 ## 10. Open items
 
 The rows that the design does not meet, each listed in `signoff/pending` with its attempts:
-tail current against the design ratio (3.19 % against 2 %, design review R3); tail current
-over the supply at slow_hot (6.46 % against 3 %, R8); the detector's block-level trip
-amplitude (R1; the whole-die decision rows are met); the CI and trimmed-run times (R9) and the
-trim run's time points (H5); the kick with both ports open (it rings on at tt and slow_cold: the
-filter is not unconditionally stable, 6.5); the stretch rows mu_min (-0.12 to -0.33 against 1)
-and the noise figure at slow_hot (13.10 dB against 13); the stable region at the crossing ss /
-1.32 V / -40 C (0.7954 against 0.8, record on the drawn leaves); and the line-loss TC bracket
-(R6 record on the drawn leaves: at TC 0 the loss at fast_cold is 5.72 dB, at +0.353 %/K the loss
-at slow_hot is 6.11 dB).
+tail current against the design ratio (2.74 % against 2 %, design review R3); tail current over
+the supply at slow_hot and slow_cold (4.56 and 3.40 % against 3 %, R8); the detector's
+block-level trip amplitude (R1; the whole-die decision rows are met); the trim run's time points
+(H5); the kick with both ports open (it rings on at tt, slow_hot and slow_cold: the filter is not
+unconditionally stable, 6.5); the stretch row mu_min (-0.20 to -0.35 against 1); the stable
+region at the crossing ff / 1.32 V / 105 C (0.784 against 0.8, crossings record); the goals of
+the held trim that stay missed (section 6.6, review_k2_goals); the line-loss TC bracket (R6
+record, review_r6_bracket); and the third-order mode, not built yet.

@@ -279,7 +279,7 @@ an entry says otherwise.
   11 in test mode) and 7 diode units in normal mode instead of 6: k = (3/7)(15 + code)/(11 + code),
   0.51 / 0.49 / 0.48 at codes 10 / 15 / 21. Test mode, the trim point and the search are
   unchanged. New rows: dac_normal_pedestal (signoff/dac.toml, 15 units within half an LSB);
-  frac_mirror's k_ratio window re-derived for 3/7 (signoff/frac_mirror.toml).
+  frac_mirror's k_ratio window re-derived for 3/7 from the k table (T2, signoff/frac_mirror.toml).
 - The DAC's normal-mode pedestal was chosen between 16 and 15 units from schematic runs of
   `trimmed` at the four corners and four crossings (T8).
 
@@ -652,6 +652,16 @@ from four causes:
   1.0 dB of loss margin at slow_hot, and 3/7 (0.43) would put slow_hot's loss near 5.3 dB, past
   the limit. No k between 0.40 and 0.60 reaches mu >= 1 at every corner within 5 dB.
 
+- Rerun on the held trim's design (k = (3/7)(15 + code)/(11 + code), drawn k 0.495 / 0.481 /
+  0.481 / 0.510 at the trim codes; `make k-tradeoff` on 68ef20a, doc/records/ktable.md), loss and
+  stable_gamma at tt / slow_hot / slow_cold / fast_cold: k near 0.45, 4.20 / 3.64 / 2.93 /
+  4.45 dB and 0.940 / 0.881 / 0.905 / 0.970; k near 0.50 (the drawn), 3.01 / 2.35 / 1.89 /
+  3.13 dB and 0.882 / 0.802 / 0.831 / 0.918 (the held codes of the k table differ from the
+  trim's at the slow corners, so these are not the CI's figures); k near 0.55, 1.78 / 1.36 /
+  1.09 / 2.23 dB and 0.797 / 0.729 / 0.760 / 0.864. slow_hot's stable region now binds the upper
+  end, no longer slow_cold's, and its loss still the lower end; frac_mirror's k_ratio window is
+  taken from this table (signoff/frac_mirror.toml).
+
 ### T3. Other changes tried for the same stable region (not taken)
 - Stronger port coupling (C01 = C23 x 1.1 and x 1.2 in area; scratch held-die runs at the onset
   code, k = 3/6): the trim finds its onset with the same ports, so the onset code rises (21 to 23
@@ -728,6 +738,12 @@ the insertion loss at most 5 dB (3 dB as the goal), centre and bandwidth in thei
 - What limits every attempt is the spread of x over the corners after one trim at 27 C (about
   1.12 between slow_cold and slow_hot): a window of x that is stable with any termination and
   within 5 dB of loss at both ends is narrower than that spread.
+- Attempt 3 rerun on the held trim's design (`make absorber-record`, doc/records/absorber.md,
+  every leaf extracted; the absorbers in the trim and the measurement): mu_min 1.030 / 1.038 /
+  1.035 / 1.023 at tt / slow_hot / slow_cold / fast_cold and both-ports-open decays of 2.0 to 2.4
+  ns, but the onset falls by 4 to 5 codes (11 / 16 / 16 / 7) and the loss is 5.97 / 6.64 / 5.77 /
+  6.03 dB, over the 5 dB row at every corner: the narrower spread (T8) did not open a window for
+  it at k near 0.5. Not taken.
 
 ### T6. The loss law of the lines (design review H6)
 - A top-metal line's conductor loss follows the skin effect: the kit's parasitics file
@@ -796,14 +812,21 @@ the insertion loss at most 5 dB (3 dB as the goal), centre and bandwidth in thei
   the crossings stable_gamma 0.830 (slow_cold_high), 0.772 (fast_hot_low), 0.739 (ff_hot_high),
   0.806 (tt_hot_high): the hot dice over-cancelled, most at ff (design review K8), where the
   mirror's normal-mode gain rises 8 % from 27 to 105 C (below).
-- Attempt 2 (the pedestal at 15 units, the design; the same schematic runs): x at the onset code
+- Attempt 2 (the pedestal at 15 units, the design; the same schematic runs, the trim deck without
+  its 1 Tohm shunts but at tt, W11): x at the onset code
   0.987 / 0.984 / 0.995 / 0.941 (spread 1.057); the trimmed die (codes 15 / 22 / 22 / 10): loss
   3.15 / 3.08 / 2.54 / 3.32 dB, stable_gamma 0.889 / 0.848 / 0.878 / 0.926, noise figure 11.57 /
   13.02 / 9.38 / 10.19 dB; crossings 0.852 / 0.817 / 0.790 / 0.837. Every goal within 0.02 of its
   bound or met, three just missed (slow_hot's stable region and noise figure, fast_cold's loss)
   and the crossing ff_hot_high.
-- Attempt 3: the same design with every leaf drawn and extracted (the CI run; figures in the
-  spread record, doc/records/spread.md, and in signoff/pending for what stays missed).
+- Attempt 3: the same design with every leaf drawn and extracted (CI run of 68ef20a and `make
+  spread-record`, doc/records/spread.md): x at the trimmed dice's codes 0.987 / 0.998 / 1.015 /
+  0.970, a spread of 1.046 (1.057 at the onset codes); the trimmed die (codes 15 / 22 / 22 / 10):
+  loss 3.01 / 3.00 / 2.42 / 3.13 dB, stable_gamma 0.882 / 0.844 / 0.871 / 0.918, noise figure
+  11.42 / 12.90 / 9.25 / 10.02 dB; crossings 0.844 (slow_cold_high), 0.811 (fast_hot_low), 0.784
+  (ff_hot_high), 0.834 (tt_hot_high); bias_supply 2.65 / 4.56 / 3.40 / 2.54 %. Met: the spread,
+  the loss and the noise figure at every corner, bias_supply. Missed, listed in signoff/pending:
+  stable_gamma at slow_hot (0.844) and at ff_hot_high (0.784).
 - Left: the ff die's hot over-cancellation is frac_mirror's normal-mode gain, +13.6 % over 60/7 at
   ff and 105 C against +2.9 % at tt and 27 C (a DC run of the chain at code 9): the normal-mode
   diode units sit at VGS 0.14 V there (weak inversion, L 0.5 um), below the y + Vdsat their

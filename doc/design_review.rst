@@ -90,7 +90,7 @@ The figures are those of the runs named in the README's results table.
        3/6 since design review H6 (design notes T1, T2).
      - ``trimmed`` at slow_hot and fast_cold (rows insertion_loss, bandwidth, stability);
        ``make review-r6`` (record, doc/records/r6.md): TC 0 and +0.353 %/K
-     - With the held trim (K2, CI run of 68ef20a): IL 3.00 dB at slow_hot, 3.13 dB at fast_cold
+     - With the held trim (K2, CI run of 63c0e9b): IL 3.00 dB at slow_hot, 3.13 dB at fast_cold
        (TC +0.18 %/K). Bracket (record, rerun on 68ef20a): TC 0 gives IL 0.23 / 5.51 dB at
        slow_hot / fast_cold and stable_gamma 0.662 at slow_hot; TC +0.353 %/K gives IL 5.36 dB at
        slow_hot and stable_gamma 0.748 at fast_cold: the line's TC moves x after the 27 C trim as
@@ -127,7 +127,7 @@ The figures are those of the runs named in the README's results table.
        their schematics. The budget is H5's counts, not minutes (K4): machines differ in speed.
      - The count of trim-class runs and each trim run's time points, printed by CI (``make
        runtimes``, ``tools/runcost.py``, which prints wall times and core-minutes as information)
-     - Answered by H5's counts (K4): 17 trim-class runs in the CI run of 68ef20a; the time points
+     - Answered by H5's counts (K4): 17 trim-class runs in the CI run of 63c0e9b; the time points
        a trim run are H5's row
    * - R10
      - P1dB (stretch) short at gm/Id 10.
@@ -299,7 +299,7 @@ The figures are those of the runs named in the README's results table.
        simulation (34 min 48 s and 434 core-minutes before, by the review's count). Every
        code, onset and decision equals the 20 ps runs' and the former benches'
        (doc/records/step_limit.md, doc/records/one_trim.md). A trim run writes 34,142 to 100,093
-       time points in the CI run of 68ef20a (53,436 at tt; about 20,000 to 29,000 an oscillating
+       time points in the CI run of 63c0e9b (53,436 at tt; about 20,000 to 29,000 an oscillating
        trial, so a search with four oscillating trials, sample 1 at tt, writes the most): the
        budget of 60,000 is missed at slow_hot, slow_cold, fast_cold and samples 1 and 3, listed in
        signoff/pending (design notes W9). The
@@ -319,7 +319,7 @@ The figures are those of the runs named in the README's results table.
      - Rows stable_gamma (corners and 8 samples), gamma_kick, idle_open_kick, open_ports_kick
        and the stretch row mu_min, all from ``trimmed``'s held die and ``idle``;
        ``make stability-attempts``, ``make k-tradeoff``, ``make loss-law`` (records)
-     - Partly met (CI run of 68ef20a, every leaf extracted, with the held trim of K2):
+     - Partly met (CI run of 63c0e9b, every leaf extracted, with the held trim of K2):
        stable_gamma 0.882 / 0.844 / 0.871 / 0.918 at tt / slow_hot / slow_cold / fast_cold and
        0.855 to 0.890 over 8 samples (0.882 / 0.892 / 0.831 / 0.929 in the CI run of 7d77f3b);
        the kick at ``|Gamma|`` = 0.8 with the worst phases settles in 3.8 to 5.8 ns; idle with
@@ -398,7 +398,7 @@ The figures are those of the runs named in the README's results table.
        margin; an onset at code 0 is an error, never an empty figure.
      - ``tests/test_meas.py`` (the trial reader with the held-out sample's trial list: 16 quiet,
        then 24, 20, 18, 17); quiet_margin_mismatch over 8 samples
-     - Done: in the CI run of 68ef20a sample 1 at tt is such a die (onset 16, first trial 16
+     - Done: in the CI run of 63c0e9b sample 1 at tt is such a die (onset 16, first trial 16
        quiet, trimmed to 17): its margin, measured at code 15, is 6.24 mV; 6.24 to 7.09 mV over
        the 8 samples (at least 4)
    * - K4
@@ -408,7 +408,7 @@ The figures are those of the runs named in the README's results table.
        (H5); review_j1_cost and review_r9 left the pending list. CI still prints wall times and
        core-minutes, as information.
      - ``make runtimes`` (``tools/runcost.py``), printed by CI
-     - Done: 17 trim-class runs in the CI run of 68ef20a; the time points stay open
+     - Done: 17 trim-class runs in the CI run of 63c0e9b; the time points stay open
        (review_h5_points)
    * - K5
      - The datasheet plots named an older netlist.

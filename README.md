@@ -37,7 +37,7 @@ their own layout, extracted (`parasitics = "c"`); only the top level, which plac
 and the resonator fixture are netlists. **Schematic** means every block as its schematic. **Model**
 is the real-number model (`model/sikar_model.sv`) fitted from block runs at the corner.
 
-Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 68ef20a,
+Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 63c0e9b,
 2026-12-24: `signoff run signoff/sikar.toml`, extracted), except the schematic lines of the
 passband rows, which come from schematic runs of `trimmed` on the same circuits (design notes T8,
 attempt 2). One trim a die serves every figure of that die: `trimmed` prints the passband, decay,
@@ -145,9 +145,9 @@ two J-inverter cells). Their areas and pictures are in the datasheet (section 9)
 CI (the drawn leaves against their schematics, crossings, open ports during the trim, the
 line-loss TC bracket, the model's sweeps, the datasheet's curves; the older ones name their
 netlists) are in doc/records/, and their findings in doc/design_review.rst. The simulation's
-budgets are counts, not minutes (design review H5, K4): the CI run of 68ef20a ran 17
+budgets are counts, not minutes (design review H5, K4): the CI run of 63c0e9b ran 17
 trim-class runs (`whole` 4, `trimmed` 12, `compression` 1; `make runtimes` prints each run's time
-points, and its wall time and the core-minutes as information: 45 min 21 s on 8 cores, 270.5 core-minutes, while record runs shared the machine). A trim
+points, and its wall time and the core-minutes as information: 23 min 58 s on 8 cores, 125.4 core-minutes (the same figures and time points as the CI run of 68ef20a, which took 45 min 21 s while record runs shared the machine)). A trim
 run writes 34,142 to 100,093 time points (53,436 at tt), about 20,000 to 29,000 for each
 oscillating trial: the budget of 60,000 is met at tt and in six of the eight samples, not at
 slow_hot and slow_cold (61,404), fast_cold (87,124) and samples 3 and 1 (65,199 and 100,093, a

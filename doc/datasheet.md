@@ -166,7 +166,7 @@ res/cap bcs, 1.32 V, -40 C).
 
 Source column: **ext** = transistors with every leaf extracted (section 1); **sch** = every block
 its schematic; **model** = the real-number model. Runs: **CI** = `signoff run signoff/sikar.toml`
-in the CI run of 68ef20a (section 8); **sch T8** = `signoff sim signoff/records/records.toml
+in the CI run of 63c0e9b (section 8); **sch T8** = `signoff sim signoff/records/records.toml
 trimmed --corner C --schematic` on the same circuits (design notes T8, attempt 2); **rec** = the
 record named.
 
@@ -317,7 +317,7 @@ the die composes them, block runs; rec spread, ext), and the trimmed die's loss 
 "Before" is the design of 6a947e0 (k = 3/6, the DAC at I_ref, the reference on rppd alone; rec
 spread, doc/records/spread_before.md). x's spread over the four corners at the trimmed dice's
 codes is 1.046 (1.10 before); at the onset codes, where a die that lands at its onset would sit,
-1.057. The goals of the change (design notes T8), in the CI run of 68ef20a: insertion loss at
+1.057. The goals of the change (design notes T8), in the CI run of 63c0e9b: insertion loss at
 most 3.3 dB at every corner (met: 2.42 to 3.13 dB), the noise figure at most 13 dB (met: 12.90 dB
 at slow_hot), stable_gamma at least 0.85 at every corner (missed at slow_hot: 0.844) and at least
 0.8 at every crossing where the die is trimmed (missed at ff / 1.32 V / 105 C: 0.784, where the
@@ -394,7 +394,7 @@ routed database and its parasitics (`flow/flow.py`).
 
 | run | what | netlists |
 |---|---|---|
-| CI of 68ef20a | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on the drawn blocks' configurations pair, dac, frac_mirror, cgm_ref, peak_det, strongarm, kick and jinv (SIGNOFF PASS), 45 min 21 s on 8 cores, 270.5 core-minutes, while record runs shared the machine; 17 trim-class runs (budgets are counts: design review H5, K4); one trim a die serves every figure of `trimmed`, including the stability with other terminations | every leaf extracted, the kit's cells from their layout |
+| CI of 63c0e9b | `.ci/run` on a clean clone (empty HOME): `make test`, `signoff run` on signoff/sikar.toml (SIGNOFF OPEN: only pending rows fail) and on the drawn blocks' configurations pair, dac, frac_mirror, cgm_ref, peak_det, strongarm, kick and jinv (SIGNOFF PASS), 23 min 58 s on 8 cores, 125.4 core-minutes (the same figures and time points as the CI run of 68ef20a, which took 45 min 21 s while record runs shared the machine); 17 trim-class runs (budgets are counts: design review H5, K4); one trim a die serves every figure of `trimmed`, including the stability with other terminations | every leaf extracted, the kit's cells from their layout |
 | sch T8 | `signoff sim signoff/records/records.toml trimmed --corner C --schematic` on the circuits of 68ef20a (design notes T8, attempt 2; at slow_hot, slow_cold and fast_cold the trim deck did not yet have its 1 Tohm shunts, design notes W11) | every leaf from its schematic |
 | rec spread | `make spread-record` (doc/records/spread.md): `bench/spread.py` (x on transistors at the held code, block runs) and `trimmed` at the four corners, the crossings and -40 / 27 / 105 C at each process; doc/records/spread_before.md, the same runs on the design of 6a947e0 | extracted as CI |
 | rec datasheet | `make datasheet` (doc/records/datasheet.md) on 68ef20a: trimmed at the four corners, the trim waveform at tt | extracted as CI |

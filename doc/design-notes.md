@@ -819,7 +819,7 @@ the insertion loss at most 5 dB (3 dB as the goal), centre and bandwidth in thei
   13.02 / 9.38 / 10.19 dB; crossings 0.852 / 0.817 / 0.790 / 0.837. Every goal within 0.02 of its
   bound or met, three just missed (slow_hot's stable region and noise figure, fast_cold's loss)
   and the crossing ff_hot_high.
-- Attempt 3: the same design with every leaf drawn and extracted (CI run of 68ef20a and `make
+- Attempt 3: the same design with every leaf drawn and extracted (CI run of 63c0e9b and `make
   spread-record`, doc/records/spread.md): x at the trimmed dice's codes 0.987 / 0.998 / 1.015 /
   0.970, a spread of 1.046 (1.057 at the onset codes); the trimmed die (codes 15 / 22 / 22 / 10):
   loss 3.01 / 3.00 / 2.42 / 3.13 dB, stable_gamma 0.882 / 0.844 / 0.871 / 0.918, noise figure

@@ -21,14 +21,14 @@ written as missing, and the command then exits 1 after writing the record.
 import datetime
 import math
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
 import meas  # noqa: E402
 import trimlib  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import side_by_side  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 CROSSINGS = ("fast_hot_low", "slow_cold_high", "ss_passives_bcs", "ff_passives_wcs",
@@ -63,19 +63,15 @@ class RecordError(RuntimeError):
 
 
 def read_figures(root, bench, corner):
+    """The figures of a run (side_by_side.read_figures on its command.log, or run.log for a deck)."""
     base = os.path.join(root, f"{bench}.{corner}", "spec", bench, corner)
     for name in ("command.log", "run.log"):
         path = os.path.join(base, name)
         if os.path.exists(path):
-            figs = {}
-            with open(path) as fh:
-                for ln in fh:
-                    m = FIGURE.match(ln)
-                    if m:
-                        figs[m.group(1).lower()] = float(m.group(2))
-            if not figs:
-                raise RecordError(f"{bench} at {corner}: no figures in {path}")
-            return figs
+            try:
+                return side_by_side.read_figures(path)
+            except side_by_side.RecordError as e:
+                raise RecordError(f"{bench} at {corner}: {e}") from None
     raise RecordError(f"{bench} at {corner}: no run below {base}")
 
 

@@ -5,7 +5,7 @@ The project's one table of review findings: the architecture review (R1 to R10),
 review of the plan (C1 to C4), the review of the first whole circuit (F1 to F6), the review of
 the revised bias chain (G1 to G5), the review of the signed-off second order and of the plan for
 the third-order mode (H1 to H6), the review of the single-trim sign-off (J1 to J3) and the
-review of the trimmed Q over temperature (K1 to K10). Each row
+review of the trimmed Q over temperature (K1 to K11). Each row
 gives the failing case, its severity (high: a specification row or the trim fails; medium: a
 budget or a corner loses its margin; low: a document or a minor figure), the fix or the reason
 for none, the test or run that covers it, and its result today.
@@ -462,3 +462,10 @@ The figures are those of the runs named in the README's results table.
      - The bound recomputed with +-1 code and the die's loss per resonator before building.
      - The recomputed bound in the design notes; the rows of ``sikar3``
      - Open: belongs to the third-order mode, not built yet (review_h1_h4)
+   * - K11
+     - Extracted figures hold only on finger-merged netlists: merging cuts outer-fringe
+       capacitance (kit cfrw/ng).
+     - low
+     - None in the circuit; README Results, datasheet sections 1 and 6.3 state it.
+     - None in CI
+     - Stated; noise stretch missed at slow_hot on unmerged fingers.

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Reduce an extracted netlist for the whole-circuit transients: parallel MOS fingers become one
-device, and dummies (every terminal on one net) are dropped. Nothing else changes: every wiring
-capacitor and every net stays.
+device, and dummies (every terminal on one net) are dropped. Every wiring capacitor and every
+net stays. Note that the kit's MOS models scale the outer-fringe capacitance by 1/ng, so a merged
+device has less gate capacitance than its fingers did as separate devices.
 
 Parallel: the same model, gate, bulk and L, and the same pair of drain/source nets (in either
 order). The merged device has the summed W, as, ad, ps and pd, and ng = the number of fingers,

@@ -34,8 +34,12 @@ process, the code then loaded or held at the corner's supply and temperature. **
 that every leaf block of the die is its drawn layout (Magic C-only extraction after an LVS match,
 reduced by `layout/reduce.py` where it holds transistors) and the kit's buffers and tie cells
 their own layout, extracted (`parasitics = "c"`); only the top level, which places the leaves,
-and the resonator fixture are netlists. **Schematic** means every block as its schematic. **Model**
-is the real-number model (`model/sikar_model.sv`) fitted from block runs at the corner.
+and the resonator fixture are netlists. Note that the kit's MOS models give a device merged from ng
+fingers 1/ng of the outer-fringe capacitance that its fingers have as separate devices. Simulated
+with its fingers as extracted, the same layout centres lower and loses more than these figures, and
+it misses the noise figure's stretch limit at slow_hot. **Schematic** means every block as its
+schematic. **Model** is the real-number model (`model/sikar_model.sv`) fitted from block runs at
+the corner.
 
 Figures are from the CI run of `make test` (`.ci/run` on a clean clone of commit 63c0e9b,
 2026-12-24: `signoff run signoff/sikar.toml`, extracted), except the schematic lines of the

@@ -31,7 +31,10 @@ carries the process: design notes B12), a margin below the onset. The tester rea
 (Magic C-only extraction after an LVS match, reduced by `layout/reduce.py` where it holds
 transistors: the pair, DAC array, fraction mirror with the tails, reference, detector,
 comparator, kick switch and J-inverter cells) and the kit's buffers and tie cells are their own
-layout, extracted. "CI" is the CI run named in section 8.
+layout, extracted. Note that the kit's MOS models give a device merged from ng fingers 1/ng of the
+outer-fringe capacitance that its fingers have as separate devices. Simulated with its fingers as
+extracted, the same layout centres lower and loses more than these figures, and it misses the noise
+figure's stretch limit at slow_hot. "CI" is the CI run named in section 8.
 
 ## 2. Block diagram
 
@@ -220,8 +223,9 @@ the quench switches.
 | noise figure at the centre (dB), estimated from .noise at the held code | <= 13 (stretch) | 11.42 | 12.90 | 9.25 | 10.02 | ext | CI (trimmed) |
 | input 1 dB compression (dBm), tone at 6.0 GHz | >= -18 (stretch) | -13.7 | | | | ext | CI (compression) |
 
-The noise figure's stretch limit is met at every corner (12.90 dB at slow_hot, 13.10 dB before the
-trimmed Q was held over temperature, section 6.6); it is set mostly by the temperature (13.1 to
+The noise figure's stretch limit is met at every corner on the reduced netlist (12.90 dB at
+slow_hot, 13.10 dB before the trimmed Q was held over temperature, section 6.6). With the pair's
+fingers as extracted, it is missed at slow_hot. It is set mostly by the temperature (13.1 to
 13.3 dB at the hot crossings, doc/records/spread.md). ngspice has no periodic noise analysis and its devices are silent in transient: the noise figure is
 the small-signal noise of the die with the code held in normal mode (a linear estimate), not a
 measurement of the clocked circuit.

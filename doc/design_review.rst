@@ -5,7 +5,8 @@ The project's one table of review findings: the architecture review (R1 to R10),
 review of the plan (C1 to C4), the review of the first whole circuit (F1 to F6), the review of
 the revised bias chain (G1 to G5), the review of the signed-off second order and of the plan for
 the third-order mode (H1 to H6), the review of the single-trim sign-off (J1 to J3) and the
-review of the trimmed Q over temperature (K1 to K11). Each row
+review of the trimmed Q over temperature (K1 to K10, and K11 on the drawn leaves' reduced
+netlists). Each row
 gives the failing case, its severity (high: a specification row or the trim fails; medium: a
 budget or a corner loses its margin; low: a document or a minor figure), the fix or the reason
 for none, the test or run that covers it, and its result today.

@@ -109,9 +109,11 @@ set xmid [expr {8 * $P + 3.2}]   ;# tap bar between the array and the cascodes
 set ytop 23.85                   ;# tap ring centre lines at +-ytop
 for {set r 0} {$r <= 8} {incr r} {
     set y [expr {($r - 4) * $P}]
-    # vss line under the row, joined to the tap ring on both sides; above the first row it
-    # also covers the contacts of the p+ strip below
-    R m1 -3.2 [expr {$y - ($r == 0 ? 2.6 : 2.72)}] $xmid [expr {$y - 2.22}]
+    # vss line under the row, joined to the tap ring on both sides; in the first row it
+    # reaches down into the ring, leaving no notch beside the ring's wide Metal1 (M1.e: 0.22 um
+    # beside a line wider than 0.3 um); above the first row it covers the contacts of the p+
+    # strip below
+    R m1 -3.2 [expr {$r == 0 ? -$ytop : $y - 2.72}] $xmid [expr {$y - 2.22}]
     for {set c 0} {$c <= 8} {incr c} {
         set x [expr {$c * $P}]
         set g D

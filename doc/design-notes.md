@@ -543,6 +543,18 @@ from four causes:
   over 30 mismatch samples at tt / slow_hot / fast_cold, the normal-mode pedestal 14.90 to 15.07
   LSB; without mismatch the extracted DNL is within 0.003 LSB of the schematic's.
 
+### L11. A Metal1 notch beside the DAC's tap ring (M1.e)
+- Seen: 0.20 um of Metal1 space between the tap ring's 0.5 um Metal1 and the first row's
+  0.38 um vss line, over the 47.5 um from the ring's left side to the tap bar, midpoint (20.8,
+  -23.5) um; M1.e asks 0.22 um beside a line wider than 0.3 um over a run of more than 1.0 um.
+  The kit's KLayout deck, as `signoff run signoff/dac.toml` runs it, reported no violation.
+- Cause: the line joins the ring at both ends, so the gap is a notch within one polygon. The
+  deck's M1.e is a two-layer separation, Metal1 against Metal1's wide part, and on this GDS it
+  returns nothing; a one-layer space check of Metal1 with M1.e's figures returns the pair.
+- Fix: the first row's vss line reaches down into the ring (layout/dac.tcl). The one-layer check
+  then returns no pair, and `signoff run signoff/dac.toml` ends SIGNOFF PASS with the figures
+  of L10 (worst DNL at tt 0.100526 LSB, as before the fix).
+
 ## Noise and compression benches
 
 ### N1. Gear integration read the transient gain 0.17 dB high

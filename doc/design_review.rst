@@ -5,8 +5,8 @@ The project's one table of review findings: the architecture review (R1 to R10),
 review of the plan (C1 to C4), the review of the first whole circuit (F1 to F6), the review of
 the revised bias chain (G1 to G5), the review of the signed-off second order and of the plan for
 the third-order mode (H1 to H6), the review of the single-trim sign-off (J1 to J3) and the
-review of the trimmed Q over temperature (K1 to K10, and K11 on the drawn leaves' reduced
-netlists). Each row
+review of the trimmed Q over temperature (K1 to K10, K11 on the drawn leaves' reduced
+netlists and K12 on the DAC's drawn Metal1). Each row
 gives the failing case, its severity (high: a specification row or the trim fails; medium: a
 budget or a corner loses its margin; low: a document or a minor figure), the fix or the reason
 for none, the test or run that covers it, and its result today.
@@ -470,3 +470,11 @@ The figures are those of the runs named in the README's results table.
      - None in the circuit; README Results, datasheet sections 1 and 6.3 state it.
      - None in CI
      - Stated; noise stretch missed at slow_hot on unmerged fingers.
+   * - K12
+     - The DAC's drawn Metal1 broke the kit's M1.e beside its tap ring (a 0.20 um notch over
+       47.5 um); the kit's deck, as the sign-off runs it, did not report it.
+     - high
+     - The first row's vss line reaches into the ring (layout/dac.tcl; design notes L11).
+     - ``signoff run signoff/dac.toml``; the CI run of 81f4357
+     - Met: no violation, LVS matched, DNL 0.100526 LSB worst at tt as before (extracted). No
+       check in CI finds a notch that the deck's M1.e misses.
